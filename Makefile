@@ -1,0 +1,44 @@
+# Celbal channel build
+
+PYTHON ?= python3
+IVERILOG ?= iverilog
+BUILD := build
+CORNERS := tt ss ff
+
+.PHONY: all gmid sizes rtl logic-bench flow test signoff loop clean
+
+all: rtl
+
+# gm/ID tables from ngspice sweeps
+gmid:
+	for corner in $(CORNERS); do $(PYTHON) gmid/sweep.py --corner $$corner || exit 1; done
+
+sizes:
+	$(PYTHON) -m gmid.sizing
+
+# sequencer for d_cosim and the logic bench
+rtl: $(BUILD)/celbal_sequencer.vvp
+
+$(BUILD)/celbal_sequencer.vvp: rtl/celbal_sequencer.sv rtl/celbal_sequencer_cosim.sv
+	mkdir -p $(BUILD)
+	$(IVERILOG) -g2012 -o $@ rtl/celbal_sequencer.sv rtl/celbal_sequencer_cosim.sv
+
+logic-bench:
+	mkdir -p $(BUILD)/logic
+	$(IVERILOG) -g2012 -o $(BUILD)/logic/tb.vvp rtl/celbal_sequencer.sv tb/celbal_sequencer_tb.sv
+	vvp -n $(BUILD)/logic/tb.vvp
+
+flow:
+	bash flow/run.sh
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/celbal.toml
+
+loop:
+	signoff sim signoff/celbal.toml loop --corner tt
+
+clean:
+	rm -rf $(BUILD)
