@@ -1,0 +1,1 @@
+"""Celbal channel: measurement and model code."""

@@ -1,0 +1,83 @@
+"""Residual and charge measurement on pulse trains of known charge."""
+
+import os
+
+import pytest
+
+from celbal import residual
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def records(name):
+    return residual.measure(residual.read_waves(case(name)), threshold=0.6)
+
+
+def test_charge_per_phase_matches_the_train():
+    for record in records("balanced.dat"):
+        assert record["cathodic"] == pytest.approx(-24.8e-9, rel=1e-4)
+        assert record["anodic"] == pytest.approx(24.8e-9, rel=1e-4)
+
+
+def test_excess_shows_in_the_anodic_charge_only():
+    record = records("excess.dat")[0]
+    assert record["cathodic"] == pytest.approx(-24.8e-9, rel=1e-4)
+    assert record["anodic"] == pytest.approx(25.048e-9, rel=1e-4)
+
+
+def test_residual_is_read_at_the_rising_strobe_edge():
+    # the train moves the residual by 7 mV at the falling edge
+    values = [record["residual"] for record in records("balanced.dat")]
+    assert values == pytest.approx([-10e-3, -20e-3, 30e-3], abs=1e-6)
+
+
+def test_residual_sign_is_work_minus_ret():
+    first = records("balanced.dat")[0]
+    assert first["residual"] < 0
+
+
+def test_worst_residual_in_either_order():
+    forward = residual.worst_residual(records("excess.dat"), last=2)
+    reverse = residual.worst_residual(records("excess_reversed.dat"), last=2)
+    assert forward == pytest.approx(45e-3, abs=1e-6)
+    assert reverse == pytest.approx(45e-3, abs=1e-6)
+
+
+def test_worst_residual_looks_only_at_the_last_periods():
+    assert residual.worst_residual(records("balanced.dat"), last=2) == pytest.approx(30e-3, abs=1e-6)
+    assert residual.worst_residual(records("balanced.dat"), last=1) == pytest.approx(30e-3, abs=1e-6)
+    with pytest.raises(residual.WaveError, match="periods measured"):
+        residual.worst_residual(records("balanced.dat"), last=4)
+
+
+def test_main_prints_every_period_and_the_figure(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert residual.main([case("balanced.dat"), "--periods", "3", "--last", "2"]) == 0
+    out = capsys.readouterr().out
+    assert out.count("period ") == 3
+    assert "residual_mv = 30.000" in out
+    assert "charge_anodic_nc = 24.7999" in out
+
+
+def test_main_fails_on_a_wrong_period_count(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert residual.main([case("balanced.dat"), "--periods", "15"]) == 1
+    assert "3 periods measured" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name, message", [
+    ("missing.dat", "no such waveform file"),
+    ("no_strobe_column.dat", "missing columns strobe"),
+    ("garbled.dat", "not a number"),
+    ("truncated.dat", "fields where the header has"),
+])
+def test_bad_input_fails_clearly(name, message, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(residual.WaveError, match=message):
+        residual.read_waves(case(name))
+    assert residual.main([case(name), "--periods", "3"]) == 1
+    assert message in capsys.readouterr().err
