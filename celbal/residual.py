@@ -10,6 +10,12 @@ post script.  The columns it needs are named in the header line:
     strobe    comparator strobe, logic level
     cathodic  SWN_W gate drive, logic level (high in the cathodic phase)
     anodic    SWN_R gate drive, logic level (high in the anodic phase)
+
+With --offswitch it also needs the drain currents of the switches that must
+stay off in each phase: i_swpr (off from the cathodic phase's end to the
+next one), i_swpw (off outside the anodic phase), i_park (off in both
+phases) and i_swh (off from the cathodic phase's start to the anodic
+phase's end).
 """
 
 import argparse
@@ -18,6 +24,8 @@ import os
 import sys
 
 REQUIRED = ("time", "work", "ret", "ielec", "strobe", "cathodic", "anodic")
+OFF_SWITCHES = ("i_swpr", "i_swpw", "i_park", "i_swh")
+CDL = 47e-9
 
 
 class WaveError(ValueError):
@@ -111,6 +119,21 @@ def integral(time, values, start, end):
     return total
 
 
+def off_charge(waves, cathodic_span, anodic_span):
+    """Charge through the switches that must be off during one pulse, summed in magnitude."""
+    time = waves["time"]
+    start, end = cathodic_span[0], anodic_span[1]
+    gap_and_anodic = (cathodic_span[1], end)
+    pieces = [
+        ("i_swpr", gap_and_anodic),
+        ("i_swpw", (start, anodic_span[0])),
+        ("i_park", cathodic_span),
+        ("i_park", anodic_span),
+        ("i_swh", (start, end)),
+    ]
+    return sum(abs(integral(time, waves[name], *span)) for name, span in pieces)
+
+
 def measure(waves, threshold):
     """One record a stimulation period: residual at its strobe and the charge of each phase.
 
@@ -133,12 +156,15 @@ def measure(waves, threshold):
         if not earlier:
             raise WaveError("anodic phase at {:g} s has no cathodic phase before it".format(anodic_span[0]))
         cathodic_span = earlier[-1]
-        records.append({
+        record = {
             "strobe": strobe,
             "residual": sample(time, waves["work"], strobe) - sample(time, waves["ret"], strobe),
             "cathodic": integral(time, current, *cathodic_span),
             "anodic": integral(time, current, *anodic_span),
-        })
+        }
+        if all(name in waves for name in OFF_SWITCHES):
+            record["off"] = off_charge(waves, cathodic_span, anodic_span)
+        records.append(record)
     if not records:
         raise WaveError("no complete stimulation period with a strobe after it")
     return records
@@ -156,12 +182,15 @@ def main(argv=None):
     parser.add_argument("waves", help="wrdata file, relative to $SIGNOFF_DIR when that is set")
     parser.add_argument("--periods", type=int, required=True, help="periods the run must hold")
     parser.add_argument("--last", type=int, default=5, help="periods judged at the end")
-    parser.add_argument("--threshold", type=float, default=0.6, help="logic threshold, V")
+    parser.add_argument("--threshold", type=float, default=0.5, help="logic threshold, V")
+    parser.add_argument("--offswitch", action="store_true",
+                        help="also give the charge through the off switches a period")
     args = parser.parse_args(argv)
 
     path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), args.waves)
     try:
-        records = measure(read_waves(path), args.threshold)
+        required = REQUIRED + (OFF_SWITCHES if args.offswitch else ())
+        records = measure(read_waves(path, required), args.threshold)
         if len(records) != args.periods:
             raise WaveError("{} periods measured where the run has {}".format(len(records), args.periods))
         worst = worst_residual(records, args.last)
@@ -170,11 +199,16 @@ def main(argv=None):
         return 1
 
     for number, record in enumerate(records, start=1):
-        print("period {:2d}: residual {:+8.2f} mV, cathodic {:+8.3f} nC, anodic {:+8.3f} nC".format(
-            number, record["residual"] * 1e3, record["cathodic"] * 1e9, record["anodic"] * 1e9))
+        line = "period {:2d}: residual {:+8.2f} mV, cathodic {:+8.3f} nC, anodic {:+8.3f} nC".format(
+            number, record["residual"] * 1e3, record["cathodic"] * 1e9, record["anodic"] * 1e9)
+        if args.offswitch:
+            line += ", off switches {:.2f} pC".format(record["off"] * 1e12)
+        print(line)
     print("residual_mv = {:.3f}".format(worst * 1e3))
     print("charge_cathodic_nc = {:.4f}".format(-records[-1]["cathodic"] * 1e9))
     print("charge_anodic_nc = {:.4f}".format(records[-1]["anodic"] * 1e9))
+    if args.offswitch:
+        print("offswitch_mv = {:.4f}".format(max(record["off"] for record in records) / CDL * 1e3))
     return 0
 
 

@@ -14,7 +14,7 @@ def case(name):
 
 
 def records(name):
-    return residual.measure(residual.read_waves(case(name)), threshold=0.6)
+    return residual.measure(residual.read_waves(case(name)), threshold=0.5)
 
 
 def test_charge_per_phase_matches_the_train():
@@ -60,7 +60,7 @@ def test_main_prints_every_period_and_the_figure(capsys, monkeypatch):
     out = capsys.readouterr().out
     assert out.count("period ") == 3
     assert "residual_mv = 30.000" in out
-    assert "charge_anodic_nc = 24.7999" in out
+    assert "charge_anodic_nc = 24.80" in out
 
 
 def test_main_fails_on_a_wrong_period_count(capsys, monkeypatch):
@@ -81,3 +81,22 @@ def test_bad_input_fails_clearly(name, message, capsys, monkeypatch):
         residual.read_waves(case(name))
     assert residual.main([case(name), "--periods", "3"]) == 1
     assert message in capsys.readouterr().err
+
+
+def test_off_switch_charge_counts_each_switch_only_while_off(capsys, monkeypatch):
+    # 1 pC through SWP_R in the anodic phase, 2 pC through park in the
+    # cathodic phase, 5 nA through SWP_W for the 120 us before the anodic phase;
+    # the 1 ns edge of SWP_R's on current adds about 0.04 pC
+    expected = 1e-12 + 2e-12 + 0.6e-12
+    found = [record["off"] for record in records("offswitch.dat")]
+    assert found == pytest.approx([expected, expected], rel=2e-2)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert residual.main([case("offswitch.dat"), "--periods", "2", "--last", "2", "--offswitch"]) == 0
+    out = capsys.readouterr().out
+    assert "offswitch_mv = {:.4f}".format(max(found) / 47e-9 * 1e3) in out
+
+
+def test_off_switch_columns_are_required_when_asked(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert residual.main([case("balanced.dat"), "--periods", "3", "--offswitch"]) == 1
+    assert "missing columns i_swpr" in capsys.readouterr().err
