@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 BUILD := build
 CORNERS := tt ss ff
 
-.PHONY: all gmid sizes rtl logic-bench flow test signoff loop clean
+.PHONY: all gmid sizes rtl logic-bench flow test signoff check loop clean
 
 all: rtl
 
@@ -34,7 +34,12 @@ flow:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: rtl
+	signoff run signoff/celbal.toml
+
+# the test command of the README, which CI runs
+check: gmid rtl
+	$(PYTHON) -m pytest -q tests
 	signoff run signoff/celbal.toml
 
 loop:

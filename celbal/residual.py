@@ -84,8 +84,14 @@ def windows(time, logic, threshold):
 
 
 def rising_edges(time, logic, threshold):
-    return [start for start, _ in windows(time, logic, threshold)
-            if start is not None and start > time[0]]
+    """Times where a logic signal rises through threshold, including a last one still high at the end."""
+    edges = []
+    for index in range(1, len(time)):
+        low, high = logic[index - 1], logic[index]
+        if low <= threshold < high:
+            share = (threshold - low) / (high - low)
+            edges.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return edges
 
 
 def sample(time, values, at):

@@ -18,14 +18,29 @@ XSWNR RET SWNR SNK VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=1
 XSWH RET SWH VMID VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 
 * park
-* SNK follows RET above VDD in the anodic phase, so park sits in the VHR well too
-XPARK SNK PARK_B VDD VHR sg13_hv_pmos w=20u l=0.45u ng=2 m=1
+* An nMOS follower holds SNK near VDD - 1.1 V, enough for the sink, and has no
+* junction to forward-bias when SNK follows RET above VDD in the anodic phase.
+XPARKIP park PARK_B VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+XPARKIN park PARK_B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XPARK VDD park SNK VSS sg13_hv_nmos w=20u l=0.45u ng=2 m=1
 
-* well selector, VHR = max(VDD, RET)
-* minimum width keeps the junction charge it adds to RET small
-XSELV VHR RET VDD VHR sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+* well rail VHR, the higher of VDD and RET
+* RET above VDD by more than a threshold takes the rail
 XSELR VHR VDD RET VHR sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-* holds VHR while both selector devices are off and the shifters on VHR switch
+* RET well below VDD gives the rail back to VDD
+XSELV VHR RET VDD VHR sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+* The clamp ties VHR to VDD outside the anodic phase, so the SWP_R shifter's
+* switching charge never leaves the rail floating below VDD.
+XCLAMP VHR hold VDD VHR sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+* clamp gate at VHR in the anodic phase, 0 otherwise
+XHOLDIP anodic_b SWNR VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+XHOLDIN anodic_b SWNR VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+XHOLDN1 hold_b SWNR VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XHOLDN2 hold anodic_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+* weak loads, L 1u, ratioed against the pull-downs
+XHOLDP1 hold hold_b VHR VHR sg13_hv_pmos w=0.45u l=1u ng=1 m=1
+XHOLDP2 hold_b hold VHR VHR sg13_hv_pmos w=0.45u l=1u ng=1 m=1
+* rail decoupling, 2.4 pF
 XCHR VHR VSS cap_cmim w=40u l=40u
 
 .ends celbal_bridge

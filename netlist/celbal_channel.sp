@@ -23,13 +23,13 @@ Xlogic VDDL VSS CLK RST_N STIM_EN BAL_EN TEST_EN TEST_LEG CODE0 CODE1 CODE2 CODE
 Xmonitor VDDL VDD VSS safe celbal_vddl_monitor
 
 * up shifters
-* SWP_R and park drive gates in the VHR well, so their shifters run from VHR
+* SWP_R has its gate and well on VHR, so its shifter runs from VHR
 Xup_swpw swp_w VDDL VDD VSS safe swpw_h swpw_b celbal_level_up
 Xup_swpr swp_r VDDL vhr VSS safe swpr_h swpr_b celbal_level_up
 Xup_swnw swn_w VDDL VDD VSS safe swnw_h swnw_b celbal_level_up
 Xup_swnr swn_r VDDL VDD VSS safe swnr_h swnr_b celbal_level_up
 Xup_swh swh VDDL VDD VSS safe swh_h swh_b celbal_level_up
-Xup_park park VDDL vhr VSS safe park_h park_b celbal_level_up
+Xup_park park VDDL VDD VSS safe park_h park_b celbal_level_up
 Xup_dac_on dac_on VDDL VDD VSS safe dac_on_h dac_on_b celbal_level_up
 Xup_d0 d0 VDDL VDD VSS safe d0_h d0_b celbal_level_up
 Xup_d1 d1 VDDL VDD VSS safe d1_h d1_b celbal_level_up

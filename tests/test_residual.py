@@ -100,3 +100,8 @@ def test_off_switch_columns_are_required_when_asked(capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert residual.main([case("balanced.dat"), "--periods", "3", "--offswitch"]) == 1
     assert "missing columns i_swpr" in capsys.readouterr().err
+
+
+def test_last_strobe_counts_when_the_run_ends_during_it():
+    values = [record["residual"] for record in records("open_strobe.dat")]
+    assert values == pytest.approx([-12e-3, 21e-3], abs=1e-6)

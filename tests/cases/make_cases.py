@@ -10,7 +10,7 @@ HIGH = 1.2
 
 
 def train(name, periods, cathodic_ua, anodic_ua, residuals_mv, strobe_shift_mv=0.0, columns=None,
-          off_switches=False):
+          off_switches=False, stop=None):
     """Periods of 16 clocks: pre-run, 5 cathodic, gap, 5 anodic, idle with the strobe at clock 12.5.
 
     The residual is written as V(WORK) - V(RET) from the strobe's rising edge
@@ -27,6 +27,9 @@ def train(name, periods, cathodic_ua, anodic_ua, residuals_mv, strobe_shift_mv=0
         start = clock * CLOCK
         times += [start, start + EDGE, start + CLOCK / 2, start + CLOCK / 2 + EDGE]
     times.append(periods * period)
+    if stop is not None:
+        # end the run at this time, with the last strobe still high
+        times = [time for time in times if time < stop] + [stop]
     for time in times:
         # a point just at a clock edge still belongs to the interval before it
         shifted = max(time - EDGE / 2, 0.0)
@@ -59,6 +62,7 @@ def main():
     train("balanced.dat", 3, 248.0, 248.0, [-10.0, -20.0, 30.0], strobe_shift_mv=7.0)
     train("excess.dat", 2, 248.0, 250.48, [-45.0, 40.0])
     train("excess_reversed.dat", 2, 248.0, 250.48, [40.0, -45.0])
+    train("open_strobe.dat", 2, 248.0, 248.0, [-12.0, 21.0], stop=2 * 16 * CLOCK - 3 * CLOCK)
     train("offswitch.dat", 2, 248.0, 248.0, [0.0, 0.0], off_switches=True)
     train("no_strobe_column.dat", 2, 248.0, 248.0, [0.0, 0.0],
           columns=["time", "work", "ret", "ielec", "cathodic", "anodic"])

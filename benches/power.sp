@@ -1,0 +1,52 @@
+* Celbal supply current, two 1 ms periods at code 31
+
+.include netlist/celbal_channel.sp
+
+.param clock=20u
+* IDLE 39 gives a 1 ms period; the first cathodic phase starts at 90 us
+.param second_start={90u+50*clock}
+.param second_end={second_start+50*clock}
+
+* supplies
+Vdd vdd_src 0 {vdd}
+Rdd vdd_src vdd 0.5
+Vddl vddl_src 0 {vddl}
+Rddl vddl_src vddl 0.5
+
+* pins, channel and electrode
+.param code=31 idle=39 stim=1 balance=1 test=0 test_leg=0 release=15u rs=1000
+.include benches/channel_drive.inc
+
+.option method=gear
+.ic v(mid)={vdd/2} v(ret)={vdd/2} v(work)={vdd/2}
+
+.control
+set num_threads=1
+* XSPICE drops trtol to 1 by default, which triples the run time for no gain in the residual
+set xtrtol=7
+save time v(work) v(ret) i(vsense) i(vdd) i(vddl) v(x1.strobe) v(x1.swn_w) v(x1.swn_r)
+tran 100n 2.11m 0 1u
+meas tran idd avg i(vdd) from=second_start to=second_end
+meas tran iddl avg i(vddl) from=second_start to=second_end
+let iload = abs(i(vsense))
+meas tran load avg iload from=second_start to=second_end
+let supply = (-idd - iddl - load) * 1e6
+echo "supply_ua = $&supply"
+let vdd_ua = -idd * 1e6
+let vddl_ua = -iddl * 1e6
+let load_ua = load * 1e6
+echo "vdd_ua = $&vdd_ua"
+echo "vddl_ua = $&vddl_ua"
+echo "load_ua = $&load_ua"
+let work = v(work)
+let ret = v(ret)
+let ielec = i(vsense)
+let strobe = v(x1.strobe)
+let cathodic = v(x1.swn_w)
+let anodic = v(x1.swn_r)
+set wr_singlescale
+set wr_vecnames
+wrdata power.dat work ret ielec strobe cathodic anodic
+.endc
+
+.end

@@ -1,0 +1,120 @@
+* Level shifter and VDDL monitor testbench
+
+.include netlist/celbal_level_up.sp
+.include netlist/celbal_vddl_monitor.sp
+
+.param vrail = {vdd + 0.8}
+.param tr = 3n
+
+* supplies
+VDD vdd 0 {vdd}
+VDDL vddl 0 {vddl}
+VRAIL vrail 0 {vrail}
+VSS vss 0 0
+
+* VDDL-level input with two edges, then held high
+VIN in_src 0 pwl(0 0 1u 0 {1u+tr} {vddl} 3u {vddl} {3u+tr} 0 5u 0 {5u+tr} {vddl})
+RIN in_src in 1k
+
+* SAFE raised at 7 us with IN high, released at 10 us
+VSAFE safe_src 0 pwl(0 0 7u 0 {7u+tr} {vdd} 10u {vdd} {10u+tr} 0)
+RSAFE safe_src safe 1k
+
+* shifter under test with its bridge switch loads
+XUP in vddl vdd vss safe out outb celbal_level_up
+XLOADP 0 outb 0 vdd sg13_hv_pmos w=60u l=0.45u ng=4 m=1
+XLOADN 0 out 0 0 sg13_hv_nmos w=30u l=0.45u ng=2 m=1
+
+* shifter on the rail 0.8 V above VDD, SAFE at VDD level
+XUPR in vddl vrail vss safe outr outbr celbal_level_up
+XLOADPR 0 outbr 0 vrail sg13_hv_pmos w=60u l=0.45u ng=4 m=1
+XLOADNR 0 outr 0 0 sg13_hv_nmos w=30u l=0.45u ng=2 m=1
+
+* shifter with VDDL down and SAFE high
+VIN0 in0 0 0
+VSAFE0 safe0 0 {vdd}
+XUP0 in0 0 vdd vss safe0 out0 outb0 celbal_level_up
+XLOADP0 0 outb0 0 vdd sg13_hv_pmos w=60u l=0.45u ng=4 m=1
+XLOADN0 0 out0 0 0 sg13_hv_nmos w=30u l=0.45u ng=2 m=1
+
+* monitor with VDDL ramped from 0 over 10 us
+VMON vmon 0 pwl(0 0 10u {vddl})
+VDDM vddm 0 {vdd}
+XMON vmon vddm vss safe_mon celbal_vddl_monitor
+XMONLOAD safe_mon 0 celbal_safe_load
+
+* SAFE gates of 16 up shifters, as gate capacitance of their input devices
+.subckt celbal_safe_load SAFE VSS
+XMG VSS SAFE VSS VSS sg13_hv_nmos w=7u l=0.45u ng=1 m=16
+.ends celbal_safe_load
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(vdd) v(vddl) v(vrail) v(in) v(out) v(outb) v(outr) v(outbr) v(out0) v(outb0) v(vmon) v(safe_mon) i(VDD) i(VDDM) i(VRAIL) i(VDDL)
+tran 2n 12u
+
+* supply levels for the thresholds
+let vdd_v = v(vdd)[0]
+let vddl_v = v(vddl)[0]
+let vrail_v = v(vrail)[0]
+let half = vdd_v / 2
+let half_l = vddl_v / 2
+let half_r = vrail_v / 2
+
+* delay from IN to OUT, both edges
+meas tran t_in_up when v(in)=$&half_l rise=1
+meas tran t_out_up when v(out)=$&half rise=1
+meas tran t_in_dn when v(in)=$&half_l fall=1
+meas tran t_out_dn when v(out)=$&half fall=1
+let delay_up_ns = (t_out_up - t_in_up) * 1e9
+let delay_down_ns = (t_out_dn - t_in_dn) * 1e9
+meas tran t_outr_up when v(outr)=$&half_r rise=1
+meas tran t_outr_dn when v(outr)=$&half_r fall=1
+let delay_rail_up_ns = (t_outr_up - t_in_up) * 1e9
+let delay_rail_down_ns = (t_outr_dn - t_in_dn) * 1e9
+
+* settled levels before and after SAFE
+meas tran out_hi find v(out) at=6.5u
+meas tran outb_lo find v(outb) at=6.5u
+meas tran outr_hi find v(outr) at=6.5u
+meas tran out_safe find v(out) at=9u
+meas tran outb_safe find v(outb) at=9u
+meas tran outr_safe find v(outr) at=9u
+meas tran outbr_safe find v(outbr) at=9u
+meas tran out0_safe find v(out0) at=9u
+meas tran outb0_safe find v(outb0) at=9u
+meas tran out_release find v(out) at=11.9u
+meas tran outr_release find v(outr) at=11.9u
+
+* quiescent supply currents with IN high and with SAFE high
+meas tran ivdd_high avg i(VDD) from=6u to=6.9u
+meas tran ivdd_safe avg i(VDD) from=8.5u to=9.9u
+meas tran irail_safe avg i(VRAIL) from=8.5u to=9.9u
+
+* monitor trip point on the rising VDDL ramp
+meas tran t_release when v(safe_mon)=$&half fall=1
+meas tran monitor_release_v find v(vmon) at=t_release
+meas tran imon avg i(VDDM) from=11.5u to=12u
+
+let hi = vdd_v - 0.1
+let hir = vrail_v - 0.1
+let safe_ok = (out_hi gt hi) and (outb_lo lt 0.1) and (outr_hi gt hir) and (out_safe lt 0.1) and (outb_safe gt hi) and (outr_safe lt 0.1) and (outbr_safe gt hir) and (out0_safe lt 0.1) and (outb0_safe gt hi) and (out_release gt hi) and (outr_release gt hir)
+let static_up_na = -ivdd_safe * 1e9
+let static_rail_na = -irail_safe * 1e9
+
+echo "delay_up_ns = $&delay_up_ns"
+echo "delay_down_ns = $&delay_down_ns"
+echo "delay_rail_up_ns = $&delay_rail_up_ns"
+echo "delay_rail_down_ns = $&delay_rail_down_ns"
+echo "monitor_release_v = $&monitor_release_v"
+echo "safe_ok = $&safe_ok"
+echo "out_safe_v = $&out_safe"
+echo "outbr_safe_v = $&outbr_safe"
+echo "supply_safe_na = $&static_up_na"
+echo "rail_safe_na = $&static_rail_na"
+let monitor_ua = -imon * 1e6
+echo "monitor_ua = $&monitor_ua"
+.endc
+
+.end

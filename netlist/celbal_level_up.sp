@@ -1,0 +1,49 @@
+* Celbal VDDL to VDD level shifter
+
+.subckt celbal_level_up IN VDDL VDD VSS SAFE OUT OUTB
+
+* input gates on VDDL, both held low by SAFE so the latch below is never fought
+XMAN1 A IN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+* logic
+XMAN2 A SAFE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+* logic
+XMAP1 AP SAFE VDDL VDDL sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+* logic, off whenever SAFE is above VDDL
+XMAP2 A IN AP VDDL sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+* logic
+XMBN1 B A VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+* logic
+XMBN2 B SAFE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+* logic
+XMBP1 BP SAFE VDDL VDDL sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+* logic, off whenever SAFE is above VDDL
+XMBP2 B A BP VDDL sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+* logic
+
+* pull-downs driven at VDDL
+XMPDX X B VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+* wide to overcome the load pMOS at VDDL 1.08 V, slow and cold
+XMPDY Y A VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+* wide to overcome the load pMOS at VDDL 1.08 V, slow and cold
+
+* SAFE pull-down, full VDD gate drive even when the rail is 0.8 V above VDD
+XMSAFE Y SAFE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+* logic
+
+* cross-coupled loads on the rail
+XMLX X Y VDD VDD sg13_hv_pmos w=0.45u l=2u ng=1 m=1
+* weak, L 2u, ratioed against the pull-downs
+XMLY Y X VDD VDD sg13_hv_pmos w=0.45u l=2u ng=1 m=1
+* weak, L 2u, ratioed against the pull-downs
+
+* output drivers for the bridge gates
+XMON OUT X VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+* drives 0.5 pF in a few ns
+XMOP OUT X VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+* drives 0.5 pF in a few ns
+XMOBN OUTB Y VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+* drives 0.5 pF in a few ns
+XMOBP OUTB Y VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+* drives 0.5 pF in a few ns
+
+.ends celbal_level_up
