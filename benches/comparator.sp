@@ -80,7 +80,7 @@ while step lt 13
   let vn = vmid_v - middle / 2
   alter vinp dc = $&vp
   alter vinn dc = $&vn
-  tran 2n 200n
+  tran 2n 70n
   let decision = v(out)[length(v(out)) - 1]
   destroy
   if decision gt vmid_v

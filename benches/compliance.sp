@@ -56,6 +56,9 @@ Xbridge vdd 0 vmid work ret snk swpw_b swpr_b swnw swnr swh park_b vhr celbal_br
 * place the load, RET above WORK
 Vload ret work {vload}
 
+* start at the supply, where the bridge's floating well settles
+.nodeset v(iref)={vdd-1} v(vhr)={vdd}
+
 .control
 set num_threads=1
 

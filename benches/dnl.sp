@@ -56,34 +56,88 @@ Xbridge vdd 0 vmid work ret snk swpw_b swpr_b swnw swnr swh park_b vhr celbal_br
 * place the load, RET above WORK
 Vload ret work {vload}
 
+* start at the supply, where the bridge's floating well settles
+.nodeset v(iref)={vdd-1} v(vhr)={vdd}
+
 .control
 set num_threads=1
-let current = vector(32)
 
-* step every code in one run, so one mismatch sample
+* read the supply from the first operating point
+let supply = vector(2)
+op
+let supply[0] = v(vdd)
+destroy all
+
+* Step every code in one run, so the run is one mismatch sample. Each point
+* starts as 1 A, which no code can reach, so an operating point that fails
+* leaves a mark instead of the previous code's current.
+let current = vector(32)*0 + 1
 let code = 0
 while code < 32
-  alterparam code = $&code
-  reset
+  let rest = code
+  let level4 = 0
+  let level3 = 0
+  let level2 = 0
+  let level1 = 0
+  let level0 = 0
+  if rest >= 16
+    let level4 = supply[0]
+    let rest = rest - 16
+  end
+  if rest >= 8
+    let level3 = supply[0]
+    let rest = rest - 8
+  end
+  if rest >= 4
+    let level2 = supply[0]
+    let rest = rest - 4
+  end
+  if rest >= 2
+    let level1 = supply[0]
+    let rest = rest - 2
+  end
+  if rest >= 1
+    let level0 = supply[0]
+  end
+  alter vd4 dc = $&level4
+  alter vd3 dc = $&level3
+  alter vd2 dc = $&level2
+  alter vd1 dc = $&level1
+  alter vd0 dc = $&level0
   op
   let current[code] = i(vload)
+  destroy all
+  let code = code + 1
+end
+
+* check every point
+let failed = 0
+let code = 0
+while code < 32
+  if current[code] > 0.5
+    let failed = failed + 1
+  end
   let code = code + 1
 end
 
 * take the endpoint LSB and the worst step
-let lsb = (current[31] - current[0])/31
-let worst = 0
-let code = 1
-while code < 32
-  let dnl = abs((current[code] - current[code - 1])/lsb - 1)
-  if dnl > worst
-    let worst = dnl
+if failed > 0
+  echo "$&failed operating points failed, so no figure"
+else
+  let lsb = (current[31] - current[0])/31
+  let worst = 0
+  let code = 1
+  while code < 32
+    let dnl = abs((current[code] - current[code - 1])/lsb - 1)
+    if dnl > worst
+      let worst = dnl
+    end
+    let code = code + 1
   end
-  let code = code + 1
+  let lsb_ua = lsb*1e6
+  echo "lsb $&lsb_ua uA"
+  echo "dnl_worst_lsb = $&worst"
 end
-let lsb_ua = lsb*1e6
-echo "lsb $&lsb_ua uA"
-echo "dnl_worst_lsb = $&worst"
 .endc
 
 .end

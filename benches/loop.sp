@@ -37,8 +37,7 @@ save time v(work) v(ret) v(x1.vhr) i(vsense) v(x1.strobe) v(x1.swn_w) v(x1.swn_r
 + @n.x1.xbridge.xswpr.nsg13_hv_pmos[ide] @n.x1.xbridge.xswpw.nsg13_hv_pmos[ide]
 + @n.x1.xbridge.xpark.nsg13_hv_nmos[ide] @n.x1.xbridge.xswh.nsg13_hv_nmos[ide]
 tran 100n 4.83m 0 2u
-meas tran well_forward max par('v(ret)-v(x1.vhr)')
-let well_forward_mv = well_forward * 1e3
+let well_forward_mv = vecmax(v(ret) - v(x1.vhr)) * 1e3
 echo "well_forward_mv = $&well_forward_mv"
 let work = v(work)
 let ret = v(ret)
