@@ -1,20 +1,7 @@
 Celbal sink loop stability by Tian's method
 
 .include netlist/celbal_dac.sp
-.include netlist/celbal_out_mirror.sp
-.include netlist/celbal_sink_amp.sp
-
-* Copy of celbal_sink with the amplifier output and the cascode gate on
-* separate pins, so that the probe can break the loop. Keep its device lines
-* equal to those of celbal_sink.
-.subckt stability_sink VDD VSS VCASN IAMP IN SNK LEGUP LEGDN DRIVEN GATE
-XMincas IN VCASN Y VSS sg13_hv_nmos w=40u l=1u ng=4 m=1
-Xmirror IN VSS Y X drain_dn drain_up celbal_out_mirror
-XMlegdn X LEGDN drain_dn VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-XMlegup X LEGUP drain_up VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-Xamp VDD VSS IAMP X Y DRIVEN celbal_sink_amp
-XMoutcas SNK GATE X VSS sg13_hv_nmos w=200u l=0.45u ng=10 m=1
-.ends stability_sink
+.include netlist/celbal_sink.sp
 
 .param code=31 vload=1.0
 
@@ -47,7 +34,7 @@ Rlegup legups legup 1k
 
 * build the current path
 Xdac vdd 0 vbp vcp d0 d1 d2 d3 d4 on dacout celbal_dac
-Xsink vdd 0 vcasn iamp dacout snk legup legdn driven gate stability_sink
+Xsink vdd 0 vcasn iamp dacout snk legup legdn driven gate celbal_sink_loop
 
 * break the loop at the amplifier output
 * The probe follows Tian et al., "Striving for small-signal stability", IEEE
