@@ -1,12 +1,12 @@
 * Celbal channel bench drive
 
-* references, with the source impedance of an on-chip divider
-Iref iref 0 2u
-Vmid vmid_src 0 {vdd/2}
+* references, from ref_init of their value ramped to the full value at ref_start
+Iref iref 0 PWL(0 {ref_init*2u} {ref_start} {ref_init*2u} {ref_start+ref_ramp} 2u)
+Vmid vmid_src 0 PWL(0 {ref_init*(vdd/2)} {ref_start} {ref_init*(vdd/2)} {ref_start+ref_ramp} {vdd/2})
 Rmid vmid_src vmid 100
-Vthh vthh_src 0 {vdd/2+25m}
+Vthh vthh_src 0 PWL(0 {ref_init*(vdd/2+25m)} {ref_start} {ref_init*(vdd/2+25m)} {ref_start+ref_ramp} {vdd/2+25m})
 Rthh vthh_src vth_hi 1k
-Vthl vthl_src 0 {vdd/2-25m}
+Vthl vthl_src 0 PWL(0 {ref_init*(vdd/2-25m)} {ref_start} {ref_init*(vdd/2-25m)} {ref_start+ref_ramp} {vdd/2-25m})
 Rthl vthl_src vth_lo 1k
 
 * clock, first rising edge at 10 us

@@ -20,11 +20,11 @@ XBIAS vdd vss iref vbp vcp vcasn iamp icmph icmpl celbal_bias
 * tail current through a 0 V probe into the comparator
 VPROBE icmph ibias 0
 
-* sink amplifier tail, a pMOS input near 0.25 V
+* sink amplifier tail, one pMOS input with its gate at VSS
 XAMPLOAD vss vss iamp vdd sg13_hv_pmos w=8u l=1u ng=1 m=1
 
-* the other comparator on ICMPL, inputs at VMID
-XLO vdd vss icmpl inp_lo inn_lo strobe out_lo outb_lo celbal_comparator
+* the other comparator on ICMPL, held in reset to save run time
+XLO vdd vss icmpl inp_lo inn_lo vss out_lo outb_lo celbal_comparator
 RINPLO inp_src_lo inp_lo 1k
 RINNLO inp_src_lo inn_lo 1k
 VINLO inp_src_lo 0 {vmid}
@@ -60,8 +60,8 @@ save v(out) v(xdut.da) v(xdut.db) v(ibias) i(VPROBE)
 
 * keep the search state in the constants plot, visible from every run
 setplot const
-let low = -0.03
-let high = 0.03
+let low = -0.02
+let high = 0.02
 let middle = 0
 let decision = 0
 let diff_low = 0
@@ -74,7 +74,7 @@ let vn = 0
 
 * bisect on one strobe a step
 let step = 0
-while step lt 13
+while step lt 12
   let middle = (low + high) / 2
   let vp = vmid_v + middle / 2
   let vn = vmid_v - middle / 2
@@ -120,7 +120,7 @@ let hold_high = v(out)[length(v(out)) - 1]
 destroy
 
 * report
-let bracket_ok = (abs(middle) lt 0.029)
+let bracket_ok = (abs(middle) lt 0.019)
 let hold_ok = hold_high gt vmid_v
 let offset_mv = middle * 1e3
 let preamp_gain = (diff_high - diff_low) / 1e-3

@@ -20,6 +20,7 @@ Rddl vddl_src vddl 0.5
 
 * pins, channel and electrode
 .param code=31 idle=5 stim=1 balance=1 test=0 test_leg=0 release=15u
+.param ref_init=1 ref_start=1n ref_ramp=1n
 .include benches/channel_drive.inc
 
 * 1% excess, cathodic from WORK or anodic from RET

@@ -14,7 +14,8 @@ Vddl vddl_src 0 {vddl}
 Rddl vddl_src vddl 0.5
 
 * pins, channel and electrode
-.param code=31 idle=39 stim=1 balance=1 test=0 test_leg=0 release=15u rs=1000
+.param code=31 idle=39 stim=1 balance=1 test=0 test_leg=0 release=15u
+.param ref_init=1 ref_start=1n ref_ramp=1n rs=1000
 .include benches/channel_drive.inc
 
 .option method=gear

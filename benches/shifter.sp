@@ -43,6 +43,22 @@ VDDM vddm 0 {vdd}
 XMON vmon vddm vss safe_mon celbal_vddl_monitor
 XMONLOAD safe_mon 0 celbal_safe_load
 
+* power-up with VDDL down, monitor drives SAFE: VDD ramped in 1 us
+VDDR vddr 0 pwl(0 0 1u 0 2u {vdd})
+XMONR 0 vddr vss safe_r celbal_vddl_monitor
+XMONRLOAD safe_r 0 celbal_safe_load
+XUPP 0 0 vddr vss safe_r outp outbp celbal_level_up
+XLOADPP 0 outbp 0 vddr sg13_hv_pmos w=60u l=0.45u ng=4 m=1
+XLOADNP 0 outp 0 0 sg13_hv_nmos w=30u l=0.45u ng=2 m=1
+
+* the same with VDD ramped in 100 us
+VDDS vdds 0 pwl(0 0 1u 0 101u {vdd})
+XMONS 0 vdds vss safe_s celbal_vddl_monitor
+XMONSLOAD safe_s 0 celbal_safe_load
+XUPS 0 0 vdds vss safe_s outs outbs celbal_level_up
+XLOADPS 0 outbs 0 vdds sg13_hv_pmos w=60u l=0.45u ng=4 m=1
+XLOADNS 0 outs 0 0 sg13_hv_nmos w=30u l=0.45u ng=2 m=1
+
 * SAFE gates of 16 up shifters, as gate capacitance of their input devices
 .subckt celbal_safe_load SAFE VSS
 XMG VSS SAFE VSS VSS sg13_hv_nmos w=7u l=0.45u ng=1 m=16
@@ -51,7 +67,7 @@ XMG VSS SAFE VSS VSS sg13_hv_nmos w=7u l=0.45u ng=1 m=16
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdd) v(vddl) v(vrail) v(in) v(out) v(outb) v(outr) v(outbr) v(out0) v(outb0) v(vmon) v(safe_mon) i(VDD) i(VDDM) i(VRAIL) i(VDDL)
+save v(vdd) v(vddl) v(vrail) v(in) v(out) v(outb) v(outr) v(outbr) v(out0) v(outb0) v(vmon) v(safe_mon) v(vddr) v(outp) v(outbp) i(VDD) i(VDDM) i(VRAIL) i(VDDL)
 tran 2n 12u
 
 * supply levels for the thresholds
@@ -92,6 +108,11 @@ meas tran ivdd_high avg i(VDD) from=6u to=6.9u
 meas tran ivdd_safe avg i(VDD) from=8.5u to=9.9u
 meas tran irail_safe avg i(VRAIL) from=8.5u to=9.9u
 
+* fast power-up: OUT stays low, OUTB follows VDD
+meas tran powerup_out_max_v max v(outp) from=0 to=12u
+let outb_lag = v(vddr) - v(outbp)
+meas tran powerup_outb_lag_v max outb_lag from=0 to=12u
+
 * monitor trip point on the rising VDDL ramp
 meas tran t_release when v(safe_mon)=$&half fall=1
 meas tran monitor_release_v find v(vmon) at=t_release
@@ -115,6 +136,17 @@ echo "supply_safe_na = $&static_up_na"
 echo "rail_safe_na = $&static_rail_na"
 let monitor_ua = -imon * 1e6
 echo "monitor_ua = $&monitor_ua"
+echo "powerup_out_max_v = $&powerup_out_max_v"
+echo "powerup_outb_lag_v = $&powerup_outb_lag_v"
+
+* slow power-up in a run of its own
+save v(vdds) v(outs) v(outbs)
+tran 50n 110u
+meas tran slow_powerup_out_max_v max v(outs) from=0 to=110u
+let outb_lag_slow = v(vdds) - v(outbs)
+meas tran slow_powerup_outb_lag_v max outb_lag_slow from=0 to=110u
+echo "slow_powerup_out_max_v = $&slow_powerup_out_max_v"
+echo "slow_powerup_outb_lag_v = $&slow_powerup_outb_lag_v"
 .endc
 
 .end

@@ -5,8 +5,10 @@
 * supply switches
 * WORK never rises above VDD, so SWP_W keeps its well on VDD
 XSWPW WORK SWPW_B VDD VDD sg13_hv_pmos w=80u l=0.45u ng=8 m=1
-* RET reaches VDD + 0.8 V in the anodic phase, so SWP_R sits in the VHR well
-XSWPR RET SWPR_B VDD VHR sg13_hv_pmos w=80u l=0.45u ng=8 m=1
+* RET reaches VDD + 0.8 V in the anodic phase, so SWP_R sits in the VHR well.
+* L 0.6u and W 60u trade 150 Ohm at slow_cold for a third of the reverse
+* leakage when RET rides 0.3 V above VDD at fast_hot.
+XSWPR RET SWPR_B VDD VHR sg13_hv_pmos w=60u l=0.6u ng=6 m=1
 
 * sink switches
 * 40 Ohm at 248 uA with the source at 1 V, slow_cold

@@ -36,6 +36,10 @@ XMLX X Y VDD VDD sg13_hv_pmos w=0.45u l=2u ng=1 m=1
 XMLY Y X VDD VDD sg13_hv_pmos w=0.45u l=2u ng=1 m=1
 * weak, L 2u, ratioed against the pull-downs
 
+* power-up bias: X follows the rail and Y stays low while SAFE is still too weak to act
+XCX X VDD cap_cmim w=5u l=5u
+XCY Y VSS cap_cmim w=5u l=5u
+
 * output drivers for the bridge gates
 XMON OUT X VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 * drives 0.5 pF in a few ns

@@ -14,6 +14,10 @@ XMSP3 S2 VDDL S3 VDD sg13_hv_pmos w=0.45u l=8u ng=1 m=1
 XMSP4 S3 VDDL VDD VDD sg13_hv_pmos w=0.45u l=8u ng=1 m=1
 * four in series
 
+* power-up bias: SENSE follows VDD and OK stays low, so SAFE rises with VDD on a fast ramp
+XCS SENSE VDD cap_cmim w=5u l=5u
+XCO OK VSS cap_cmim w=5u l=5u
+
 * restoring inverters
 XMRN OK SENSE VSS VSS sg13_hv_nmos w=0.45u l=1u ng=1 m=1
 * logic
