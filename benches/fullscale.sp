@@ -3,7 +3,7 @@ Celbal full-scale sink current at code 31
 .include netlist/celbal_dac.sp
 .include netlist/celbal_sink.sp
 
-.param code=31 vload=1.0
+.param code=31 vload=1.0 legup=0 legdn=1
 
 * feed the supply and the reference
 Vsupply vdd 0 {vdd}
@@ -21,8 +21,8 @@ Vd2 d2s 0 {vdd*(floor(code/4)-2*floor(code/8))}
 Vd3 d3s 0 {vdd*(floor(code/8)-2*floor(code/16))}
 Vd4 d4s 0 {vdd*(floor(code/16)-2*floor(code/32))}
 Von ons 0 {vdd}
-Vlegdn legdns 0 {vdd}
-Vlegup legups 0 0
+Vlegdn legdns 0 {vdd*legdn}
+Vlegup legups 0 {vdd*legup}
 Rd0 d0s d0 1k
 Rd1 d1s d1 1k
 Rd2 d2s d2 1k

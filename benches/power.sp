@@ -3,9 +3,6 @@
 .include netlist/celbal_channel.sp
 
 .param clock=20u
-* IDLE 39 gives a 1 ms period; the first cathodic phase starts at 90 us
-.param second_start={90u+50*clock}
-.param second_end={second_start+50*clock}
 
 * supplies
 Vdd vdd_src 0 {vdd}
@@ -27,10 +24,12 @@ set num_threads=1
 set xtrtol=7
 save time v(work) v(ret) i(vsense) i(vdd) i(vddl) v(x1.strobe) v(x1.swn_w) v(x1.swn_r)
 tran 100n 2.11m 0 1u
-meas tran idd avg i(vdd) from=second_start to=second_end
-meas tran iddl avg i(vddl) from=second_start to=second_end
-let iload = abs(i(vsense))
-meas tran load avg iload from=second_start to=second_end
+
+* average the second period; IDLE 39 gives 1 ms periods, the first cathodic phase starts at 90 us
+meas tran idd avg i(vdd) from=1.09m to=2.09m
+meas tran iddl avg i(vddl) from=1.09m to=2.09m
+let iabs = abs(i(vsense))
+meas tran load avg iabs from=1.09m to=2.09m
 let supply = (-idd - iddl - load) * 1e6
 echo "supply_ua = $&supply"
 let vdd_ua = -idd * 1e6

@@ -27,8 +27,9 @@ XPARKIN park PARK_B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XPARK VDD park SNK VSS sg13_hv_nmos w=20u l=0.45u ng=2 m=1
 
 * well rail VHR, the higher of VDD and RET
-* RET above VDD by more than a threshold takes the rail
-XSELR VHR VDD RET VHR sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+* RET above VDD by more than a threshold takes the rail, wide so that VHR
+* follows the anodic step of RET within a few hundred ns
+XSELR VHR VDD RET VHR sg13_hv_pmos w=8u l=0.45u ng=1 m=1
 * RET well below VDD gives the rail back to VDD
 XSELV VHR RET VDD VHR sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 * The clamp ties VHR to VDD outside the anodic phase, so the SWP_R shifter's
@@ -42,7 +43,7 @@ XHOLDN2 hold anodic_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 * weak loads, L 1u, ratioed against the pull-downs
 XHOLDP1 hold hold_b VHR VHR sg13_hv_pmos w=0.45u l=1u ng=1 m=1
 XHOLDP2 hold_b hold VHR VHR sg13_hv_pmos w=0.45u l=1u ng=1 m=1
-* rail decoupling, 2.4 pF
-XCHR VHR VSS cap_cmim w=40u l=40u
+* rail decoupling, 0.6 pF, small so that the rail can follow RET
+XCHR VHR VSS cap_cmim w=20u l=20u
 
 .ends celbal_bridge

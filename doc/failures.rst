@@ -1,0 +1,58 @@
+Design failures
+===============
+
+Each entry is a failure met while the channel was built, with its cause and the fix. They are kept so that the same trap is not met twice.
+
+Circuits
+--------
+
+Kit devices instantiated with M
+   ngspice stopped with "could not find a valid modelname". The kit's MOS devices, resistors and capacitors are subcircuits, so every device line must start with X.
+
+Leg drains tied to the leg gates
+   The sink carried almost no current and X sat at 1.28 V. The internal nodes ``legdn`` and ``legup`` had the names of the ports LEGDN and LEGUP, and SPICE ignores case, so the leg drains were tied to the gate lines. The internal nodes are now ``drain_dn`` and ``drain_up``.
+
+Sink input cascode bias too high
+   Y sat at 0.53 V instead of about 0.25 V. The VCP pMOS diode was too weak and the VCASN nMOS diode too strong. They were resized (0.5u/4u and 1.45u/8u), which puts Y at 0.24 V.
+
+Poly resistor body at VSS
+   The poly resistor between IREF and VBP gave model warnings on its maximum voltage. Its body terminal now goes to VDD.
+
+Well rail of the return switch left floating below VDD
+   In the first loop runs the residual settled near +10 mV whatever the loop did, and about 6 nC a period bypassed the sink. The well rail VHR of SWP_R and the park switch was held only by a two-transistor selector, which leaves it floating while RET is within a threshold of VDD. The switching charge of the shifters on that rail pulled it about 0.5 V below VDD, so SWP_R and the park switch conducted during both phases. The park switch is now an nMOS follower on VDD, which needs no well rail, and a clamp ties VHR to VDD outside the anodic phase.
+
+Reverse leakage of SWP_R at fast_hot
+   At fast_hot and 1 kOhm the charge through the off switches reached 0.116 mV of residual a period against the 0.1 mV of design review DR5. RET rides about 0.3 V above VDD in the anodic phase, inside the selector's dead zone, so SWP_R leaks in subthreshold. SWP_R went from W 80u L 0.45u to W 60u L 0.6u, which keeps it at 150 Ohm at slow_cold and brings the figure to 0.061 mV.
+
+Bench errors
+------------
+
+VMID and IREF fixed while VDD ramped
+   The first powerup runs showed 100 to 135 uA out of VMID. The bench held VMID, the thresholds and the IREF current at their final values while VDD was still at 0 V, and it measured over the whole run, including the first SWH closure after reset. The references now ramp with VDD, and the VMID current is taken while RST_N is low.
+
+Operating point failures in the DNL loop
+   With the bridge in the load path, the operating point failed at slow_cold in fullscale and compliance, and the DNL loop went on past the failed points and reported 3.5e6 LSB. A ``.nodeset`` on IREF and on the bridge's well rail fixes the operating point, and every code now starts from a marker value, so a failed point leaves no figure.
+
+Measurement
+-----------
+
+Last strobe missed
+   The residual measurement counted only strobe pulses that had ended, so a run that stopped while the fifteenth strobe was high gave 14 periods. Rising edges are now found directly, and a test case ends during a strobe.
+
+Parameters in control-section measures
+   ``meas`` in a ``.control`` block cannot read a ``.param``, so the power bench's averages failed. They are ``.meas`` lines in the netlist now, which take parameters.
+
+Simulator
+---------
+
+Loop run of 20 minutes
+   The first loop run took about 20 minutes of CPU. XSPICE lowers trtol to 1 whenever A devices are present, the deck had reltol 1e-4, and the step was capped at 200 ns. With ``set xtrtol=7``, the default reltol and a 2 us cap, a loop run takes about 5 minutes.
+
+Sequencer
+---------
+
+Bench stuck at X
+   The self-checking bench declared ``rst_n`` with an initial 0, so there was never a falling edge and the reset never ran. It now starts at 1 and falls after time 0.
+
+Enum assignment
+   Icarus refused a conditional expression assigned to an enum without a cast. The assignment is an if/else.
