@@ -115,7 +115,7 @@ let vp = vmid_v + (middle + 2e-3) / 2
 let vn = vmid_v - (middle + 2e-3) / 2
 alter vinp dc = $&vp
 alter vinn dc = $&vn
-tran 20n 20.05u
+tran 200n 20.05u
 let hold_high = v(out)[length(v(out)) - 1]
 destroy
 

@@ -27,7 +27,8 @@ Rddl vddl_src vddl 0.5
 Iexc_c work 0 PULSE(0 {unit_excess*max(excess,0)} {first_cathodic} 10n 10n {5*clock} {period})
 Iexc_a ret 0 PULSE(0 {unit_excess*max(-excess,0)} {first_anodic} 10n 10n {5*clock} {period})
 
-.option method=gear
+* reltol 5e-4: at 1e-3 one run in five stopped with a timestep too small at a strobe edge
+.option method=gear reltol=5e-4
 .ic v(mid)={vdd/2+start} v(ret)={vdd/2} v(work)={vdd/2+start}
 
 .control

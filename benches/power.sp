@@ -15,7 +15,8 @@ Rddl vddl_src vddl 0.5
 .param ref_init=1 ref_start=1n ref_ramp=1n rs=1000
 .include benches/channel_drive.inc
 
-.option method=gear
+* reltol 5e-4: at 1e-3 one run in five stopped with a timestep too small at a strobe edge
+.option method=gear reltol=5e-4
 .ic v(mid)={vdd/2} v(ret)={vdd/2} v(work)={vdd/2}
 
 .control

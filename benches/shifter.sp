@@ -20,21 +20,21 @@ RIN in_src in 1k
 VSAFE safe_src 0 pwl(0 0 7u 0 {7u+tr} {vdd} 10u {vdd} {10u+tr} 0)
 RSAFE safe_src safe 1k
 
-* shifter under test with its bridge switch loads
+* shifter under test with its bridge switch loads, pMOS source on the rail
 XUP in vddl vdd vss safe out outb celbal_level_up
-XLOADP 0 outb 0 vdd sg13_hv_pmos w=60u l=0.45u ng=4 m=1
+XLOADP vdd outb vdd vdd sg13_hv_pmos w=60u l=0.45u ng=4 m=1
 XLOADN 0 out 0 0 sg13_hv_nmos w=30u l=0.45u ng=2 m=1
 
 * shifter on the rail 0.8 V above VDD, SAFE at VDD level
 XUPR in vddl vrail vss safe outr outbr celbal_level_up
-XLOADPR 0 outbr 0 vrail sg13_hv_pmos w=60u l=0.45u ng=4 m=1
+XLOADPR vrail outbr vrail vrail sg13_hv_pmos w=60u l=0.45u ng=4 m=1
 XLOADNR 0 outr 0 0 sg13_hv_nmos w=30u l=0.45u ng=2 m=1
 
 * shifter with VDDL down and SAFE high
 VIN0 in0 0 0
 VSAFE0 safe0 0 {vdd}
 XUP0 in0 0 vdd vss safe0 out0 outb0 celbal_level_up
-XLOADP0 0 outb0 0 vdd sg13_hv_pmos w=60u l=0.45u ng=4 m=1
+XLOADP0 vdd outb0 vdd vdd sg13_hv_pmos w=60u l=0.45u ng=4 m=1
 XLOADN0 0 out0 0 0 sg13_hv_nmos w=30u l=0.45u ng=2 m=1
 
 * monitor with VDDL ramped from 0 over 10 us
@@ -48,7 +48,7 @@ VDDR vddr 0 pwl(0 0 1u 0 2u {vdd})
 XMONR 0 vddr vss safe_r celbal_vddl_monitor
 XMONRLOAD safe_r 0 celbal_safe_load
 XUPP 0 0 vddr vss safe_r outp outbp celbal_level_up
-XLOADPP 0 outbp 0 vddr sg13_hv_pmos w=60u l=0.45u ng=4 m=1
+XLOADPP vddr outbp vddr vddr sg13_hv_pmos w=60u l=0.45u ng=4 m=1
 XLOADNP 0 outp 0 0 sg13_hv_nmos w=30u l=0.45u ng=2 m=1
 
 * the same with VDD ramped in 100 us
@@ -56,7 +56,7 @@ VDDS vdds 0 pwl(0 0 1u 0 101u {vdd})
 XMONS 0 vdds vss safe_s celbal_vddl_monitor
 XMONSLOAD safe_s 0 celbal_safe_load
 XUPS 0 0 vdds vss safe_s outs outbs celbal_level_up
-XLOADPS 0 outbs 0 vdds sg13_hv_pmos w=60u l=0.45u ng=4 m=1
+XLOADPS vdds outbs vdds vdds sg13_hv_pmos w=60u l=0.45u ng=4 m=1
 XLOADNS 0 outs 0 0 sg13_hv_nmos w=30u l=0.45u ng=2 m=1
 
 * SAFE gates of 16 up shifters, as gate capacitance of their input devices
@@ -85,6 +85,10 @@ meas tran t_in_dn when v(in)=$&half_l fall=1
 meas tran t_out_dn when v(out)=$&half fall=1
 let delay_up_ns = (t_out_up - t_in_up) * 1e9
 let delay_down_ns = (t_out_dn - t_in_dn) * 1e9
+meas tran t_outb_dn when v(outb)=$&half fall=1
+meas tran t_outb_up when v(outb)=$&half rise=1
+let delay_outb_down_ns = (t_outb_dn - t_in_up) * 1e9
+let delay_outb_up_ns = (t_outb_up - t_in_dn) * 1e9
 meas tran t_outr_up when v(outr)=$&half_r rise=1
 meas tran t_outr_dn when v(outr)=$&half_r fall=1
 let delay_rail_up_ns = (t_outr_up - t_in_up) * 1e9
@@ -126,6 +130,8 @@ let static_rail_na = -irail_safe * 1e9
 
 echo "delay_up_ns = $&delay_up_ns"
 echo "delay_down_ns = $&delay_down_ns"
+echo "delay_outb_down_ns = $&delay_outb_down_ns"
+echo "delay_outb_up_ns = $&delay_outb_up_ns"
 echo "delay_rail_up_ns = $&delay_rail_up_ns"
 echo "delay_rail_down_ns = $&delay_rail_down_ns"
 echo "monitor_release_v = $&monitor_release_v"
