@@ -17,9 +17,6 @@ VSS vss 0 0
 IREF iref 0 2u
 XBIAS vdd vss iref vbp vcp vcasn iamp icmph icmpl celbal_bias
 
-* tail current through a 0 V probe into the comparator
-VPROBE icmph ibias 0
-
 * sink amplifier tail, one pMOS input with its gate at VSS
 XAMPLOAD vss vss iamp vdd sg13_hv_pmos w=8u l=1u ng=1 m=1
 
@@ -42,7 +39,7 @@ VSAFE safe 0 0
 XSTB stb_l vddl vdd vss safe strobe strobe_b celbal_level_up
 
 * comparator under test
-XDUT vdd vss ibias inp inn strobe out outb celbal_comparator
+XDUT vdd vss icmph inp inn strobe out outb celbal_comparator
 
 * next stages: down shifters into standard-cell buffers
 XDNP out vddl vss cmp celbal_level_down
@@ -56,7 +53,7 @@ XBUFN cmpb_buf cmpb vddl vss sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(out) v(xdut.da) v(xdut.db) v(ibias) i(VPROBE)
+save v(out) v(xdut.da) v(xdut.db) v(icmph) @n.xdut.xminp.nsg13_hv_pmos[ids] @n.xdut.xminn.nsg13_hv_pmos[ids]
 
 * keep the search state in the constants plot, visible from every run
 setplot const
@@ -106,8 +103,8 @@ alter vinp dc = $&vp
 alter vinn dc = $&vn
 op
 let diff_low = v(xdut.db) - v(xdut.da)
-let tail_ua = i(VPROBE) * 1e6
-let tail_headroom_v = vdd_v - v(ibias)
+let tail_ua = (abs(@n.xdut.xminp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xminn.nsg13_hv_pmos[ids])) * 1e6
+let tail_headroom_v = vdd_v - v(icmph)
 destroy
 
 * hold a decision for 20 us just above the trip point

@@ -33,7 +33,7 @@ Iexc_a ret 0 PULSE(0 {unit_excess*max(-excess,0)} {first_anodic} 10n 10n {5*cloc
 
 .control
 set num_threads=1
-* XSPICE drops trtol to 1 by default, which triples the run time for no gain in the residual
+* XSPICE drops trtol to 1 when A devices are present; the analog default of 7 runs about 1.5 times faster
 set xtrtol=7
 save time v(work) v(ret) v(x1.vhr) i(vsense) v(x1.strobe) v(x1.swn_w) v(x1.swn_r)
 + @n.x1.xbridge.xswpr.nsg13_hv_pmos[ide] @n.x1.xbridge.xswpw.nsg13_hv_pmos[ide]

@@ -21,7 +21,7 @@ Rddl vddl_src vddl 0.5
 
 .control
 set num_threads=1
-* XSPICE drops trtol to 1 by default, which triples the run time for no gain in the residual
+* XSPICE drops trtol to 1 when A devices are present; the analog default of 7 runs about 1.5 times faster
 set xtrtol=7
 save time v(work) v(ret) i(vsense) i(vdd) i(vddl) v(x1.strobe) v(x1.swn_w) v(x1.swn_r)
 tran 100n 2.11m 0 1u

@@ -24,18 +24,18 @@ Rddl vddl_src vddl 0.5
 .option method=gear reltol=1e-4
 .ic v(mid)=0 v(ret)=0 v(work)=0
 
-* VMID current while RST_N holds every switch open
-.meas tran vmid_peak_a max par('abs(i(vmid))') from=0 to={release}
-
 .control
 set num_threads=1
-* XSPICE drops trtol to 1 by default, which triples the run time for no gain in the residual
+* XSPICE drops trtol to 1 when A devices are present; the analog default of 7 runs about 1.5 times faster
 set xtrtol=7
 save time i(vsense) i(vmid)
 tran 100n 800u 0 1u uic
 let charge = integ(i(vsense))
 let charge_nc = vecmax(abs(charge)) * 1e9
-let vmid_peak_ua = vmid_peak_a * 1e6
+* VMID current while RST_N holds every switch open, up to the release at 615 us
+let imid = abs(i(vmid))
+meas tran vmid_peak max imid from=0 to=615u
+let vmid_peak_ua = vmid_peak * 1e6
 echo "charge_nc = $&charge_nc"
 echo "vmid_peak_ua = $&vmid_peak_ua"
 .endc

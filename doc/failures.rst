@@ -39,14 +39,14 @@ Measurement
 Last strobe missed
    The residual measurement counted only strobe pulses that had ended, so a run that stopped while the fifteenth strobe was high gave 14 periods. Rising edges are now found directly, and a test case ends during a strobe.
 
-Parameters in control-section measures
-   ``meas`` in a ``.control`` block cannot read a ``.param``, so the power bench's averages failed. They are ``.meas`` lines in the netlist now, which take parameters.
+Parameters in measures
+   ``meas`` in a ``.control`` block cannot read a ``.param``, and a ``.meas`` with ``par()`` builds a hidden source whose node the bench's ``save`` list leaves out. The power and powerup benches' measures failed both ways. They now use ``meas`` in the control block with the window's times written out beside a comment.
 
 Simulator
 ---------
 
 Loop run of 20 minutes
-   The first loop run took about 20 minutes of CPU. XSPICE lowers trtol to 1 whenever A devices are present, the deck had reltol 1e-4, and the step was capped at 200 ns. With ``set xtrtol=7``, the default reltol and a 2 us cap, a loop run takes about 5 minutes.
+   The first loop run took about 20 minutes of CPU. XSPICE lowers trtol to 1 whenever A devices are present, the deck had reltol 1e-4, and the step was capped at 200 ns. On the first 200 us at tt, reltol 1e-3 ran 2.5 times faster than 1e-4 and ``set xtrtol=7`` another 1.5 times. With xtrtol 7, reltol 5e-4 and a 2 us cap, a loop run takes about 8 minutes at tt.
 
 Sequencer
 ---------
