@@ -60,8 +60,9 @@ def read_waves(path, required=REQUIRED):
     time = columns["time"]
     if len(time) < 2:
         raise WaveError("{}: fewer than two time points".format(path))
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise WaveError("{}: time does not increase".format(path))
+    # ngspice may write a breakpoint twice, so equal times are kept
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise WaveError("{}: time goes backwards".format(path))
     return columns
 
 

@@ -39,6 +39,9 @@ Measurement
 Last strobe missed
    The residual measurement counted only strobe pulses that had ended, so a run that stopped while the fifteenth strobe was high gave 14 periods. Rising edges are now found directly, and a test case ends during a strobe.
 
+Breakpoint written twice
+   The reference loop run with a 200 ns cap wrote one time point twice, and the residual measurement refused the file because time did not increase. Equal times are now accepted and only a time that goes backwards is an error, with a test case of each.
+
 Parameters in measures
    ``meas`` in a ``.control`` block cannot read a ``.param``, and a ``.meas`` with ``par()`` builds a hidden source whose node the bench's ``save`` list leaves out. The power and powerup benches' measures failed both ways. They now use ``meas`` in the control block with the window's times written out beside a comment.
 
@@ -46,7 +49,7 @@ Simulator
 ---------
 
 Loop run of 20 minutes
-   The first loop run took about 20 minutes of CPU. XSPICE lowers trtol to 1 whenever A devices are present, the deck had reltol 1e-4, and the step was capped at 200 ns. On the first 200 us at tt, reltol 1e-3 ran 2.5 times faster than 1e-4 and ``set xtrtol=7`` another 1.5 times. With xtrtol 7, reltol 5e-4 and a 2 us cap, a loop run takes about 8 minutes at tt.
+   The first loop run took about 20 minutes of CPU. XSPICE lowers trtol to 1 whenever A devices are present, the deck had reltol 1e-4, and the step was capped at 200 ns. On the first 200 us at tt, reltol 1e-3 ran 2.5 times faster than 1e-4 and ``set xtrtol=7`` another 1.5 times. With xtrtol 7, reltol 5e-4 and a 2 us cap, a loop run takes about 8 minutes at tt. A reference run at tt (excess 1, 1 kOhm) with reltol 1e-4, trtol 1 and a 200 ns cap took 25 minutes and gave the same residual within 1 uV in each of the 15 periods.
 
 Sequencer
 ---------

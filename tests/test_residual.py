@@ -74,6 +74,7 @@ def test_main_fails_on_a_wrong_period_count(capsys, monkeypatch):
     ("no_strobe_column.dat", "missing columns strobe"),
     ("garbled.dat", "not a number"),
     ("truncated.dat", "fields where the header has"),
+    ("backwards_time.dat", "time goes backwards"),
 ])
 def test_bad_input_fails_clearly(name, message, capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
@@ -105,3 +106,11 @@ def test_off_switch_columns_are_required_when_asked(capsys, monkeypatch):
 def test_last_strobe_counts_when_the_run_ends_during_it():
     values = [record["residual"] for record in records("open_strobe.dat")]
     assert values == pytest.approx([-12e-3, 21e-3], abs=1e-6)
+
+
+def test_a_breakpoint_written_twice_changes_nothing():
+    plain = records("balanced.dat")
+    repeated = records("repeated_time.dat")
+    for first, second in zip(plain, repeated):
+        assert second["residual"] == pytest.approx(first["residual"], abs=1e-9)
+        assert second["anodic"] == pytest.approx(first["anodic"], rel=1e-9)
