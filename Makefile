@@ -42,8 +42,10 @@ check: gmid rtl
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/celbal.toml
 
-loop:
+# main job: the loop at typical, then the residual of every period
+loop: rtl
 	signoff sim signoff/celbal.toml loop --corner tt
+	for log in $(BUILD)/signoff/celbal.sim.loop/spec/loop/*/post.log; do echo "== $$log"; cat $$log; done
 
 clean:
 	rm -rf $(BUILD)

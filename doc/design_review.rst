@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by reading and arithmetic and ran no simulation. A second reading of the plan added one case (DR10). Each finding below names the test or run that covers it now, or the part that will.
+The channel plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by reading and arithmetic and ran no simulation. A second reading of the plan added one case (DR10). Each finding below names the test or run that covers it, with its worst figure from the CI run recorded in the README.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - VDD comes up before VDDL. Each up shifter sees both inputs low and its latch settles on mismatch, so SWP_R with SWH can short VDD to VMID, SWP_W with SWH can charge Cdl to +1.65 V, and SWP_R, SWN_W and the DAC can drive DC cathodic current until the sink runs out of headroom. RST_N cannot act while VDDL is down.
      - high
      - ``celbal_vddl_monitor`` asserts SAFE on every up shifter while VDDL is below about 0.8 V. SAFE forces every switch, the park, the DAC and the strobe off until VDDL is up and RST_N has acted.
-     - powerup bench, both supply orders with RST_N low and then released. Project rows ``powerup_charge`` (electrode charge at most 0.25 nC) and ``powerup_vmid`` (peak VMID current).
+     - powerup bench, both supply orders with RST_N low and then released. Project rows ``powerup_charge`` (at most 0.25 nC, 0.52 pC at worst) and ``powerup_vmid`` (at most 20 uA, 0.26 nA at worst).
    * - DR2
      - RST_N, STIM_EN or CODE changes in the gap after a cathodic phase, so no anodic phase follows or it carries another code (31 to 1 leaves 0.51 V). The next anodic phase at 1 kOhm then lifts RET about 0.76 V above VDD.
      - medium
@@ -31,34 +31,34 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - The model-agreement row in the nominal state. Test mode reaches only raise and lower, and with no excess the nominal change is about 0.14 mV a period against a model figure of 0.
      - medium
      - All three states run with the 1% cathodic excess (nominal with BAL_EN low, raise and lower in test mode). The model includes Rf and the bridge's measured charge error.
-     - model bench and ``model_agreement`` row (not built yet, listed as pending).
+     - model bench and ``model_agreement`` row, 0.07% at tt.
    * - DR5
      - Anodic phase at Rs 1 kOhm. RET sits about 0.26 V above VDD for half the phase, so the off switches to VDD can conduct backwards.
      - medium
      - SWH is an nMOS switch with no well on RET. The park switch is an nMOS follower, so SNK above VDD finds no junction. SWP_R sits in a well rail VHR that follows RET above VDD.
-     - loop bench at every corner prints the charge through the off switches a period. Project row ``offswitch`` holds it under 0.1 mV of residual.
+     - loop bench at every corner prints the charge through the off switches a period. Project row ``offswitch`` holds it under 0.1 mV of residual (0.068 mV at worst, slow_cold).
    * - DR6
      - At code 1 the output cascode carries 8 uA and its gm falls about 12 times, so the X pole drops near the loop's unity gain and the phase margin falls to about 32 deg.
      - high
      - A compensation capacitor at the amplifier output, sized at code 1 and fast_hot.
-     - stability bench at codes 1 and 31, every corner (row ``sink_stability``).
+     - stability bench at codes 1 and 31, every corner (row ``sink_stability``, 72.5 deg at worst, code 1 at fast_hot).
    * - DR7
      - The offset row takes the mean plus 3 sample sigmas of 30 seeds. With a 2.5 mV sigma the 8 mV stretch fails in about 41% of draws.
      - medium
      - Budget the mean plus 3 x 1.21 sigma, with large pMOS input devices.
-     - comparator bench over 30 seeds at every corner (rows ``comparator_offset`` and its stretch row).
+     - comparator bench over 30 seeds at every corner (rows ``comparator_offset`` and its stretch row, 2.87 mV at worst).
    * - DR8
      - About 150 mismatch runs queue ahead of the 12 loop runs, and an extracted loop run may take 3 to 12 minutes, so CI can pass 30 minutes.
      - medium
      - Time one loop run at tt and slow_cold first. The comparator bench is a bisection in one run, only measured nodes are saved, and the loop rows come first in the configuration.
-     - CPU time of the loop run and the wall time of CI, recorded in the README with their runs.
+     - run times recorded in the README. One loop run takes 452 to 889 s, over the 4 minute budget, and CI takes about 30 minutes.
    * - DR9
      - The plan's settling band with a 1% cathodic excess was -16 to -27 mV, while the residual really moves between -30.3 and -14.4 mV. The bound of 46.3 mV at the offset limit still holds.
      - low
      - Text corrected.
-     - loop bench prints the residual of every period.
+     - loop bench prints the residual of every period. At tt and 1 kOhm it moves between -14.8 and -30.1 mV.
    * - DR10
      - RST_N acts in the gap at code 31 and 1 kOhm and leaves -528 mV on Cdl. The next cathodic phase takes Cdl to -1.056 V, so in the anodic phase RET sits near VDD + 0.76 V. With its gate and well at VDD, SWP_R would conduct and discharge Cdl outside the sink's control.
      - high
      - The well and the off-level gate drive of SWP_R come from VHR, the higher of VDD and RET, and the park switch is an nMOS follower.
-     - restart run (bench ``restart``) from -528 mV at code 31, 1 kOhm, fast_hot. Project row ``restart_offswitch``.
+     - restart run (bench ``restart``) from -528 mV at code 31, 1 kOhm, fast_hot. Project row ``restart_offswitch``, 0.030 mV a period. RET still rides up to 0.5 V above the well rail for a moment at each anodic edge.

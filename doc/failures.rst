@@ -51,6 +51,12 @@ Simulator
 Loop run of 20 minutes
    The first loop run took about 20 minutes of CPU. XSPICE lowers trtol to 1 whenever A devices are present, the deck had reltol 1e-4, and the step was capped at 200 ns. On the first 200 us at tt, reltol 1e-3 ran 2.5 times faster than 1e-4 and ``set xtrtol=7`` another 1.5 times. With xtrtol 7, reltol 5e-4 and a 2 us cap, a loop run takes about 8 minutes at tt. A reference run at tt (excess 1, 1 kOhm) with reltol 1e-4, trtol 1 and a 200 ns cap took 25 minutes and gave the same residual within 1 uV in each of the 15 periods.
 
+Timestep too small at a strobe edge
+   At reltol 1e-3, three of about sixteen loop runs stopped with a timestep too small, each 10 ns after the strobe's falling edge while the comparator latches reset. The same deck ran through with reltol 5e-4, with xtrtol 3, or with the shifter's power-up capacitors removed, so the stop is numerical. The loop and power benches run at reltol 5e-4.
+
+Power-up run stopped at the monitor threshold
+   The powerup bench with VDD first stopped with a timestep too small as VDDL crossed about 0.77 V, where the VDDL monitor switches. Its sense node had almost no capacitance, so the ratioed inverter switched with a very high gain. The monitor now holds its sense node with a capacitor to VDD and its restoring node with one to VSS, which also sets the power-up state, and the run goes through at every corner.
+
 Sequencer
 ---------
 

@@ -19,29 +19,50 @@ The analog blocks are hand-written SPICE subcircuits on sg13_hv MOS (VDD 3.0 to 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `make check` (the test command that CI runs) in a clean clone at commit b53eb6c on 2026-12-20, through `signoff run signoff/celbal.toml`. All analog figures are from the schematic: no block is drawn yet, so the rows that the specification states after extraction are met on the schematic only and stay open for the layout.
+
+| Row | Limit | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| Full-scale current at code 31 | 223.2 to 272.8 uA | 248.31 uA | 248.21 uA | 248.47 uA | schematic |
+| Current droop, load 0 to 2.0 V at code 31 | at most 2% | | 0.0021% | | schematic |
+| DAC DNL, worst of 20 seeds | at most 0.5 LSB | 0.071 | 0.071 | 0.069 | schematic |
+| Comparator offset, mean + 3 sigma of 30 seeds | at most 15 mV (stretch 8) | 2.78 mV | 2.72 mV | 2.87 mV | schematic |
+| Residual, last 5 of 15 periods, worst of excess ±1% and Rs 1 and 5 kOhm | at most 50 mV | 29.5 mV | 29.6 mV | 29.8 mV | schematic, whole channel |
+| Supply current, 1 ms period at code 31, load excluded | at most 140 uA | 48.5 uA | | | schematic, whole channel |
+| Sink loop phase margin, worst of codes 1 and 31 | at least 45 deg | 73.4 deg | 74.7 deg | 72.5 deg | schematic |
+| Model against transistors, worst of three balance states | at most 10% | 0.07% | | | model and schematic |
+| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
+| Sequencer setup and hold slack, slow and fast corners, 5% derate | at least 0 | 5998.8 ns, 0.111 ns | | | routed, OpenSTA |
+| Route violations of the sequencer | 0 | 0 | | | routed |
+| Charge through the off switches a period (design review DR5) | at most 0.1 mV | 0.035 mV | 0.068 mV | 0.025 mV | schematic, whole channel |
+| Same after a reset left -528 mV on Cdl, 1 kOhm (DR10) | at most 0.1 mV | | | 0.030 mV | schematic, whole channel |
+| Electrode charge at power-up, either supply order (DR1) | at most 0.25 nC | 0.34 pC | 0.35 pC | 0.52 pC | schematic, whole channel |
+| VMID current at power-up with RST_N low (DR1) | at most 20 uA | 0.19 nA | 0.26 nA | 0.11 nA | schematic, whole channel |
+
+The last four rows are the project's own, from its design review. The loop bench prints the residual of every period. With a 1% cathodic excess at tt and 1 kOhm, the residual walks down by 5.1 mV a period, the LO comparator fires below -25 mV, and the raised anodic phase steps it up by 10.7 mV, so it moves between -14.7 and -30.1 mV.
+
+### Run time
+
+In the same run, one loop run (4.83 ms of the whole channel, one ngspice thread) took 542 to 578 s at tt, 835 to 889 s at slow_cold and 452 to 504 s at fast_hot, with nine simulations sharing eight cores. That is over the plan's budget of 4 minutes a loop run. The whole of `.ci/run` took 1786 s of wall time on eight cores, of which the specification rows took 1625 s and the planted faults 140 s.
 
 ## Set up and run
 
 You need a machine with the tools of this project's image: ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD-flow-scripts in `$FLOW_HOME`, the IHP SG13G2 PDK in `$PDK_ROOT`, and the sign-off command `signoff`. The `signoff` command is the project's sign-off tool and must be on your PATH. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending.
 
-Set up (Debian and PyPI packages, then the sequencer and the gm/ID tables):
+These two commands set up and run on a fresh machine, from the project's root:
 
 ```
-bash .ci/run        # the whole of CI: installs, builds, tests and signs off
+bash .ci/run     # install packages, build from source, pass the tests: pytest, then signoff run whole
+make loop        # the main job: the loop bench at tt, printing the residual of every period
 ```
 
-Run the main job, the charge-balance loop at the typical corner, which prints the residual of every period for each excess and Rs:
+`.ci/run` installs make from Debian and pytest from PyPI, rebuilds the gm/ID tables and the sequencer, and then runs `make check`, the test command. `make check` runs pytest on the measurement and the model, then `signoff run signoff/celbal.toml` whole, which takes about 30 minutes on eight cores. `make loop` runs the four loop cases at tt side by side, about 10 minutes.
 
-```
-make rtl && signoff sim signoff/celbal.toml loop --corner tt
-```
+## Open items
 
-Pass the tests (pytest, then `signoff run signoff/celbal.toml` whole):
+signoff/pending lists what is not built yet, and CI prints it with every run. The layout of `celbal_dac_array` and `celbal_out_mirror` is not drawn, so the full-scale, compliance and DNL rows, which the specification states after extraction, are met on the schematic only, and the planted layout fault waits for the layout. The datasheet, with the tester procedure of the test mode, is not written. Runs of each block's shortest bench at the crossings of the ranges have been made only in part. The shifters that run from VHR see up to VDD + 0.8 V across their gate oxide while RET is above VDD, which has not been checked against the kit's rating.
 
-```
-make check
-```
+Three planted faults are run by `signoff run` on copies of the project (tests/faults/): a digit swap in the sink mirror, which the fullscale row catches; a copied shifter input in the channel, which moves the model's agreement; and swapped decisions in the sequencer, which its testbench catches.
 
 ## Layout of the repository
 
