@@ -51,7 +51,7 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - About 150 mismatch runs queue ahead of the 12 loop runs, and an extracted loop run may take 3 to 12 minutes, so CI can pass 30 minutes.
      - medium
      - Time one loop run at tt and slow_cold first. The comparator bench is a bisection in one run, only measured nodes are saved, and the loop rows come first in the configuration.
-     - run times recorded in the README. One loop run takes 452 to 889 s, over the 4 minute budget, and CI takes about 30 minutes.
+     - run times recorded in the README. One loop run takes 468 to 893 s, over the 4 minute budget, and CI takes 37 minutes.
    * - DR9
      - The plan's settling band with a 1% cathodic excess was -16 to -27 mV, while the residual really moves between -30.3 and -14.4 mV. The bound of 46.3 mV at the offset limit still holds.
      - low

@@ -19,7 +19,7 @@ The analog blocks are hand-written SPICE subcircuits on sg13_hv MOS (VDD 3.0 to 
 
 ## Results
 
-Every figure below comes from one run of `make check` (the test command that CI runs) in a clean clone at commit b53eb6c on 2026-12-20, through `signoff run signoff/celbal.toml`. All analog figures are from the schematic: no block is drawn yet, so the rows that the specification states after extraction are met on the schematic only and stay open for the layout.
+Every figure below comes from one run of `make check` (the test command that CI runs) in a clean clone at commit 5401850 on 2026-12-20, through `signoff run signoff/celbal.toml`, which ended SIGNOFF PASS. The configuration is of kind models, which judges every row on the schematic, so that verdict does not cover the layout, which signoff/pending keeps open. All analog figures are from the schematic: no block is drawn yet, so the rows that the specification states after extraction are met on the schematic only and stay open for the layout.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ The last four rows are the project's own, from its design review. The loop bench
 
 ### Run time
 
-In the same run, one loop run (4.83 ms of the whole channel, one ngspice thread) took 542 to 578 s at tt, 835 to 889 s at slow_cold and 452 to 504 s at fast_hot, with nine simulations sharing eight cores. That is over the plan's budget of 4 minutes a loop run. The whole of `.ci/run` took 1786 s of wall time on eight cores, of which the specification rows took 1625 s and the planted faults 140 s.
+In the same run, one loop run (4.83 ms of the whole channel, one ngspice thread) took 468 to 489 s at tt, 837 to 893 s at slow_cold and 678 to 716 s at fast_hot, with eight or more simulations sharing eight cores. That is over the plan's budget of 4 minutes a loop run. The whole of `.ci/run` took 2235 s of wall time on eight cores, of which the specification rows took 1747 s and the planted faults 472 s, over the 30 minutes that CI aims at.
 
 ## Set up and run
 
@@ -56,11 +56,11 @@ bash .ci/run     # install packages, build from source, pass the tests: pytest, 
 make loop        # the main job: the loop bench at tt, printing the residual of every period
 ```
 
-`.ci/run` installs make from Debian and pytest from PyPI, rebuilds the gm/ID tables and the sequencer, and then runs `make check`, the test command. `make check` runs pytest on the measurement and the model, then `signoff run signoff/celbal.toml` whole, which takes about 30 minutes on eight cores. `make loop` runs the four loop cases at tt side by side, about 10 minutes.
+`.ci/run` installs make and patch from Debian and pytest from PyPI, prints signoff/pending, rebuilds the gm/ID tables and the sequencer, and then runs `make check`, the test command. `make check` runs pytest on the measurement and the model, then `signoff run signoff/celbal.toml` whole, which takes about 37 minutes on eight cores. `make loop` runs the four loop cases at tt side by side, about 10 minutes.
 
 ## Open items
 
-signoff/pending lists what is not built yet, and CI prints it with every run. The layout of `celbal_dac_array` and `celbal_out_mirror` is not drawn, so the full-scale, compliance and DNL rows, which the specification states after extraction, are met on the schematic only, and the planted layout fault waits for the layout. The datasheet, with the tester procedure of the test mode, is not written. Runs of each block's shortest bench at the crossings of the ranges have been made only in part. The shifters that run from VHR see up to VDD + 0.8 V across their gate oxide while RET is above VDD, which has not been checked against the kit's rating.
+signoff/pending lists what is not built yet, and CI prints it with every run. The layout of `celbal_dac_array` and `celbal_out_mirror` is not drawn, so the full-scale, compliance and DNL rows, which the specification states after extraction, are met on the schematic only, and the planted layout fault waits for the layout. The datasheet (doc/datasheet.rst) holds the residual curve, made by doc/plot_loop.py (it needs the packages of doc/requirements.txt), but no other curve yet. Runs of each block's shortest bench at the crossings of the ranges have been made only in part. The shifters that run from VHR see up to VDD + 0.8 V across their gate oxide while RET is above VDD, which has not been checked against the kit's rating.
 
 Three planted faults are run by `signoff run` on copies of the project (tests/faults/): a digit swap in the sink mirror, which the fullscale row catches; a copied shifter input in the channel, which moves the model's agreement; and swapped decisions in the sequencer, which its testbench catches.
 
@@ -77,7 +77,7 @@ Three planted faults are run by `signoff run` on copies of the project (tests/fa
 | flow/ | The stock OpenROAD flow on the sequencer |
 | signoff/ | The sign-off configuration, the locked rows and the pending list |
 | tests/ | pytest cases, written cases in tests/cases/, planted faults in tests/faults/ |
-| doc/ | Design review and design failures |
+| doc/ | Datasheet, design review, design failures, and the plot script with its picture |
 
 ## Documents
 
