@@ -18,6 +18,15 @@ Sink input cascode bias too high
 Poly resistor body at VSS
    The poly resistor between IREF and VBP gave model warnings on its maximum voltage. Its body terminal now goes to VDD.
 
+VDDL monitor released too high
+   With one pMOS load of W 0.45u L 8u (1.7 uA), the monitor released SAFE at VDDL 1.17 V at tt, above the lowest VDDL. Four such pMOS in series against an nMOS of W 0.7u L 2u put the release between 0.71 and 0.88 V over the corners, at 0.24 to 0.70 uA.
+
+Comparator tail out of headroom
+   With the input pair's wells on VDD, body effect put the tail node at 2.64 V at tt and left 0.66 V for the cascoded tail source. The wells now sit on the common source, which leaves 0.94 V at tt and 0.71 V at slow_cold.
+
+Shifter outputs on during a fast VDD ramp
+   With VDD ramped in 1 us and VDDL at 0, SAFE stayed low until VDD reached about 1.4 V, and OUTB of a shifter fell to 0.19 V at VDD 1.32 V, which would turn a bridge pMOS on. Small cap_cmim capacitors in the monitor and in each shifter now set the power-up state, so OUTB lags VDD by at most 0.018 V.
+
 Well rail of the return switch left floating below VDD
    In the first loop runs the residual settled near +10 mV whatever the loop did, and about 6 nC a period bypassed the sink. The well rail VHR of SWP_R and the park switch was held only by a two-transistor selector, which leaves it floating while RET is within a threshold of VDD. The switching charge of the shifters on that rail pulled it about 0.5 V below VDD, so SWP_R and the park switch conducted during both phases. The park switch is now an nMOS follower on VDD, which needs no well rail, and a clamp ties VHR to VDD outside the anodic phase.
 
@@ -65,3 +74,6 @@ Bench stuck at X
 
 Enum assignment
    Icarus refused a conditional expression assigned to an enum without a cast. The assignment is an if/else.
+
+Slack by corner
+   The flow's timing script called a per-corner slack command that OpenSTA 3.1 does not have. It uses ``worst_slack -max`` and ``-min`` with ``-corner`` now.
