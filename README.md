@@ -43,7 +43,7 @@ The last four rows are the project's own, from its design review. The loop bench
 
 ### Run time
 
-In the same run, one loop run (4.83 ms of the whole channel, one ngspice thread) took 468 to 489 s at tt, 837 to 893 s at slow_cold and 678 to 716 s at fast_hot, with eight or more simulations sharing eight cores. That is over the plan's budget of 4 minutes a loop run. The whole of `.ci/run` took 2235 s of wall time on eight cores, of which the specification rows took 1747 s and the planted faults 472 s, over the 30 minutes that CI aims at.
+In the same run, one loop run (4.83 ms of the whole channel, one ngspice thread) took 468 to 489 s at tt, 837 to 893 s at slow_cold and 678 to 716 s at fast_hot, with eight or more simulations sharing eight cores. A run uses one thread, so its wall time is close to its CPU time. A separate `signoff sim signoff/celbal.toml loop --corner tt` of the same netlists took 1867 s of user CPU time for its four runs, 467 s a run. That is over the plan's budget of 4 minutes a loop run. The whole of `.ci/run` took 2235 s of wall time on eight cores, of which the specification rows took 1747 s and the planted faults 472 s, over the 30 minutes that CI aims at.
 
 ## Set up and run
 
