@@ -66,33 +66,31 @@ def read_waves(path, required=REQUIRED):
     return columns
 
 
+def crossing(time, logic, index, threshold):
+    """Interpolated time where logic passes threshold between points index - 1 and index."""
+    low, high = logic[index - 1], logic[index]
+    share = (threshold - low) / (high - low)
+    return time[index - 1] + share * (time[index] - time[index - 1])
+
+
 def windows(time, logic, threshold):
-    """Intervals (start, end) where a logic signal is above threshold, with crossings interpolated."""
+    """Intervals (start, end) where a logic signal is above threshold; one still open at the end is left out."""
     spans = []
     start = time[0] if logic[0] > threshold else None
     for index in range(1, len(time)):
-        low, high = logic[index - 1], logic[index]
-        if (low > threshold) == (high > threshold):
+        if (logic[index - 1] > threshold) == (logic[index] > threshold):
             continue
-        share = (threshold - low) / (high - low)
-        crossing = time[index - 1] + share * (time[index] - time[index - 1])
-        if high > threshold:
-            start = crossing
+        if logic[index] > threshold:
+            start = crossing(time, logic, index, threshold)
         else:
-            spans.append((start, crossing))
-            start = None
+            spans.append((start, crossing(time, logic, index, threshold)))
     return spans
 
 
 def rising_edges(time, logic, threshold):
     """Times where a logic signal rises through threshold, including a last one still high at the end."""
-    edges = []
-    for index in range(1, len(time)):
-        low, high = logic[index - 1], logic[index]
-        if low <= threshold < high:
-            share = (threshold - low) / (high - low)
-            edges.append(time[index - 1] + share * (time[index] - time[index - 1]))
-    return edges
+    return [crossing(time, logic, index, threshold) for index in range(1, len(time))
+            if logic[index - 1] <= threshold < logic[index]]
 
 
 def sample(time, values, at):
@@ -149,8 +147,8 @@ def measure(waves, threshold):
     cathodic phase.
     """
     time = waves["time"]
-    cathodic = [span for span in windows(time, waves["cathodic"], threshold) if span[0] is not None]
-    anodic = [span for span in windows(time, waves["anodic"], threshold) if span[0] is not None]
+    cathodic = windows(time, waves["cathodic"], threshold)
+    anodic = windows(time, waves["anodic"], threshold)
     strobes = rising_edges(time, waves["strobe"], threshold)
     current = waves["ielec"]
     records = []
