@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 BUILD := build
 CORNERS := tt ss ff
 
-.PHONY: all gmid sizes rtl logic-bench flow test signoff check loop clean
+.PHONY: all gmid sizes rtl logic-bench flow layout test signoff check loop clean
 
 all: rtl
 
@@ -30,6 +30,15 @@ logic-bench:
 
 flow:
 	bash flow/run.sh
+
+# drawn cells, one gdstk script a cell
+LAYOUT_CELLS := celbal_dac_array celbal_out_mirror
+
+layout: $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/%.gds: layout/%.py
+	mkdir -p $(BUILD)/gds
+	$(PYTHON) layout/$*.py $@
 
 test:
 	$(PYTHON) -m pytest -q tests
