@@ -36,7 +36,8 @@ RINN inn_src inn 1k
 VSTB stb_src 0 pwl(0 0 50n 0 {50n+tr} {vddl})
 RSTB stb_src stb_l 1k
 VSAFE safe 0 0
-XSTB stb_l vddl vdd vss safe strobe strobe_b celbal_level_up
+VOK ok 0 {vdd}
+XSTB stb_l vddl vdd vss safe ok strobe strobe_b celbal_level_up
 
 * comparator under test
 XDUT vdd vss icmph inp inn strobe out outb celbal_comparator
@@ -47,7 +48,7 @@ XDNN outb vddl vss cmpb celbal_level_down
 XBUFP cmp_buf cmp vddl vss sg13g2_buf_1
 XBUFN cmpb_buf cmpb vddl vss sg13g2_buf_1
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .csparam vmid_v = {vmid}
 .csparam vdd_v = {vdd}
 

@@ -19,49 +19,53 @@ RIN in_src in 1k
 * SAFE raised at 7 us with IN high, released at 10 us
 VSAFE safe_src 0 pwl(0 0 7u 0 {7u+tr} {vdd} 10u {vdd} {10u+tr} 0)
 RSAFE safe_src safe 1k
+VOK ok_src 0 pwl(0 {vdd} 7u {vdd} {7u+tr} 0 10u 0 {10u+tr} {vdd})
+ROK ok_src ok 1k
 
 * shifter under test with its bridge switch loads, pMOS source on the rail
-XUP in vddl vdd vss safe out outb celbal_level_up
+XUP in vddl vdd vss safe ok out outb celbal_level_up
 XLOADP vdd outb vdd vdd sg13_hv_pmos w=60u l=0.45u ng=4 m=1
 XLOADN 0 out 0 0 sg13_hv_nmos w=30u l=0.45u ng=2 m=1
 
 * shifter on the rail 0.8 V above VDD, SAFE at VDD level
-XUPR in vddl vrail vss safe outr outbr celbal_level_up
+XUPR in vddl vrail vss safe ok outr outbr celbal_level_up
 XLOADPR vrail outbr vrail vrail sg13_hv_pmos w=60u l=0.45u ng=4 m=1
 XLOADNR 0 outr 0 0 sg13_hv_nmos w=30u l=0.45u ng=2 m=1
 
 * shifter with VDDL down and SAFE high
 VIN0 in0 0 0
 VSAFE0 safe0 0 {vdd}
-XUP0 in0 0 vdd vss safe0 out0 outb0 celbal_level_up
+VOK0 ok0 0 0
+XUP0 in0 0 vdd vss safe0 ok0 out0 outb0 celbal_level_up
 XLOADP0 vdd outb0 vdd vdd sg13_hv_pmos w=60u l=0.45u ng=4 m=1
 XLOADN0 0 out0 0 0 sg13_hv_nmos w=30u l=0.45u ng=2 m=1
 
 * monitor with VDDL ramped from 0 over 10 us
 VMON vmon 0 pwl(0 0 10u {vddl})
 VDDM vddm 0 {vdd}
-XMON vmon vddm vss safe_mon celbal_vddl_monitor
-XMONLOAD safe_mon 0 celbal_safe_load
+XMON vmon vddm vss safe_mon ok_mon celbal_vddl_monitor
+XMONLOAD safe_mon ok_mon 0 celbal_safe_load
 
 * power-up with VDDL down, monitor drives SAFE: VDD ramped in 1 us
 VDDR vddr 0 pwl(0 0 1u 0 2u {vdd})
-XMONR 0 vddr vss safe_r celbal_vddl_monitor
-XMONRLOAD safe_r 0 celbal_safe_load
-XUPP 0 0 vddr vss safe_r outp outbp celbal_level_up
+XMONR 0 vddr vss safe_r ok_r celbal_vddl_monitor
+XMONRLOAD safe_r ok_r 0 celbal_safe_load
+XUPP 0 0 vddr vss safe_r ok_r outp outbp celbal_level_up
 XLOADPP vddr outbp vddr vddr sg13_hv_pmos w=60u l=0.45u ng=4 m=1
 XLOADNP 0 outp 0 0 sg13_hv_nmos w=30u l=0.45u ng=2 m=1
 
 * the same with VDD ramped in 100 us
 VDDS vdds 0 pwl(0 0 1u 0 101u {vdd})
-XMONS 0 vdds vss safe_s celbal_vddl_monitor
-XMONSLOAD safe_s 0 celbal_safe_load
-XUPS 0 0 vdds vss safe_s outs outbs celbal_level_up
+XMONS 0 vdds vss safe_s ok_s celbal_vddl_monitor
+XMONSLOAD safe_s ok_s 0 celbal_safe_load
+XUPS 0 0 vdds vss safe_s ok_s outs outbs celbal_level_up
 XLOADPS vdds outbs vdds vdds sg13_hv_pmos w=60u l=0.45u ng=4 m=1
 XLOADNS 0 outs 0 0 sg13_hv_nmos w=30u l=0.45u ng=2 m=1
 
-* SAFE gates of 16 up shifters, as gate capacitance of their input devices
-.subckt celbal_safe_load SAFE VSS
-XMG VSS SAFE VSS VSS sg13_hv_nmos w=7u l=0.45u ng=1 m=16
+* SAFE and OK gates of 16 up shifters, as gate capacitance
+.subckt celbal_safe_load SAFE OK VSS
+XMG VSS SAFE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=16
+XMOK VSS OK VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=16
 .ends celbal_safe_load
 
 .option method=gear reltol=1e-4

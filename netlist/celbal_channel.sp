@@ -20,25 +20,25 @@ Xlogic VDDL VSS CLK RST_N STIM_EN BAL_EN TEST_EN TEST_LEG CODE0 CODE1 CODE2 CODE
 + swp_w swp_r swn_w swn_r swh park dac_on d0 d1 d2 d3 d4 leg_up leg_dn strobe celbal_logic
 
 * power-up guard
-Xmonitor VDDL VDD VSS safe celbal_vddl_monitor
+Xmonitor VDDL VDD VSS safe ok celbal_vddl_monitor
 
 * up shifters
 * SWP_R has its gate and well on VHR, so its shifter runs from VHR
-Xup_swpw swp_w VDDL VDD VSS safe swpw_h swpw_b celbal_level_up
-Xup_swpr swp_r VDDL vhr VSS safe swpr_h swpr_b celbal_level_up
-Xup_swnw swn_w VDDL VDD VSS safe swnw_h swnw_b celbal_level_up
-Xup_swnr swn_r VDDL VDD VSS safe swnr_h swnr_b celbal_level_up
-Xup_swh swh VDDL VDD VSS safe swh_h swh_b celbal_level_up
-Xup_park park VDDL VDD VSS safe park_h park_b celbal_level_up
-Xup_dac_on dac_on VDDL VDD VSS safe dac_on_h dac_on_b celbal_level_up
-Xup_d0 d0 VDDL VDD VSS safe d0_h d0_b celbal_level_up
-Xup_d1 d1 VDDL VDD VSS safe d1_h d1_b celbal_level_up
-Xup_d2 d2 VDDL VDD VSS safe d2_h d2_b celbal_level_up
-Xup_d3 d3 VDDL VDD VSS safe d3_h d3_b celbal_level_up
-Xup_d4 d4 VDDL VDD VSS safe d4_h d4_b celbal_level_up
-Xup_leg_up leg_up VDDL VDD VSS safe leg_up_h leg_up_b celbal_level_up
-Xup_leg_dn leg_dn VDDL VDD VSS safe leg_dn_h leg_dn_b celbal_level_up
-Xup_strobe strobe VDDL VDD VSS safe strobe_h strobe_b celbal_level_up
+Xup_swpw swp_w VDDL VDD VSS safe ok swpw_h swpw_b celbal_level_up
+Xup_swpr swp_r VDDL vhr VSS safe ok swpr_h swpr_b celbal_level_up
+Xup_swnw swn_w VDDL VDD VSS safe ok swnw_h swnw_b celbal_level_up
+Xup_swnr swn_r VDDL VDD VSS safe ok swnr_h swnr_b celbal_level_up
+Xup_swh swh VDDL VDD VSS safe ok swh_h swh_b celbal_level_up
+Xup_park park VDDL VDD VSS safe ok park_h park_b celbal_level_up
+Xup_dac_on dac_on VDDL VDD VSS safe ok dac_on_h dac_on_b celbal_level_up
+Xup_d0 d0 VDDL VDD VSS safe ok d0_h d0_b celbal_level_up
+Xup_d1 d1 VDDL VDD VSS safe ok d1_h d1_b celbal_level_up
+Xup_d2 d2 VDDL VDD VSS safe ok d2_h d2_b celbal_level_up
+Xup_d3 d3 VDDL VDD VSS safe ok d3_h d3_b celbal_level_up
+Xup_d4 d4 VDDL VDD VSS safe ok d4_h d4_b celbal_level_up
+Xup_leg_up leg_up VDDL VDD VSS safe ok leg_up_h leg_up_b celbal_level_up
+Xup_leg_dn leg_dn VDDL VDD VSS safe ok leg_dn_h leg_dn_b celbal_level_up
+Xup_strobe strobe VDDL VDD VSS safe ok strobe_h strobe_b celbal_level_up
 
 * current path
 Xbias VDD VSS IREF vbp vcp vcasn iamp icmph icmpl celbal_bias

@@ -1,32 +1,23 @@
 * Celbal VDDL to VDD level shifter
 
-.subckt celbal_level_up IN VDDL VDD VSS SAFE OUT OUTB
+.subckt celbal_level_up IN VDDL VDD VSS SAFE OK OUT OUTB
 
-* input gates on VDDL, both held low by SAFE so the latch below is never fought
-XMAN1 A IN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+* input inverter on VDDL
+XMIN INB IN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 * logic
-XMAN2 A SAFE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-* logic
-XMAP1 AP SAFE VDDL VDDL sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-* logic, off whenever SAFE is above VDDL
-XMAP2 A IN AP VDDL sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-* logic
-XMBN1 B A VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-* logic
-XMBN2 B SAFE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-* logic
-XMBP1 BP SAFE VDDL VDDL sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-* logic, off whenever SAFE is above VDDL
-XMBP2 B A BP VDDL sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+XMIP INB IN VDDL VDDL sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 * logic
 
 * pull-downs driven at VDDL
-XMPDX X B VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+XMPDX X IN XS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 * wide to overcome the load pMOS at VDDL 1.08 V, slow and cold
-XMPDY Y A VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+XMPDY Y INB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 * wide to overcome the load pMOS at VDDL 1.08 V, slow and cold
 
-* SAFE pull-down, full VDD gate drive even when the rail is 0.8 V above VDD
+* SAFE holds Y low, and OK, its complement, opens the X pull-down meanwhile,
+* so the latch is never fought while VDDL is too low to be trusted.
+XMOK XS OK VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+* full VDD gate drive, a few ohms in series with XMPDX
 XMSAFE Y SAFE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 * logic
 

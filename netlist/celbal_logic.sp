@@ -17,7 +17,11 @@ aseq [clk_d rst_n_d stim_en_d bal_en_d test_en_d test_leg_d code0_d code1_d code
 + idle0_d idle1_d idle2_d idle3_d idle4_d idle5_d cmp_hi_d cmp_lo_d]
 + [dec_hi_d dec_lo_d swp_w_d swp_r_d swn_w_d swn_r_d swh_d park_d dac_on_d
 + d0_d d1_d d2_d d3_d d4_d leg_up_d leg_dn_d strobe_d] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/celbal_sequencer.vvp"]
+* The sequencer cannot step back when ngspice rejects a time point. Its
+* outputs leave 10 ns after the input event that caused them, longer than the
+* analog step across any clock or comparator edge, so the step is never cut
+* back behind a time the sequencer has already reached.
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/celbal_sequencer.vvp"] delay=10n
 
 * digital to VDDL levels
 aout [dec_hi_d dec_lo_d swp_w_d swp_r_d swn_w_d swn_r_d swh_d park_d dac_on_d

@@ -1,6 +1,6 @@
 * Celbal VDDL monitor
 
-.subckt celbal_vddl_monitor VDDL VDD VSS SAFE
+.subckt celbal_vddl_monitor VDDL VDD VSS SAFE OK
 
 * ratioed sense inverter, trips near VDDL 0.8 V
 XMSN SENSE VDDL VSS VSS sg13_hv_nmos w=0.7u l=2u ng=1 m=1
@@ -20,7 +20,8 @@ XCO OK VSS cap_cmim w=5u l=5u
 
 * restoring inverters
 XMRN OK SENSE VSS VSS sg13_hv_nmos w=0.45u l=1u ng=1 m=1
-* logic
+* also drives the OK gates of every up shifter, slowly, which only helps
+* to hold OK low on a fast VDD ramp
 XMRP OK SENSE VDD VDD sg13_hv_pmos w=0.45u l=1u ng=1 m=1
 * logic
 XMDN SAFE OK VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
