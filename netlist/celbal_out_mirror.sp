@@ -8,6 +8,6 @@ XMmain DMAIN G VSS VSS sg13_hv_nmos w=6u l=2u ng=1 m=97
 XMdn DDN G VSS VSS sg13_hv_nmos w=6u l=2u ng=1 m=3
 XMup DUP G VSS VSS sg13_hv_nmos w=6u l=2u ng=1 m=3
 
-* dummies, off
-XMdummy VSS VSS VSS VSS sg13_hv_nmos w=6u l=2u ng=1 m=4
+* dummy ring, every terminal on VSS
+XMdummy VSS VSS VSS VSS sg13_hv_nmos w=6u l=2u ng=1 m=52
 .ends celbal_out_mirror
