@@ -1,0 +1,97 @@
+# Layout
+
+## celbal_out_mirror
+
+The output mirror is 128 nMOS units of one size (sg13_hv_nmos, W 6 um, L 2 um) in an 8 by 16 common-centroid array, with one ring of dummies around it, so 10 rows of 18 units are drawn. The unit is the kit's nmosHV PCell, drawn once through KLayout's Python and placed by layout/celbal_out_mirror.py with gdstk. You build it and sign it off from the project's root:
+
+```
+make build/gds/celbal_out_mirror.gds
+signoff run signoff/celbal_out_mirror.toml
+```
+
+The script prints each group's unit count and centroid error as it runs, and writes build/gds/celbal_out_mirror.gds.
+
+### Placement
+
+The units sit at a pitch of 3.2 um across and 7.6 um up. The map below is the array as seen from above, with the top row first. Every letter is one unit, and the ring of dummies around it is not shown.
+
+```
+M M I M M M M I M M M M I M M M
+M M M M I M M M M I M M M M I M
+M I M M D M I M M U M I M M M M
+I M M M M I M D I M M M I M M M
+M M M I M M M M U M I M M M M I
+M M M M I M U M M I M D M M I M
+M I M M M M I M M M M I M M M M
+M M M I M M M M I M M M M I M M
+```
+
+| Letter | Group | Units | Drain |
+|---|---|---|---|
+| I | input | 25 | DIN |
+| M | main | 97 | DMAIN |
+| D | leg_dn | 3 | DDN |
+| U | leg_up | 3 | DUP |
+
+The map is its own 180 degree rotation about the centre of the array, except for the four units around the centre. There one input unit faces a main unit and one leg_dn unit faces a leg_up unit, because every group has an odd count. The input units are spread so that every column holds one or two of them.
+
+### Centroid errors
+
+The centre of an array of even sides lies between units, so a group with an odd count cannot be centred exactly. Each group is off by its one unpaired unit, half a pitch each way, divided by its count, which is the least error that its count allows.
+
+| Group | Units | Error in x | Error in y |
+|---|---|---|---|
+| input | 25 | +0.064 um (1/50 pitch) | +0.152 um (1/50 pitch) |
+| main | 97 | -0.016 um (1/194 pitch) | -0.039 um (1/194 pitch) |
+| leg_dn | 3 | -0.533 um (1/6 pitch) | +1.267 um (1/6 pitch) |
+| leg_up | 3 | +0.533 um (1/6 pitch) | -1.267 um (1/6 pitch) |
+
+### Wiring
+
+Every row of units has its own horizontal Metal2 tracks, and every net has one vertical Metal3 spine on the right of the array. A track reaches every spine, but it has a Via2 to its own only.
+
+| Track | Height above the unit's active | Width |
+|---|---|---|
+| VSS | 0.6 um | 0.5 um |
+| DIN | 1.8 um | 0.5 um |
+| DMAIN | 3.0 um | 0.5 um |
+| DDN | 4.2 um | 0.5 um |
+| DUP | 5.4 um | 0.5 um |
+| G | 6.33 um, over the gate contacts | 0.4 um |
+
+Each active unit has a Via1 from its source to VSS, from its drain to the track of its group, and from its gate head to G. The dummy rows carry the VSS track only. A dummy has its gate joined to its source strip in Metal1, and its source and drain both on VSS, so no terminal of a dummy floats.
+
+A substrate tie strip runs below every row and above the top one, and two tie columns close the ring at the sides. Every source strip runs down into the tie below it in Metal1. One ThickGateOx shape covers the whole array, ties included, to avoid the spacing rules between the units' own oxide shapes.
+
+### Ports
+
+The ports are labelled on Metal3 (pin and text) at the top of their spines, in the top cell.
+
+| Port | Spine, from the left |
+|---|---|
+| G | 1 |
+| VSS | 2 |
+| DIN | 3 |
+| DMAIN | 4 |
+| DDN | 5 |
+| DUP | 6 |
+
+### Results
+
+These figures come from one `signoff run signoff/celbal_out_mirror.toml`, which ended SIGNOFF PASS. The run took 29 s of wall time and 50 s of CPU time (48.2 s user, 2.3 s system).
+
+| Figure | Value |
+|---|---|
+| DRC errors, kit's KLayout deck | 0 |
+| LVS | 5 devices and 6 ports match |
+| Area | 5324.9 um² (69.11 by 77.05 um) |
+| Wiring capacitance, extracted | 658.8 fF |
+| MOS in the extracted netlist | 180 (128 units and 52 dummies) |
+| MOS in the schematic | 5 instances, 180 units (m of 25, 97, 3, 3 and 52) |
+| Full-scale current at code 31, tt | 248.31 uA |
+| Full-scale current at code 31, slow_cold | 248.21 uA |
+| Full-scale current at code 31, fast_hot | 248.47 uA |
+
+Of the wiring capacitance, 382 fF is on G and 174 fF on DMAIN. The gate net is dominated by the gate capacitance of its 128 units, several picofarads, so the wiring hardly moves it. The configuration simulates the bias, the DAC array, the sink amplifier and the bridge on their schematics, so the full-scale row covers the drawn mirror alone.
+
+Note that the extracted netlist holds every unit as its own device. In the channel it adds 175 MOS to the schematic's 5 instances, 52 of them dummies with every terminal on VSS, which the loop runs will pay for.
