@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 BUILD := build
 CORNERS := tt ss ff
 
-.PHONY: all gmid sizes rtl logic-bench flow layout test signoff check loop clean
+.PHONY: all gmid sizes rtl logic-bench flow layout extracted test signoff check loop clean
 
 all: rtl
 
@@ -40,19 +40,29 @@ $(BUILD)/gds/%.gds: layout/%.py
 	mkdir -p $(BUILD)/gds
 	$(PYTHON) layout/$*.py $@
 
+# merged extraction of each drawn cell that has its own configuration, which
+# the channel's configuration names as the cell's extracted netlist
+EXTRACTED_CELLS := $(filter $(patsubst signoff/%.toml,%,$(wildcard signoff/*.toml)),$(LAYOUT_CELLS))
+
+extracted: $(EXTRACTED_CELLS:%=$(BUILD)/extracted/%.merged.spice)
+
+$(BUILD)/extracted/%.merged.spice: $(BUILD)/gds/%.gds netlist/%.sp signoff/%.toml layout/merge_extracted.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_extracted.py $(BUILD)/extracted/$*.spice $@
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl extracted
 	signoff run signoff/celbal.toml
 
 # the test command of the README, which CI runs
-check: gmid rtl
+check: gmid rtl extracted
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/celbal.toml
 
 # main job: the loop at typical, then the residual of every period
-loop: rtl
+loop: rtl extracted
 	signoff sim signoff/celbal.toml loop --corner tt
 	for log in $(BUILD)/signoff/celbal.sim.loop/spec/loop/*/post.log; do echo "== $$log"; cat $$log; done
 
