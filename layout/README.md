@@ -94,4 +94,28 @@ These figures come from one `signoff run signoff/celbal_out_mirror.toml`, which 
 
 Of the wiring capacitance, 382 fF is on G and 174 fF on DMAIN. The gate net is dominated by the gate capacitance of its 128 units, several picofarads, so the wiring hardly moves it. The configuration simulates the bias, the DAC array, the sink amplifier and the bridge on their schematics, so the full-scale row covers the drawn mirror alone.
 
-Note that the extracted netlist holds every unit as its own device. In the channel it adds 175 MOS to the schematic's 5 instances, 52 of them dummies with every terminal on VSS, which the loop runs will pay for.
+## Extracted netlists in the channel
+
+Magic's netlist holds every unit of a drawn cell as its own device, and the loop runs of the channel pay for each one. The channel is therefore simulated on a merged netlist of each drawn cell. You build these from the project's root:
+
+```
+make extracted
+```
+
+For each drawn cell with a configuration of its own, this runs `signoff extract`, which writes build/extracted/CELL.spice, and then layout/merge_extracted.py, which writes build/extracted/CELL.merged.spice. signoff/celbal.toml names that file as the cell's extracted netlist, and the `check`, `signoff` and `loop` targets build it first.
+
+The script joins MOS with the same four nets, model and parameters into one instance whose m is their unit count. Junction areas and perimeters are averaged per unit, so that the totals stay as extracted. A MOS with every terminal on one net is a shorted dummy and is dropped, while a dummy with any terminal on another net is kept. Capacitors and every other element pass through unchanged. The script stops with an error on a line that it cannot read and on an input without elements.
+
+Note that the copies of an instance with m share one mismatch draw, which SG13G2 scales by 1/sqrt(m W L). A merged group therefore has the statistics of its units together, but its units no longer mismatch one another.
+
+Before it simulates a merged netlist, signoff matches it against the schematic and requires at least half of Magic's wiring capacitance. The merged mirror matches and keeps all 658.8 fF. It gives the same full-scale current at tt as the schematic (248.31 uA), and the sink loop's phase margin at code 1 falls from 73.4 to 70.7 deg at tt with the wiring on G.
+
+The table compares one loop run of 0.75 ms (two periods at tt, 1% cathodic excess, 1 kOhm), which is made by cutting the stop time of benches/loop.sp. The CPU times are user time of the whole `signoff sim`, on a machine where other runs kept about eight cores busy, and each pair of schematic and merged runs was made back to back. The merged run includes about 3 s of extraction and matching.
+
+| Mirror netlist | MOS in the mirror | MOS in the channel | User CPU time |
+|---|---|---|---|
+| Schematic | 5 | 445 | 104.2 s, 111.2 s |
+| Magic's, unit by unit | 180 | 620 | 163.3 s |
+| Merged | 4 | 444 | 105.8 s, 113.7 s |
+
+The residual, the phase charges and the off-switch charge of both periods are the same in all three runs to the printed digits.
