@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 BUILD := build
 CORNERS := tt ss ff
 
-.PHONY: all gmid sizes rtl logic-bench flow layout extracted test signoff check loop clean
+.PHONY: all gmid sizes rtl logic-bench flow layout extracted test signoff check loop cosim-sweep clean
 
 all: rtl
 
@@ -65,6 +65,13 @@ check: gmid rtl extracted
 loop: rtl extracted
 	signoff sim signoff/celbal.toml loop --corner tt
 	for log in $(BUILD)/signoff/celbal.sim.loop/spec/loop/*/post.log; do echo "== $$log"; cat $$log; done
+
+# loop at typical over five bench excesses, failing on any co-simulation message
+COSIM_EXCESS := 0,0.5,-0.5,1.5,-1.5
+
+cosim-sweep: rtl extracted
+	signoff sim signoff/celbal.toml loop --corner tt --at excess=$(COSIM_EXCESS) --at rs=1000 --out $(BUILD)/cosim-sweep
+	bash benches/cosim_check.sh $(BUILD)/cosim-sweep/spec/loop 5
 
 clean:
 	rm -rf $(BUILD)
