@@ -56,10 +56,14 @@ test:
 signoff: rtl extracted
 	signoff run signoff/celbal.toml
 
-# the test command of the README, which CI runs
-check: gmid rtl extracted
+# the test command of the README, which CI runs: every configuration in
+# signoff/, the drawn cells first, and a failure in one does not stop the rest
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIG_ORDER := $(filter-out signoff/celbal.toml,$(CONFIGS)) $(filter signoff/celbal.toml,$(CONFIGS))
+
+check: gmid rtl layout extracted
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/celbal.toml
+	status=0; for config in $(CONFIG_ORDER); do signoff run $$config || status=1; done; exit $$status
 
 # main job: the loop at typical, then the residual of every period
 loop: rtl extracted
