@@ -61,7 +61,29 @@ Loop run of 20 minutes
    The first loop run took about 20 minutes of CPU. XSPICE lowers trtol to 1 whenever A devices are present, the deck had reltol 1e-4, and the step was capped at 200 ns. On the first 200 us at tt, reltol 1e-3 ran 2.5 times faster than 1e-4 and ``set xtrtol=7`` another 1.5 times. With xtrtol 7, reltol 5e-4 and a 2 us cap, a loop run takes about 8 minutes at tt. A reference run at tt (excess 1, 1 kOhm) with reltol 1e-4, trtol 1 and a 200 ns cap took 25 minutes and gave the same residual within 1 uV in each of the 15 periods.
 
 Timestep too small at a strobe edge
-   At reltol 1e-3, three of about sixteen loop runs stopped with a timestep too small, each 10 ns after the strobe's falling edge while the comparator latches reset. The same deck ran through with reltol 5e-4, with xtrtol 3, or with the shifter's power-up capacitors removed, so the stop is numerical. The loop and power benches run at reltol 5e-4.
+   At reltol 1e-3, three of about sixteen loop runs stopped with a timestep too small, each 10 ns after the strobe's falling edge while the comparator latches reset. The same deck ran through with reltol 5e-4, with xtrtol 3, or with the shifter's power-up capacitors removed, so the stop is numerical. The loop and power benches ran at reltol 5e-4 until the sequencer's outputs stopped cutting the analog step back (see "Sequencer stepped back in time").
+
+Sequencer stepped back in time
+   A loop run at tt with a bench excess of 1.5% printed "XSPICE time is behind vtime" and Icarus reported "time reversal" 4 ns after the clock edge that starts the first cathodic phase (90 us), so signoff voided the run. The sequencer's outputs left 1 ns after their input event, while the analog step that held the event was longer. d_cosim then cut that step back to 0.33 ns after the event, and when the shortened step was rejected as well, the analog time fell behind the time that Icarus had already reached, which Icarus cannot undo. The sequencer's outputs now leave 10 ns after their input event, longer than any analog step across a clock or comparator edge, so d_cosim hands them over within the step and never cuts it back. The same case ran through with no message, and ``make cosim-sweep`` covers five excesses.
+
+Loop run over its CPU budget
+   A loop run took about 480 s of CPU at tt against a budget of 200 s. Each change below was timed on the first 0.75 ms of the loop at tt, 1 kOhm and a 1% cathodic excess (user CPU from ``/usr/bin/time``, with other runs sharing the machine, so figures wander by about 10%), and kept only where every period's residual stayed within 0.01 mV of the run before it:
+
+   - The sequencer's outputs 10 ns after their input (above): 112 s against 110 s, kept for the fix, not for speed.
+   - KLU in place of Sparse: 97 s, kept.
+   - reltol 1e-3 in place of 5e-4: 89 s alone, 81 s with KLU, kept. The stop at a strobe edge that ruled out 1e-3 before (below) did not come back once the sequencer's outputs no longer cut the step back.
+   - Trapezoidal integration in place of Gear: 65 s with the two above, kept.
+   - A 10 us step cap in place of 2 us: 56 s, kept.
+   - The lean up shifter (12 MOS in place of 17, so the channel has 375 MOS in place of 445): 50 s, kept.
+   - xtrtol 15 in place of 7: 40 s against 52 s, kept.
+   - Output bridges with 1 ns edges in place of 100 ps: 118 s against 112 s, more iterations, not kept.
+   - chgtol 1e-13: 41 s against 52 s, but the residual moved by 0.03 mV in the second period, not kept.
+   - abstol 1e-10 with vntol 1e-5: no gain, not kept.
+
+   The whole loop run at tt with every kept change took 285 s of wall time with seven other runs on the machine, where the first landing's settings took 664 s beside it, and each of its 15 periods lay within 0.01 mV of that reference run.
+
+DNL sweep in one DC analysis
+   Each code of the DNL bench is an operating point that needs dynamic gmin stepping (32 a run, about 12 s). A DC sweep of the code through behavioural bit sources did no better, because every point still fell back to gmin stepping (18 s a run), and a transient through the codes stopped with a timestep too small where a behavioural bit switched without a breakpoint. ``.option noopiter``, which goes to gmin stepping without the plain Newton attempt, gave the same DNL in about 20% less time and is kept.
 
 Power-up run stopped at the monitor threshold
    The powerup bench with VDD first stopped with a timestep too small as VDDL crossed about 0.77 V, where the VDDL monitor switches. Its sense node had almost no capacitance, so the ratioed inverter switched with a very high gain. The monitor now holds its sense node with a capacitor to VDD and its restoring node with one to VSS, which also sets the power-up state, and the run goes through at every corner.
