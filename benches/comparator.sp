@@ -37,7 +37,7 @@ VSTB stb_src 0 pwl(0 0 50n 0 {50n+tr} {vddl})
 RSTB stb_src stb_l 1k
 VSAFE safe 0 0
 VOK ok 0 {vdd}
-XSTB stb_l vddl vdd vss safe ok strobe strobe_b celbal_level_up
+XSTB stb_l vddl vdd vss safe ok strobe celbal_level_up
 
 * comparator under test
 XDUT vdd vss icmph inp inn strobe out outb celbal_comparator

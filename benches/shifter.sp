@@ -23,12 +23,14 @@ VOK ok_src 0 pwl(0 {vdd} 7u {vdd} {7u+tr} 0 10u 0 {10u+tr} {vdd})
 ROK ok_src ok 1k
 
 * shifter under test with its bridge switch loads, pMOS source on the rail
-XUP in vddl vdd vss safe ok out outb celbal_level_up
+XUP in vddl vdd vss safe ok out celbal_level_up
+XUPB in vddl vdd vss safe ok outb celbal_level_up_b
 XLOADP vdd outb vdd vdd sg13_hv_pmos w=60u l=0.45u ng=4 m=1
 XLOADN 0 out 0 0 sg13_hv_nmos w=30u l=0.45u ng=2 m=1
 
 * shifter on the rail 0.8 V above VDD, SAFE at VDD level
-XUPR in vddl vrail vss safe ok outr outbr celbal_level_up
+XUPR in vddl vrail vss safe ok outr celbal_level_up
+XUPRB in vddl vrail vss safe ok outbr celbal_level_up_b
 XLOADPR vrail outbr vrail vrail sg13_hv_pmos w=60u l=0.45u ng=4 m=1
 XLOADNR 0 outr 0 0 sg13_hv_nmos w=30u l=0.45u ng=2 m=1
 
@@ -36,7 +38,8 @@ XLOADNR 0 outr 0 0 sg13_hv_nmos w=30u l=0.45u ng=2 m=1
 VIN0 in0 0 0
 VSAFE0 safe0 0 {vdd}
 VOK0 ok0 0 0
-XUP0 in0 0 vdd vss safe0 ok0 out0 outb0 celbal_level_up
+XUP0 in0 0 vdd vss safe0 ok0 out0 celbal_level_up
+XUP0B in0 0 vdd vss safe0 ok0 outb0 celbal_level_up_b
 XLOADP0 vdd outb0 vdd vdd sg13_hv_pmos w=60u l=0.45u ng=4 m=1
 XLOADN0 0 out0 0 0 sg13_hv_nmos w=30u l=0.45u ng=2 m=1
 
@@ -50,7 +53,8 @@ XMONLOAD safe_mon ok_mon 0 celbal_safe_load
 VDDR vddr 0 pwl(0 0 1u 0 2u {vdd})
 XMONR 0 vddr vss safe_r ok_r celbal_vddl_monitor
 XMONRLOAD safe_r ok_r 0 celbal_safe_load
-XUPP 0 0 vddr vss safe_r ok_r outp outbp celbal_level_up
+XUPP 0 0 vddr vss safe_r ok_r outp celbal_level_up
+XUPPB 0 0 vddr vss safe_r ok_r outbp celbal_level_up_b
 XLOADPP vddr outbp vddr vddr sg13_hv_pmos w=60u l=0.45u ng=4 m=1
 XLOADNP 0 outp 0 0 sg13_hv_nmos w=30u l=0.45u ng=2 m=1
 
@@ -58,7 +62,8 @@ XLOADNP 0 outp 0 0 sg13_hv_nmos w=30u l=0.45u ng=2 m=1
 VDDS vdds 0 pwl(0 0 1u 0 101u {vdd})
 XMONS 0 vdds vss safe_s ok_s celbal_vddl_monitor
 XMONSLOAD safe_s ok_s 0 celbal_safe_load
-XUPS 0 0 vdds vss safe_s ok_s outs outbs celbal_level_up
+XUPS 0 0 vdds vss safe_s ok_s outs celbal_level_up
+XUPSB 0 0 vdds vss safe_s ok_s outbs celbal_level_up_b
 XLOADPS vdds outbs vdds vdds sg13_hv_pmos w=60u l=0.45u ng=4 m=1
 XLOADNS 0 outs 0 0 sg13_hv_nmos w=30u l=0.45u ng=2 m=1
 

@@ -74,8 +74,9 @@ Loop run over its CPU budget
    - reltol 1e-3 in place of 5e-4: 89 s alone, 81 s with KLU, kept. The stop at a strobe edge that ruled out 1e-3 before (below) did not come back once the sequencer's outputs no longer cut the step back.
    - Trapezoidal integration in place of Gear: 65 s with the two above, kept.
    - A 10 us step cap in place of 2 us: 56 s, kept.
-   - The lean up shifter (12 MOS in place of 17, so the channel has 375 MOS in place of 445): 50 s, kept.
+   - The lean up shifter (12 MOS in place of 17, so the channel has 370 MOS in place of 445): 50 s, kept.
    - xtrtol 15 in place of 7: 40 s against 52 s, kept.
+   - One output driver a shifter, since each control drives one bridge gate, and kit inverters in place of buffers on the sequencer's outputs, with the bridges handing over the complement: 305 MOS in place of 370, kept.
    - Output bridges with 1 ns edges in place of 100 ps: 118 s against 112 s, more iterations, not kept.
    - chgtol 1e-13: 41 s against 52 s, but the residual moved by 0.03 mV in the second period, not kept.
    - abstol 1e-10 with vntol 1e-5: no gain, not kept.

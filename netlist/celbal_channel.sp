@@ -24,21 +24,21 @@ Xmonitor VDDL VDD VSS safe ok celbal_vddl_monitor
 
 * up shifters
 * SWP_R has its gate and well on VHR, so its shifter runs from VHR
-Xup_swpw swp_w VDDL VDD VSS safe ok swpw_h swpw_b celbal_level_up
-Xup_swpr swp_r VDDL vhr VSS safe ok swpr_h swpr_b celbal_level_up
-Xup_swnw swn_w VDDL VDD VSS safe ok swnw_h swnw_b celbal_level_up
-Xup_swnr swn_r VDDL VDD VSS safe ok swnr_h swnr_b celbal_level_up
-Xup_swh swh VDDL VDD VSS safe ok swh_h swh_b celbal_level_up
-Xup_park park VDDL VDD VSS safe ok park_h park_b celbal_level_up
-Xup_dac_on dac_on VDDL VDD VSS safe ok dac_on_h dac_on_b celbal_level_up
-Xup_d0 d0 VDDL VDD VSS safe ok d0_h d0_b celbal_level_up
-Xup_d1 d1 VDDL VDD VSS safe ok d1_h d1_b celbal_level_up
-Xup_d2 d2 VDDL VDD VSS safe ok d2_h d2_b celbal_level_up
-Xup_d3 d3 VDDL VDD VSS safe ok d3_h d3_b celbal_level_up
-Xup_d4 d4 VDDL VDD VSS safe ok d4_h d4_b celbal_level_up
-Xup_leg_up leg_up VDDL VDD VSS safe ok leg_up_h leg_up_b celbal_level_up
-Xup_leg_dn leg_dn VDDL VDD VSS safe ok leg_dn_h leg_dn_b celbal_level_up
-Xup_strobe strobe VDDL VDD VSS safe ok strobe_h strobe_b celbal_level_up
+Xup_swpw swp_w VDDL VDD VSS safe ok swpw_b celbal_level_up_b
+Xup_swpr swp_r VDDL vhr VSS safe ok swpr_b celbal_level_up_b
+Xup_swnw swn_w VDDL VDD VSS safe ok swnw_h celbal_level_up
+Xup_swnr swn_r VDDL VDD VSS safe ok swnr_h celbal_level_up
+Xup_swh swh VDDL VDD VSS safe ok swh_h celbal_level_up
+Xup_park park VDDL VDD VSS safe ok park_b celbal_level_up_b
+Xup_dac_on dac_on VDDL VDD VSS safe ok dac_on_h celbal_level_up
+Xup_d0 d0 VDDL VDD VSS safe ok d0_h celbal_level_up
+Xup_d1 d1 VDDL VDD VSS safe ok d1_h celbal_level_up
+Xup_d2 d2 VDDL VDD VSS safe ok d2_h celbal_level_up
+Xup_d3 d3 VDDL VDD VSS safe ok d3_h celbal_level_up
+Xup_d4 d4 VDDL VDD VSS safe ok d4_h celbal_level_up
+Xup_leg_up leg_up VDDL VDD VSS safe ok leg_up_h celbal_level_up
+Xup_leg_dn leg_dn VDDL VDD VSS safe ok leg_dn_h celbal_level_up
+Xup_strobe strobe VDDL VDD VSS safe ok strobe_h celbal_level_up
 
 * current path
 Xbias VDD VSS IREF vbp vcp vcasn iamp icmph icmpl celbal_bias

@@ -1,6 +1,26 @@
 * Celbal VDDL to VDD level shifter
 
-.subckt celbal_level_up IN VDDL VDD VSS SAFE OK OUT OUTB
+* Each control drives one bridge gate, so the shifter comes with one output
+* driver: celbal_level_up drives an nMOS gate (OUT low while SAFE is high),
+* celbal_level_up_b a pMOS gate (OUTB high while SAFE is high).
+
+.subckt celbal_level_up IN VDDL VDD VSS SAFE OK OUT
+Xlatch IN VDDL VDD VSS SAFE OK X Y celbal_level_latch
+XMON OUT X VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+* drives 0.5 pF in a few ns
+XMOP OUT X VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+* drives 0.5 pF in a few ns
+.ends celbal_level_up
+
+.subckt celbal_level_up_b IN VDDL VDD VSS SAFE OK OUTB
+Xlatch IN VDDL VDD VSS SAFE OK X Y celbal_level_latch
+XMOBN OUTB Y VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+* drives 0.5 pF in a few ns
+XMOBP OUTB Y VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+* drives 0.5 pF in a few ns
+.ends celbal_level_up_b
+
+.subckt celbal_level_latch IN VDDL VDD VSS SAFE OK X Y
 
 * input inverter on VDDL
 XMIN INB IN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
@@ -31,14 +51,4 @@ XMLY Y X VDD VDD sg13_hv_pmos w=0.45u l=2u ng=1 m=1
 XCX X VDD cap_cmim w=5u l=5u
 XCY Y VSS cap_cmim w=5u l=5u
 
-* output drivers for the bridge gates
-XMON OUT X VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-* drives 0.5 pF in a few ns
-XMOP OUT X VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1
-* drives 0.5 pF in a few ns
-XMOBN OUTB Y VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-* drives 0.5 pF in a few ns
-XMOBP OUTB Y VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1
-* drives 0.5 pF in a few ns
-
-.ends celbal_level_up
+.ends celbal_level_latch
