@@ -1,6 +1,7 @@
 * Comparator offset testbench
 
 .include netlist/celbal_comparator.sp
+.include netlist/celbal_level_latch.sp
 .include netlist/celbal_level_up.sp
 .include netlist/celbal_level_down.sp
 .include netlist/celbal_bias.sp

@@ -1,6 +1,8 @@
 * Level shifter and VDDL monitor testbench
 
+.include netlist/celbal_level_latch.sp
 .include netlist/celbal_level_up.sp
+.include netlist/celbal_level_up_b.sp
 .include netlist/celbal_vddl_monitor.sp
 
 .param vrail = {vdd + 0.8}

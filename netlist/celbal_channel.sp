@@ -5,7 +5,9 @@
 .include celbal_sink.sp
 .include celbal_bridge.sp
 .include celbal_comparator.sp
+.include celbal_level_latch.sp
 .include celbal_level_up.sp
+.include celbal_level_up_b.sp
 .include celbal_level_down.sp
 .include celbal_vddl_monitor.sp
 .include celbal_logic.sp
