@@ -17,7 +17,7 @@ XMcas2 O2 VCP source2 VDD sg13_hv_pmos w=4u l=1u ng=1 m=4
 XMcas3 O3 VCP source3 VDD sg13_hv_pmos w=4u l=1u ng=1 m=8
 XMcas4 O4 VCP source4 VDD sg13_hv_pmos w=4u l=1u ng=1 m=16
 
-* dummies, off
-XMdummy VDD VDD VDD VDD sg13_hv_pmos w=4u l=4u ng=1 m=1
-XMdummyc VDD VDD VDD VDD sg13_hv_pmos w=4u l=1u ng=1 m=1
+* dummies, off: the ring of 28 and the one spare place in the array
+XMdummy VDD VDD VDD VDD sg13_hv_pmos w=4u l=4u ng=1 m=29
+XMdummyc VDD VDD VDD VDD sg13_hv_pmos w=4u l=1u ng=1 m=29
 .ends celbal_dac_array
