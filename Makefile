@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 BUILD := build
 CORNERS := tt ss ff
 
-.PHONY: all gmid sizes rtl logic-bench flow layout test signoff check loop clean
+.PHONY: all gmid sizes rtl logic-bench flow layout extracted test signoff check loop cosim-sweep clean
 
 all: rtl
 
@@ -32,7 +32,7 @@ flow:
 	bash flow/run.sh
 
 # drawn cells, one gdstk script a cell
-LAYOUT_CELLS := $(patsubst layout/%.py,%,$(wildcard layout/celbal_*.py))
+LAYOUT_CELLS := celbal_dac_array celbal_out_mirror
 
 layout: $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 
@@ -40,21 +40,42 @@ $(BUILD)/gds/%.gds: layout/%.py
 	mkdir -p $(BUILD)/gds
 	$(PYTHON) layout/$*.py $@
 
+# merged extraction of each drawn cell that has its own configuration, which
+# the channel's configuration names as the cell's extracted netlist
+EXTRACTED_CELLS := $(filter $(patsubst signoff/%.toml,%,$(wildcard signoff/*.toml)),$(LAYOUT_CELLS))
+
+extracted: $(EXTRACTED_CELLS:%=$(BUILD)/extracted/%.merged.spice)
+
+$(BUILD)/extracted/%.merged.spice: $(BUILD)/gds/%.gds netlist/%.sp signoff/%.toml layout/merge_extracted.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_extracted.py $(BUILD)/extracted/$*.spice $@
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl extracted
 	signoff run signoff/celbal.toml
 
-# the test command of the README, which CI runs
-check: gmid rtl
+# the test command of the README, which CI runs: every configuration in
+# signoff/, the drawn cells first, and a failure in one does not stop the rest
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIG_ORDER := $(filter-out signoff/celbal.toml,$(CONFIGS)) $(filter signoff/celbal.toml,$(CONFIGS))
+
+check: gmid rtl layout extracted
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/celbal.toml
+	status=0; for config in $(CONFIG_ORDER); do signoff run $$config || status=1; done; exit $$status
 
 # main job: the loop at typical, then the residual of every period
-loop: rtl
+loop: rtl extracted
 	signoff sim signoff/celbal.toml loop --corner tt
 	for log in $(BUILD)/signoff/celbal.sim.loop/spec/loop/*/post.log; do echo "== $$log"; cat $$log; done
+
+# loop at typical over five bench excesses, failing on any co-simulation message
+COSIM_EXCESS := 0,0.5,-0.5,1.5,-1.5
+
+cosim-sweep: rtl extracted
+	signoff sim signoff/celbal.toml loop --corner tt --at excess=$(COSIM_EXCESS) --at rs=1000 --out $(BUILD)/cosim-sweep
+	bash benches/cosim_check.sh $(BUILD)/cosim-sweep/spec/loop 5
 
 clean:
 	rm -rf $(BUILD)

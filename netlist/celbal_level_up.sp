@@ -1,32 +1,43 @@
 * Celbal VDDL to VDD level shifter
 
-.subckt celbal_level_up IN VDDL VDD VSS SAFE OUT OUTB
+* Each control drives one bridge gate, so the shifter comes with one output
+* driver: celbal_level_up drives an nMOS gate (OUT low while SAFE is high),
+* celbal_level_up_b a pMOS gate (OUTB high while SAFE is high).
 
-* input gates on VDDL, both held low by SAFE so the latch below is never fought
-XMAN1 A IN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+.subckt celbal_level_up IN VDDL VDD VSS SAFE OK OUT
+Xlatch IN VDDL VDD VSS SAFE OK X Y celbal_level_latch
+XMON OUT X VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+* drives 0.5 pF in a few ns
+XMOP OUT X VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+* drives 0.5 pF in a few ns
+.ends celbal_level_up
+
+.subckt celbal_level_up_b IN VDDL VDD VSS SAFE OK OUTB
+Xlatch IN VDDL VDD VSS SAFE OK X Y celbal_level_latch
+XMOBN OUTB Y VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+* drives 0.5 pF in a few ns
+XMOBP OUTB Y VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+* drives 0.5 pF in a few ns
+.ends celbal_level_up_b
+
+.subckt celbal_level_latch IN VDDL VDD VSS SAFE OK X Y
+
+* input inverter on VDDL
+XMIN INB IN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 * logic
-XMAN2 A SAFE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-* logic
-XMAP1 AP SAFE VDDL VDDL sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-* logic, off whenever SAFE is above VDDL
-XMAP2 A IN AP VDDL sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-* logic
-XMBN1 B A VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-* logic
-XMBN2 B SAFE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-* logic
-XMBP1 BP SAFE VDDL VDDL sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-* logic, off whenever SAFE is above VDDL
-XMBP2 B A BP VDDL sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+XMIP INB IN VDDL VDDL sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 * logic
 
 * pull-downs driven at VDDL
-XMPDX X B VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+XMPDX X IN XS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 * wide to overcome the load pMOS at VDDL 1.08 V, slow and cold
-XMPDY Y A VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+XMPDY Y INB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 * wide to overcome the load pMOS at VDDL 1.08 V, slow and cold
 
-* SAFE pull-down, full VDD gate drive even when the rail is 0.8 V above VDD
+* SAFE holds Y low, and OK, its complement, opens the X pull-down meanwhile,
+* so the latch is never fought while VDDL is too low to be trusted.
+XMOK XS OK VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+* full VDD gate drive, a few ohms in series with XMPDX
 XMSAFE Y SAFE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 * logic
 
@@ -40,14 +51,4 @@ XMLY Y X VDD VDD sg13_hv_pmos w=0.45u l=2u ng=1 m=1
 XCX X VDD cap_cmim w=5u l=5u
 XCY Y VSS cap_cmim w=5u l=5u
 
-* output drivers for the bridge gates
-XMON OUT X VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-* drives 0.5 pF in a few ns
-XMOP OUT X VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1
-* drives 0.5 pF in a few ns
-XMOBN OUTB Y VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-* drives 0.5 pF in a few ns
-XMOBP OUTB Y VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1
-* drives 0.5 pF in a few ns
-
-.ends celbal_level_up
+.ends celbal_level_latch
