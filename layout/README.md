@@ -168,7 +168,7 @@ These figures come from `signoff run -j 2 signoff/celbal_dac_array.toml`, which 
 | DNL, worst of 20 seeds, fast_hot | 0.067 LSB |
 | Planted fault dac_unit_on_wrong_bit | caught by LVS |
 
-The whole run took 1006 s of wall time on two cores and 1986 s of CPU time (1973 s user, 14 s system), almost all of it in the 60 DNL runs, about 33 s each. Magic's netlist holds every unit and every dummy as a device of its own. On the merged netlist of `make extracted` (see below), given as the cell's `extracted` path, the same 60 runs took 660 s of CPU and gave a worst DNL of 0.049 LSB. The worst of 20 seeds moves with the netlist because the seeds fall on other devices.
+The whole run took 1006 s of wall time on two cores and 1986 s of CPU time (1973 s user, 14 s system), almost all of it in the 60 DNL runs, about 33 s each. Magic's netlist holds every unit and every dummy as a device of its own. On the merged netlist of `make extracted` (see below), given as the cell's `extracted` path, the same 60 runs took 660 s of CPU and gave a worst DNL of 0.049 LSB. The worst of 20 seeds differs between the two netlists, because one draws the mismatch unit by unit and the other bit by bit.
 
 The DNL row simulates the extracted array in benches/dnl.sp, and the bias, the output mirror, the sink amplifier and the bridge on their schematics, so the row covers the drawn array alone. Magic's netlist keeps the 58 dummy MOS, which `make extracted` drops from the merged netlist along with joining each bit's units.
 
