@@ -47,7 +47,7 @@ EXTRACTED_CELLS := $(filter $(patsubst signoff/%.toml,%,$(wildcard signoff/*.tom
 extracted: $(EXTRACTED_CELLS:%=$(BUILD)/extracted/%.merged.spice)
 
 $(BUILD)/extracted/%.merged.spice: $(BUILD)/gds/%.gds netlist/%.sp signoff/%.toml layout/merge_extracted.py
-	signoff extract signoff/$*.toml $*
+	signoff extract -D merged= signoff/$*.toml $*
 	$(PYTHON) layout/merge_extracted.py $(BUILD)/extracted/$*.spice $@
 
 test:
