@@ -78,7 +78,7 @@ The ports are labelled on Metal3 (pin and text) at the top of their spines, in t
 
 ### Results
 
-These figures come from one `signoff run signoff/celbal_out_mirror.toml`, which ended SIGNOFF PASS. The run took 29 s of wall time and 50 s of CPU time (48.2 s user, 2.3 s system).
+These figures come from one `signoff run signoff/celbal_out_mirror.toml` on Magic's netlist, which ended SIGNOFF PASS. The run took 29 s of wall time and 50 s of CPU time (48.2 s user, 2.3 s system). The configuration now simulates the merged extraction (see "Extracted netlists in the channel"), which gives the same full-scale currents, and its planted fault, the main group's digits swapped in the schematic, is caught by LVS.
 
 | Figure | Value |
 |---|---|
@@ -101,7 +101,8 @@ The DAC array holds 31 pMOS unit current sources of 2 uA, each a sg13_hv_pmos of
 ```
 make build/gds/celbal_dac_array.gds
 signoff extract signoff/celbal_dac_array.toml celbal_dac_array   # LVS match in seconds
-signoff run -j 2 signoff/celbal_dac_array.toml                   # DRC, LVS, PEX, DNL and the planted fault
+make extracted                                                   # Magic's netlist and the merged one
+signoff run signoff/celbal_dac_array.toml                        # DRC, LVS, PEX, DNL and the planted fault
 ```
 
 The script prints each group's centroid error as it places the array.
@@ -153,7 +154,7 @@ Every net runs on straight tracks. Each row carries one Metal2 track for VBP ove
 
 ### Results
 
-These figures come from `signoff run -j 2 signoff/celbal_dac_array.toml`, which ended SIGNOFF PASS.
+The configuration simulates the array on its merged extraction (see "Extracted netlists in the channel" below), which signoff matches against the layout before it simulates it. These figures come from `signoff run signoff/celbal_dac_array.toml` on eight cores, which ended SIGNOFF PASS in 104 s of wall time and 667 s of CPU time (657 s user, 10 s system).
 
 | Item | Result |
 |---|---|
@@ -161,16 +162,15 @@ These figures come from `signoff run -j 2 signoff/celbal_dac_array.toml`, which 
 | LVS, Magic and Netgen | 12 devices and 8 ports match |
 | Cell area (bounding box, 81.0 x 38.1 um) | 3087.7 um2 |
 | Extracted wiring capacitance | 444.3 fF |
-| MOS in the extracted netlist | 120 (62 in the units, 58 in the dummies) |
+| MOS in Magic's netlist | 120 (62 in the units, 58 in the dummies) |
+| MOS in the merged netlist | 10, one source and one cascode instance a bit |
 | MOS in the schematic | 12 instances, 120 devices with m |
-| DNL, worst of 20 seeds, tt | 0.071 LSB |
-| DNL, worst of 20 seeds, slow_cold | 0.074 LSB |
-| DNL, worst of 20 seeds, fast_hot | 0.067 LSB |
+| DNL, worst of 20 seeds at tt, slow_cold and fast_hot | 0.049 LSB (slow_cold) |
 | Planted fault dac_unit_on_wrong_bit | caught by LVS |
 
-The whole run took 1006 s of wall time on two cores and 1986 s of CPU time (1973 s user, 14 s system), almost all of it in the 60 DNL runs, about 33 s each. Magic's netlist holds every unit and every dummy as a device of its own. On the merged netlist of `make extracted` (see below), given as the cell's `extracted` path, the same 60 runs took 660 s of CPU and gave a worst DNL of 0.049 LSB. The worst of 20 seeds differs between the two netlists, because one draws the mismatch unit by unit and the other bit by bit.
+An earlier run on Magic's netlist, which holds every unit and every dummy as a device of its own and so draws the mismatch unit by unit, took 1986 s of CPU on two cores, about 33 s for each of the 60 DNL runs, and gave a worst DNL of 0.071 LSB at tt, 0.074 at slow_cold and 0.067 at fast_hot. The worst of 20 seeds differs between the two netlists because one draws the mismatch unit by unit and the other bit by bit.
 
-The DNL row simulates the extracted array in benches/dnl.sp, and the bias, the output mirror, the sink amplifier and the bridge on their schematics, so the row covers the drawn array alone. Magic's netlist keeps the 58 dummy MOS, which `make extracted` drops from the merged netlist along with joining each bit's units.
+The DNL row simulates the extracted array in benches/dnl.sp, and the bias, the output mirror, the sink amplifier and the bridge on their schematics, so the row covers the drawn array alone.
 
 ### Picture
 
@@ -184,7 +184,7 @@ Magic's netlist holds every unit of a drawn cell as its own device, and the loop
 make extracted
 ```
 
-For each drawn cell with a configuration of its own, this runs `signoff extract`, which writes build/extracted/CELL.spice, and then layout/merge_extracted.py, which writes build/extracted/CELL.merged.spice. signoff/celbal.toml names that file as the cell's extracted netlist, and the `check`, `signoff` and `loop` targets build it first.
+For each drawn cell with a configuration of its own, this runs `signoff extract` with the configuration's own `merged` path emptied, which writes Magic's build/extracted/CELL.spice, and then layout/merge_extracted.py, which writes build/extracted/CELL.merged.spice. signoff/celbal.toml names that file as the cell's extracted netlist, and the `check`, `signoff` and `loop` targets build it first.
 
 The script joins MOS with the same four nets, model and parameters into one instance whose m is their unit count. Junction areas and perimeters are averaged per unit, so that the totals stay as extracted. A MOS with every terminal on one net is a shorted dummy and is dropped, while a dummy with any terminal on another net is kept. Capacitors and every other element pass through unchanged. The script stops with an error on a line that it cannot read and on an input without elements.
 
