@@ -62,3 +62,53 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - high
      - The well and the off-level gate drive of SWP_R come from VHR, the higher of VDD and RET, and the park switch is an nMOS follower.
      - restart run (bench ``restart``) from -528 mV at code 31, 1 kOhm, fast_hot. Project row ``restart_offswitch``, 0.030 mV a period. RET still rides up to 0.5 V above the well rail for a moment at each anodic edge.
+
+Review of the first landing
+---------------------------
+
+The first landed channel was read block by block, its CI was run once in a clean clone, and the waveforms of its loop runs were read. A further reading of the fixes against the netlists and the restart run added DR16 to DR20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR12
+     - CI took 34 minutes on 8 cores and about 11,000 s of CPU, two thirds of it in 12 loop runs of about 600 s. On a 2-core CI machine that is over 90 minutes before the layout adds its checks.
+     - high
+     - CPU budget of 8,000 s for the whole run and 200 s for a loop run at tt. Simulator options, a co-simulation that no longer cuts the analog step back, leaner shifters and kit inverters on the sequencer's outputs (305 MOS in place of 445), and merged extracted netlists of the drawn cells.
+     - CPU time by configuration and bench, printed by every CI run and recorded in the README, with the loop run's time against a reference run of the first landing's settings (every period within 0.01 mV).
+   * - DR13
+     - A loop run with another bench excess stopped with "XSPICE time is behind vtime" and a time reversal in Icarus, so signoff voids it.
+     - medium
+     - The sequencer's outputs leave 10 ns after their input event, longer than the analog step across any clock or comparator edge, so d_cosim never cuts a step back behind the time that Icarus has reached.
+     - ``make cosim-sweep``: the loop at tt over bench excesses of 0, ±0.5% and ±1.5%, failing on any co-simulation message or ngspice error.
+   * - DR14
+     - The model takes the bridge's charge error from a whole-channel run, one comparator's offset for both comparators and no DAC step, and runs 3 periods only.
+     - medium
+     - Every parameter from block runs at the corner, each comparator's own offset and the DAC step of the code in use, and long trains outside CI.
+     - not built yet, listed in signoff/pending (``model_block_runs``, ``long_trains``).
+   * - DR15
+     - The pin range of WORK and RET was given as 0 to VDD + 0.6 V while the restart run reaches VDD + 0.76 V, and the supply figure leaves out the sequencer's own cells.
+     - low
+     - The datasheet states the range that the restart run shows. The sequencer's power from the routed flow is added to the supply figure as an estimate.
+     - datasheet pin table from the restart run. The sequencer's power is not built yet, listed in signoff/pending (``sequencer_power``).
+   * - DR18
+     - The 8,000 s budget left out the drawn cells' own configurations, each of which runs its row at every corner on the extracted netlist.
+     - medium
+     - The budget counts every configuration, and CI runs every configuration in signoff/.
+     - CPU time by configuration and bench, recorded in the README with the run.
+   * - DR19
+     - Drawing the array and the mirror with dummies takes the channel from about 445 MOS to about 728, and the loop runs 1.3 to 1.5 times longer.
+     - medium
+     - One ring of dummies a group. The channel and both drawn cells' configurations simulate a merged extraction (one instance a group with m equal to its units, shorted dummies dropped, every wiring capacitor kept), which signoff matches against the layout.
+     - layout notes (layout/README.md) and the README: the loop run's CPU time on the schematic and on the extracted cells.
+   * - DR20
+     - The schematic's DAC array shares one source-to-cascode node a bit, so separate fingers with no strap give LVS extra nets, half-tied dummies add floating nets, and groups of odd size cannot be centred exactly.
+     - medium
+     - Each bit's source-to-cascode node is strapped in Metal3 across its units, every dummy has all its terminals on the rail, its inner node included, and the layout notes state each group's centroid error.
+     - LVS of the array and the mirror (signoff/celbal_dac_array.toml, signoff/celbal_out_mirror.toml), and the planted fault ``dac_unit_on_wrong_bit`` that LVS catches.
