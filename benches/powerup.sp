@@ -20,8 +20,9 @@ Rddl vddl_src vddl 0.5
 .param ref_init=0 ref_start={vdd_start} ref_ramp={ramp}
 .include benches/channel_drive.inc
 
-* tight tolerance, because the supplies pass through the region where the logic barely works
-.option method=gear reltol=1e-4
+* Gear, because the supplies pass through the region where the logic barely
+* works; reltol 1e-3 moves the charge and the VMID current by under 7%
+.option method=gear reltol=1e-3 klu
 .ic v(mid)=0 v(ret)=0 v(work)=0
 
 .control

@@ -83,6 +83,9 @@ Loop run over its CPU budget
 
    The whole loop run at tt with every kept change took 285 s of wall time with seven other runs on the machine, where the first landing's settings took 664 s beside it, and each of its 15 periods lay within 0.01 mV of that reference run.
 
+Power-up run at reltol 1e-4
+   The powerup bench ran at reltol 1e-4, about 61 s of CPU a run and 366 s for its six. At reltol 1e-3 with KLU it takes 27 to 30 s, and the electrode charge and the peak VMID current move by under 7% (0.527 against 0.521 pC at fast_hot with VDDL first, against a limit of 250 pC). It stays at Gear.
+
 DNL sweep in one DC analysis
    Each code of the DNL bench is an operating point that needs dynamic gmin stepping (32 a run, about 12 s). A DC sweep of the code through behavioural bit sources did no better, because every point still fell back to gmin stepping (18 s a run), and a transient through the codes stopped with a timestep too small where a behavioural bit switched without a breakpoint. ``.option noopiter``, which goes to gmin stepping without the plain Newton attempt, gave the same DNL in about 20% less time and is kept.
 
