@@ -45,7 +45,8 @@ Rswnw swnws swnw 1k
 Rswnr swnrs swnr 1k
 Rswh swhs swh 1k
 Rpark parks park_b 1k
-Xbridge vdd 0 vmid work ret snk swpw_b swpr_b swnw swnr swh park_b vhr celbal_bridge
+Vlogic vddl 0 {vddl}
+Xbridge vdd 0 vmid work ret snk swpw_b swpr_b swnw swnr swh park_b vhr vddl celbal_bridge
 
 * place the load, RET above WORK
 Vload ret work {vload}

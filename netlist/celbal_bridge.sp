@@ -1,6 +1,6 @@
 * Celbal H-bridge
 
-.subckt celbal_bridge VDD VSS VMID WORK RET SNK SWPW_B SWPR_B SWNW SWNR SWH PARK_B VHR
+.subckt celbal_bridge VDD VSS VMID WORK RET SNK SWPW_B SWPR_B SWNW SWNR SWH PARK_B VHR VDDL
 
 * supply switches
 * WORK never rises above VDD, so SWP_W keeps its well on VDD
@@ -13,16 +13,23 @@ XSWPR RET SWPR_B VDD VHR sg13_hv_pmos w=60u l=0.6u ng=6 m=1
 * sink switches
 * 40 Ohm at 248 uA with the source at 1 V, slow_cold
 XSWNW WORK SWNW SNK VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=1
-XSWNR RET SWNR SNK VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=1
+XSWNR swnr_drain SWNR SNK VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=1
+* RET rides up to VDD + 0.8 V, so a cascode on VDD takes the excess off SWN_R's
+* gate and holds SNK below VDD for the park follower and the sink. As wide as
+* the switch, so the pair still passes 248 uA with RET at 1.8 V at slow_cold.
+XSWNRC RET VDD swnr_drain VSS sg13_hv_nmos w=40u l=0.45u ng=4 m=1
 
 * return hold
 * carries only the Rf current, so small
-XSWH RET SWH VMID VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+XSWH swh_drain SWH VMID VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+* cascode on VDD, as for SWN_R
+XSWHC RET VDD swh_drain VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 
 * park
 * An nMOS follower holds SNK near VDD - 1.1 V, enough for the sink, and has no
 * junction to forward-bias when SNK follows RET above VDD in the anodic phase.
-XPARKIP park PARK_B VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+* XPARKIP wide so that the park gate stays at VDD when SNK's rise couples into it
+XPARKIP park PARK_B VDD VDD sg13_hv_pmos w=8u l=0.45u ng=1 m=1
 XPARKIN park PARK_B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XPARK VDD park SNK VSS sg13_hv_nmos w=20u l=0.45u ng=2 m=1
 
@@ -33,16 +40,45 @@ XSELR VHR VDD RET VHR sg13_hv_pmos w=8u l=0.45u ng=1 m=1
 * RET well below VDD gives the rail back to VDD
 XSELV VHR RET VDD VHR sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 * The clamp ties VHR to VDD outside the anodic phase, so the SWP_R shifter's
-* switching charge never leaves the rail floating below VDD.
-XCLAMP VHR hold VDD VHR sg13_hv_pmos w=4u l=0.45u ng=1 m=1
-* clamp gate at VHR in the anodic phase, 0 otherwise
-XHOLDIP anodic_b SWNR VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-XHOLDIN anodic_b SWNR VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
-XHOLDN1 hold_b SWNR VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XHOLDN2 hold anodic_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-* weak loads, L 1u, ratioed against the pull-downs
-XHOLDP1 hold hold_b VHR VHR sg13_hv_pmos w=0.45u l=1u ng=1 m=1
-XHOLDP2 hold_b hold VHR VHR sg13_hv_pmos w=0.45u l=1u ng=1 m=1
+* switching charge never leaves the rail floating below VDD. Its gate is taken
+* from the latch side of the hold cascodes, whose low level stays a threshold
+* above VB, because VHR can still be 0.4 V above VDD when the clamp closes.
+XCLAMP VHR latch VDD VHR sg13_hv_pmos w=8u l=0.45u ng=1 m=1
+* wide, its gate drive is only VDD - VB - |Vtp|
+
+* clamp latch, VHR in the anodic phase and low otherwise
+* It must release the clamp within a few ns of SWNR rising, before RET climbs
+* past VDD, and draw little charge from VHR while it does.
+XHOLDN1 hold_b_low SWNR VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+* the kick of XHOLDN1's falling gate on its floating drain, under 0.05 V
+XCHOLD1 hold_b_low VSS cap_cmim w=6u l=6u
+* The other side pulls down through a pMOS on SWNR, so that turning it off
+* kicks its drain upwards, away from the cascode's gate at VDD. It stops a
+* threshold above VSS, which still takes the latch down to VB + |Vtp|.
+XHOLDP3 VSS SWNR hold_low VDD sg13_hv_pmos w=16u l=0.45u ng=1 m=1
+* wide, its drive fades as its source nears a threshold above VSS
+
+* nMOS cascodes on VDD and pMOS cascodes on VB, so that no oxide sees all of VHR
+XHOLDNC1 hold_b VDD hold_b_low VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+XHOLDNC2 hold VDD hold_low VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+XHOLDPC1 hold_b VB latch_b latch_b sg13_hv_pmos w=6u l=0.45u ng=1 m=1
+XHOLDPC2 hold VB latch latch sg13_hv_pmos w=6u l=0.45u ng=1 m=1
+
+* loads, ratioed against the pull-downs at VDD 3.0 V, slow and cold
+XHOLDP1 latch latch_b VHR VHR sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+XHOLDP2 latch_b latch VHR VHR sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+
+* cascode bias VB, VDDL less an nMOS threshold in weak inversion
+* VB must stay above VHR - 3.7 V (0.69 V at fast_hot) and low enough at
+* slow_cold (0.43 V) for the latch loads to switch fast with VHR at 3.0 V.
+* VDDL itself leaves them too little drive there.
+XVBD VDDL VDDL VB VSS sg13_hv_nmos w=20u l=0.45u ng=1 m=1
+* wide, so that it runs deep in weak inversion and drops little at fast_hot
+XVBS VB VDDL VSS VSS sg13_hv_nmos w=0.45u l=40u ng=1 m=1
+* long, about 0.1 uA
+XCVB VB VSS cap_cmim w=10u l=10u
+* holds VB through the latch's switching
+
 * rail decoupling, 0.6 pF, small so that the rail can follow RET
 XCHR VHR VSS cap_cmim w=20u l=20u
 

@@ -20,6 +20,13 @@ XMXA DA DB VSS VSS sg13_hv_nmos w=0.96u l=8u ng=1 m=1
 XMXB DB DA VSS VSS sg13_hv_nmos w=0.96u l=8u ng=1 m=1
 * gm/ID 5, L 8u, ratio 0.8 keeps the load free of hysteresis
 
+* preamplifier output load
+* A fast edge on WORK kicks DA or DB below VSS while the latch pair's drains sit
+* at VDD; 0.85 pF a side keeps the kick under 0.1 V at fast_hot. The preamplifier
+* still settles in well under the 10 us between SWH closing and the strobe.
+XCDA DA VSS cap_cmim w=24u l=24u
+XCDB DB VSS cap_cmim w=24u l=24u
+
 * latch tail
 XMTAIL TL STROBE VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 * switch, speed only
@@ -49,6 +56,15 @@ XMRPA PA STROBE VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 * switch
 XMRPB PB STROBE VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 * switch
+
+* latch node loads
+* The reset edge of one Y node couples into the other, and the strobe edge into
+* the P node that stays off, each above VDD. 0.2 pF on Y and 40 fF on P keep
+* both under 0.1 V at fast_hot.
+XCYA YA VSS cap_cmim w=12u l=12u
+XCYB YB VSS cap_cmim w=12u l=12u
+XCPA PA VSS cap_cmim w=5u l=5u
+XCPB PB VSS cap_cmim w=5u l=5u
 
 * output inverters, equal loads on both latch nodes
 XMON OUT YB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
