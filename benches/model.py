@@ -50,14 +50,14 @@ def with_stop(text, stop):
     return text
 
 
-def deck_body(path):
+def deck_body(path, title=True):
     """A bench deck without its title and its includes, with benches/*.inc inlined."""
-    lines = read(path).splitlines()[1:]
+    lines = read(path).splitlines()[1 if title else 0:]
     body = []
     for line in lines:
         match = re.match(r"\.include\s+(\S+)", line, re.IGNORECASE)
         if match and match.group(1).startswith("benches/"):
-            body.append(read(match.group(1)))
+            body.append(deck_body(match.group(1), title=False))
         elif not match:
             body.append(line)
     return "\n".join(body)
