@@ -27,6 +27,9 @@ Comparator tail out of headroom
 Shifter outputs on during a fast VDD ramp
    With VDD ramped in 1 us and VDDL at 0, SAFE stayed low until VDD reached about 1.4 V, and OUTB of a shifter fell to 0.19 V at VDD 1.32 V, which would turn a bridge pMOS on. Small cap_cmim capacitors in the monitor and in each shifter now set the power-up state, so OUTB lags VDD by at most 0.018 V.
 
+Shifter latch nodes kicked below VSS
+   With the lean up shifter, the oxide row read 3.79 V at fast_hot. XMPDX took its gate straight from the kit inverter, whose fast falling edge, as the pull-down turned off, kicked X 0.2 V below VSS, and the load pMOS then saw VDD plus that across its gate oxide. A second local inverter now drives XMPDX, but the local inverter on Y's pull-down still kicked Y 0.16 V down (3.76 V). Each latch node now carries 100 fF in place of 37 fF, which holds the kick to about 0.08 V (3.676 V at fast_hot), and the shifter's slowest edge grew from 11 to 18 ns at slow_cold.
+
 Well rail of the return switch left floating below VDD
    In the first loop runs the residual settled near +10 mV whatever the loop did, and about 6 nC a period bypassed the sink. The well rail VHR of SWP_R and the park switch was held only by a two-transistor selector, which leaves it floating while RET is within a threshold of VDD. The switching charge of the shifters on that rail pulled it about 0.5 V below VDD, so SWP_R and the park switch conducted during both phases. The park switch is now an nMOS follower on VDD, which needs no well rail, and a clamp ties VHR to VDD outside the anodic phase.
 
