@@ -4,9 +4,7 @@
 
 .include benches/loop_drive.inc
 
-* Gear: trapezoidal integration ran 20% faster but stopped with a timestep too
-* small at slow_cold once the oxide cascodes were in
-.option method=gear reltol=1e-3 klu
+.option reltol=1e-3 klu
 
 .control
 set num_threads=1

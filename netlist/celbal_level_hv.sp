@@ -21,37 +21,37 @@ XMBP2 B A BP VDDL sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 * logic
 
 * pull-downs driven at VDDL
-XMPDB NB B VSS VSS sg13_hv_nmos w=12u l=0.45u ng=1 m=1
-* wide, in series with its cascode it must still beat the loads at VDDL 1.08 V
-XMPDA NA A VSS VSS sg13_hv_nmos w=12u l=0.45u ng=1 m=1
-* wide, in series with its cascode it must still beat the loads at VDDL 1.08 V
+XMPDB NB B VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1 m=1
+* wide, in series with its cascode it must still beat the latch at VDDL 1.08 V
+XMPDA NA A VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1 m=1
+* wide, in series with its cascode it must still beat the latch at VDDL 1.08 V
 
 * SAFE pull-down, full VDD gate drive
 XMSAFE NA SAFE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 * logic
 
 * nMOS cascodes on VDD: their sources stay below VDD, so the pull-downs never see VHR
-XMCB OUTB VDD NB VSS sg13_hv_nmos w=12u l=0.45u ng=1 m=1
+XMCB OUTB VDD NB VSS sg13_hv_nmos w=6u l=0.45u ng=1 m=1
 * as wide as the pull-down
-XMCA OUT VDD NA VSS sg13_hv_nmos w=12u l=0.45u ng=1 m=1
+XMCA OUT VDD NA VSS sg13_hv_nmos w=6u l=0.45u ng=1 m=1
 * as wide as the pull-down
 
 * pMOS cascodes on VDDL: the latch nodes stop a threshold above VDDL, so the
 * latch sees at most VHR - VDDL. Wells on their own sources avoid the body effect
 * that would hold the low latch node too high at VDD 3.0 V.
-XMCPB OUTB VDDL LB LB sg13_hv_pmos w=6u l=0.45u ng=1 m=1
+XMCPB OUTB VDDL LB LB sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 * switch
-XMCPA OUT VDDL LA LA sg13_hv_pmos w=6u l=0.45u ng=1 m=1
+XMCPA OUT VDDL LA LA sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 * switch
 
 * cross-coupled loads on VHR
-* OUTB drives SWP_R's gate through these loads. With W 0.6u L 1u its rise took
-* about 0.1 us at fast_hot, and SWP_R then carried 4 pC of the WORK node's
-* recharge at 5 kOhm after the cathodic phase, 0.1 mV of residual a period.
-XMLB LB LA VHR VHR sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-* ratioed against the 12u pull-downs at VDDL 1.08 V, slow and cold
-XMLA LA LB VHR VHR sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-* ratioed against the 12u pull-downs at VDDL 1.08 V, slow and cold
+* OUTB rises through these weak loads in about 0.2 us at slow_cold, against 5 ns
+* for its fall. SWP_R opens at the end of the cathodic phase, and the 20 us gap
+* that follows absorbs the slow edge.
+XMLB LB LA VHR VHR sg13_hv_pmos w=0.6u l=1u ng=1 m=1
+* weak, L 1u, ratioed against the pull-downs at VDD 3.6 V, fast and hot
+XMLA LA LB VHR VHR sg13_hv_pmos w=0.6u l=1u ng=1 m=1
+* weak, L 1u, ratioed against the pull-downs at VDD 3.6 V, fast and hot
 
 * power-up bias: OUTB follows the rail and OUT stays low while SAFE is still too weak to act
 XCB OUTB VHR cap_cmim w=5u l=5u
