@@ -4,7 +4,9 @@
 
 .include benches/loop_drive.inc
 
-.option reltol=1e-3 klu
+* Gear: trapezoidal integration ran 20% faster but stopped with a timestep too
+* small at slow_cold once the oxide cascodes were in
+.option method=gear reltol=1e-3 klu
 
 .control
 set num_threads=1

@@ -15,7 +15,9 @@ Rddl vddl_src vddl 0.5
 .param ref_init=1 ref_start=1n ref_ramp=1n rs=1000
 .include benches/channel_drive.inc
 
-.option reltol=1e-3 klu
+* Gear: trapezoidal integration ran 20% faster but stopped with a timestep too
+* small at slow_cold once the oxide cascodes were in
+.option method=gear reltol=1e-3 klu
 .ic v(mid)={vdd/2} v(ret)={vdd/2} v(work)={vdd/2}
 
 .control
