@@ -24,8 +24,11 @@ Rddl vddl_src vddl 0.5
 .include benches/channel_drive.inc
 
 * 1% excess, cathodic from WORK or anodic from RET
-Iexc_c work 0 PULSE(0 {unit_excess*max(excess,0)} {first_cathodic} 10n 10n {5*clock} {period})
-Iexc_a ret 0 PULSE(0 {unit_excess*max(-excess,0)} {first_anodic} 10n 10n {5*clock} {period})
+* Each pulse starts 100 ns after its phase's clock edge: an edge of this source on
+* the clock edge made ngspice reject a time point the co-simulated sequencer had
+* already passed (design review DR13).
+Iexc_c work 0 PULSE(0 {unit_excess*max(excess,0)} {first_cathodic+100n} 10n 10n {5*clock} {period})
+Iexc_a ret 0 PULSE(0 {unit_excess*max(-excess,0)} {first_anodic+100n} 10n 10n {5*clock} {period})
 
 * reltol 5e-4: at 1e-3 one run in five stopped with a timestep too small at a strobe edge
 .option method=gear reltol=5e-4

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by reading and arithmetic and ran no simulation. A second reading of the plan added one case (DR10). Each finding below names the test or run that covers it, with its worst figure from the CI run recorded in the README.
+The channel plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by reading and arithmetic and ran no simulation. A second reading of the plan added one case (DR10), and a review of the first landing's netlists and runs added the device-stress cases DR11, DR16 and DR17. Each finding below names the test or run that covers it, with its worst figure from the CI run recorded in the README.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,18 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - high
      - The well and the off-level gate drive of SWP_R come from VHR, the higher of VDD and RET, and the park switch is an nMOS follower.
      - restart run (bench ``restart``) from -528 mV at code 31, 1 kOhm, fast_hot. Project row ``restart_offswitch``, 0.030 mV a period. RET still rides up to 0.5 V above the well rail for a moment at each anodic edge.
+   * - DR11
+     - Restart at fast_hot, 1 kOhm, code 31: RET reaches VDD + 0.79 V, and the SWP_R shifter, a VDD shifter run from VHR, put up to 4.39 V across gate oxide. In every anodic phase at 1 kOhm SWH, open with its gate at 0 V, saw RET at up to VDD + 0.28 V from gate to drain. The thick oxide is made for 3.3 V.
+     - high
+     - No gate oxide may see more than 3.7 V, the highest VDD plus 0.1 V for switching edges. SWP_R has a shifter of its own on VHR (``celbal_level_hv``), with nMOS cascodes on VDD under its output nodes and pMOS cascodes on VDDL above them, so its latch sees at most VHR - VDDL while SWP_R's gate still swings from 0 V to VHR. SWH has an nMOS cascode with its gate on VDD.
+     - project rows ``oxide_restart`` and ``oxide_loop`` (at most 3.7 V), benches of two periods of the whole channel at every corner, every MOS of the simulated netlist at every time point. At tt the worst is 3.49 V (restart) and 3.42 V (loop), at slow_cold 3.35 V and 3.10 V. At fast_hot two edge kicks outside these circuits remain open (signoff/pending), in the comparator's latch and in every ``celbal_level_up``; every other MOS stays at or under 3.67 V. The first cut reached 4.39 V at fast_hot, 4.08 V at tt and 3.78 V at slow_cold, in its SWP_R shifter. Runs with ``signoff sim``, not yet in CI.
+   * - DR16
+     - After the restart's anodic phase RET rests at 3.72 to 3.78 V for about 10 us while the gates of SWN_R and SWH are at 0 V, and the plan cascoded SWH alone. SNK follows RET while SWN_R is on, so the park follower and the sink's output cascode saw RET too. The same holds at every phase boundary where a switch opens while RET is above VDD.
+     - high
+     - SWN_R has an nMOS cascode with its gate on VDD, like SWH, which also keeps SNK below VDD. The rows look at every time point, phase boundaries included.
+     - the oxide rows over the restart run and a 1 kOhm loop run. At fast_hot SWH, SWN_R and their cascodes stay at or under 3.63 V, and SNK peaks at 3.05 V.
+   * - DR17
+     - The clamp latch that ties VHR to VDD outside the anodic phase had all of VHR across one oxide whenever VHR rose, and its clamp closes while VHR can still be 0.4 V above VDD.
+     - high
+     - The latch has nMOS cascodes on VDD and pMOS cascodes on a bias VB (VDDL less an nMOS threshold), and the clamp's gate comes from the latch side, whose low level stays above VB. It releases the clamp within 3 ns of SWNR at every corner, before RET passes VDD. The oxide rows find every MOS in the simulated netlist, which also showed edge kicks in the comparator, the park gate and the latch's own pull-down nodes, now held under 3.7 V.
+     - the oxide rows. At fast_hot the clamp latch stays at or under 3.64 V. The restart row ``restart_offswitch`` is 0.067 mV a period.

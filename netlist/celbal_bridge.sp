@@ -50,13 +50,16 @@ XCLAMP VHR latch VDD VHR sg13_hv_pmos w=8u l=0.45u ng=1 m=1
 * It must release the clamp within a few ns of SWNR rising, before RET climbs
 * past VDD, and draw little charge from VHR while it does.
 XHOLDN1 hold_b_low SWNR VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
-* the kick of XHOLDN1's falling gate on its floating drain, under 0.05 V
-XCHOLD1 hold_b_low VSS cap_cmim w=6u l=6u
+* the kick of XHOLDN1's falling gate on its floating drain, under 0.05 V; tied
+* to VDD rather than VSS, so that it does not hold the latch in the released
+* state while VDD ramps
+XCHOLD1 hold_b_low VDD cap_cmim w=6u l=6u
 * The other side pulls down through a pMOS on SWNR, so that turning it off
 * kicks its drain upwards, away from the cascode's gate at VDD. It stops a
 * threshold above VSS, which still takes the latch down to VB + |Vtp|.
-XHOLDP3 VSS SWNR hold_low VDD sg13_hv_pmos w=16u l=0.45u ng=1 m=1
-* wide, its drive fades as its source nears a threshold above VSS
+XHOLDP3 VSS SWNR hold_low hold_low sg13_hv_pmos w=16u l=0.45u ng=1 m=1
+* wide, its drive fades as its source nears a threshold above VSS; well on the
+* source, because body effect from a well on VDD left the latch released at power-up
 
 * nMOS cascodes on VDD and pMOS cascodes on VB, so that no oxide sees all of VHR
 XHOLDNC1 hold_b VDD hold_b_low VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
@@ -67,6 +70,8 @@ XHOLDPC2 hold VB latch latch sg13_hv_pmos w=6u l=0.45u ng=1 m=1
 * loads, ratioed against the pull-downs at VDD 3.0 V, slow and cold
 XHOLDP1 latch latch_b VHR VHR sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 XHOLDP2 latch_b latch VHR VHR sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+* power-up bias: LATCH_B follows the rail, so the clamp is on while VDD ramps
+XCLB latch_b VHR cap_cmim w=5u l=5u
 
 * cascode bias VB, VDDL less an nMOS threshold in weak inversion
 * VB must stay above VHR - 3.7 V (0.69 V at fast_hot) and low enough at
@@ -75,7 +80,7 @@ XHOLDP2 latch_b latch VHR VHR sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 XVBD VDDL VDDL VB VSS sg13_hv_nmos w=20u l=0.45u ng=1 m=1
 * wide, so that it runs deep in weak inversion and drops little at fast_hot
 XVBS VB VDDL VSS VSS sg13_hv_nmos w=0.45u l=40u ng=1 m=1
-* long, about 0.1 uA
+* long, 0.08 to 0.28 uA over the corners
 XCVB VB VSS cap_cmim w=10u l=10u
 * holds VB through the latch's switching
 

@@ -58,13 +58,12 @@ XMRPB PB STROBE VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 * switch
 
 * latch node loads
-* The reset edge of one Y node couples into the other, and the strobe edge into
-* the P node that stays off, each above VDD. 0.2 pF on Y and 40 fF on P keep
-* both under 0.1 V at fast_hot.
-XCYA YA VSS cap_cmim w=12u l=12u
-XCYB YB VSS cap_cmim w=12u l=12u
-XCPA PA VSS cap_cmim w=5u l=5u
-XCPB PB VSS cap_cmim w=5u l=5u
+* The reset edge of one Y node couples into the other above VDD. 54 fF on Y
+* halves that kick and still lets a 0.1 mV input resolve within 12 ns of the
+* strobe. A load on the P nodes as well made the loop runs stop with a timestep
+* too small at the strobe edge.
+XCYA YA VSS cap_cmim w=6u l=6u
+XCYB YB VSS cap_cmim w=6u l=6u
 
 * output inverters, equal loads on both latch nodes
 XMON OUT YB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
