@@ -76,4 +76,4 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - The clamp latch that ties VHR to VDD outside the anodic phase had all of VHR across one oxide whenever VHR rose, and its clamp closes while VHR can still be 0.4 V above VDD.
      - high
      - The latch has nMOS cascodes on VDD and pMOS cascodes on a bias VB (VDDL less an nMOS threshold), and the clamp's gate comes from the latch side, whose low level stays above VB. It releases the clamp within 3 ns of SWNR at every corner, before RET passes VDD. The oxide rows find every MOS in the simulated netlist, which also showed edge kicks in the comparator, the park gate and the latch's own pull-down nodes, now held under 3.7 V.
-     - the oxide rows. At fast_hot the clamp latch stays at or under 3.64 V. The restart row ``restart_offswitch`` is 0.067 mV a period.
+     - the oxide rows. At fast_hot the clamp latch stays at or under 3.64 V. The restart row ``restart_offswitch`` is 0.066 mV a period.

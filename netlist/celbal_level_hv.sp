@@ -21,9 +21,9 @@ XMBP2 B A BP VDDL sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 * logic
 
 * pull-downs driven at VDDL
-XMPDB NB B VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1 m=1
-* wide, in series with its cascode it must still beat XMOB at VDDL 1.08 V
-XMPDA NA A VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1 m=1
+XMPDB NB B VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1 m=1
+* wide, in series with its cascode it must still beat the latch at VDDL 1.08 V
+XMPDA NA A VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1 m=1
 * wide, in series with its cascode it must still beat the latch at VDDL 1.08 V
 
 * SAFE pull-down, full VDD gate drive
@@ -31,9 +31,9 @@ XMSAFE NA SAFE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 * logic
 
 * nMOS cascodes on VDD: their sources stay below VDD, so the pull-downs never see VHR
-XMCB OUTB VDD NB VSS sg13_hv_nmos w=10u l=0.45u ng=1 m=1
+XMCB OUTB VDD NB VSS sg13_hv_nmos w=6u l=0.45u ng=1 m=1
 * as wide as the pull-down
-XMCA OUT VDD NA VSS sg13_hv_nmos w=10u l=0.45u ng=1 m=1
+XMCA OUT VDD NA VSS sg13_hv_nmos w=6u l=0.45u ng=1 m=1
 * as wide as the pull-down
 
 * pMOS cascodes on VDDL: the latch nodes stop a threshold above VDDL, so the
@@ -45,17 +45,14 @@ XMCPA OUT VDDL LA LA sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 * switch
 
 * cross-coupled loads on VHR
+* OUTB rises through these weak loads in about 0.2 us at slow_cold, against 5 ns
+* for its fall, so SWP_R opens after SWN_W at the end of the cathodic phase and
+* carries the sink's turn-off tail. A stronger pull-up needs a pMOS cascode bias
+* below VDDL, or the latch locks up at slow_cold.
 XMLB LB LA VHR VHR sg13_hv_pmos w=0.6u l=1u ng=1 m=1
 * weak, L 1u, ratioed against the pull-downs at VDD 3.6 V, fast and hot
 XMLA LA LB VHR VHR sg13_hv_pmos w=0.6u l=1u ng=1 m=1
 * weak, L 1u, ratioed against the pull-downs at VDD 3.6 V, fast and hot
-
-* OUTB pull-up, gate on the clamped latch node
-* It opens SWP_R within 8 ns at fast_hot and 30 ns at slow_cold, and holds
-* SWP_R's gate on VHR as RET steps up at the start of the anodic phase.
-* Through the latch loads alone the opening took 0.2 us at slow_cold, and
-* SWP_R passed 5 pC a period after its phases had ended.
-XMOB OUTB LA VHR VHR sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 
 * power-up bias: OUTB follows the rail and OUT stays low while SAFE is still too weak to act
 XCB OUTB VHR cap_cmim w=5u l=5u

@@ -60,7 +60,7 @@ make loop        # the main job: the loop bench at tt, printing the residual of 
 
 ## Open items
 
-signoff/pending lists what is not built yet, and CI prints it with every run. The layout of `celbal_dac_array` and `celbal_out_mirror` is not drawn, so the full-scale, compliance and DNL rows, which the specification states after extraction, are met on the schematic only, and the planted layout fault waits for the layout. The datasheet (doc/datasheet.rst) holds the residual curve, made by doc/plot_loop.py (it needs the packages of doc/requirements.txt), but no other curve yet. Runs of each block's shortest bench at the crossings of the ranges have been made only in part. Every gate oxide of the channel is held to 3.7 V (rows `oxide_restart` and `oxide_loop`, from `celbal/oxide.py`) at tt and slow_cold. At fast_hot edge kicks remain: comparator latch nodes rise 0.15 V above VDD at the strobe and reset edges (3.754 V), and the latch nodes of `celbal_level_up` dip 0.13 V below VSS when a pull-down turns off (3.727 V), so both rows stay open there. The cascoded SWP_R shifter opens SWP_R after SWN_W at the end of the cathodic phase, which puts the charge through the off switches at 0.112 mV a period at tt with a 1% excess, over its 0.1 mV.
+signoff/pending lists what is not built yet, and CI prints it with every run. The layout of `celbal_dac_array` and `celbal_out_mirror` is not drawn, so the full-scale, compliance and DNL rows, which the specification states after extraction, are met on the schematic only, and the planted layout fault waits for the layout. The datasheet (doc/datasheet.rst) holds the residual curve, made by doc/plot_loop.py (it needs the packages of doc/requirements.txt), but no other curve yet. Runs of each block's shortest bench at the crossings of the ranges have been made only in part. Every gate oxide of the channel is held to 3.7 V (rows `oxide_restart` and `oxide_loop`, from `celbal/oxide.py`) at tt and slow_cold. At fast_hot edge kicks remain: comparator latch nodes rise 0.15 V above VDD at the strobe and reset edges (3.754 V), and the latch nodes of `celbal_level_up` dip 0.13 V below VSS when a pull-down turns off (3.727 V), so both rows stay open there. The cascoded SWP_R shifter opens SWP_R up to 0.2 us after the cathodic phase ends and lets its gate lag VHR at the anodic edge, which puts the charge through the off switches at 0.136 mV a period at tt with a 1% excess, over its 0.1 mV.
 
 Three planted faults are run by `signoff run` on copies of the project (tests/faults/): a digit swap in the sink mirror, which the fullscale row catches; a copied shifter input in the channel, which moves the model's agreement; and swapped decisions in the sequencer, which its testbench catches.
 
