@@ -186,6 +186,6 @@ To test the window comparator and the legs:
 Reset and clock
 ---------------
 
-RST_N opens every bridge switch, the RET hold, the park switch and the DAC at once, without the clock. A stopped clock would hold a phase on, and Cdl would charge until the sink runs out of headroom, so the chip's clock monitor must assert RST_N when the clock stops. RST_N asserted in the middle of a pulse leaves that pulse unbalanced by up to one phase (528 mV at code 31), which the loop then removes at 15.8 mV a period, or 10.5 mV against a 1% excess. While it does, RET rises up to VDD + 0.79 V at the start of each anodic phase at 1 kOhm, against VDD + 0.28 V in steady operation, while WORK stays within 15 mV of the supply range. The return switch sits in a well that follows RET above VDD, its gate driver and the well clamp are cascoded, and the switches from RET to VMID and to the sink have cascodes with their gates on VDD, so no gate oxide sees all of RET. The charge through the off switches stays at 0.066 mV a period at fast_hot.
+RST_N opens every bridge switch, the RET hold, the park switch and the DAC at once, without the clock. A stopped clock would hold a phase on, and Cdl would charge until the sink runs out of headroom, so the chip's clock monitor must assert RST_N when the clock stops. RST_N asserted in the middle of a pulse leaves that pulse unbalanced by up to one phase (528 mV at code 31), which the loop then removes at 15.8 mV a period, or 10.5 mV against a 1% excess. While it does, RET rises up to VDD + 0.79 V at the start of each anodic phase at 1 kOhm, against VDD + 0.28 V in steady operation, while WORK stays within 15 mV of the supply range. The return switch sits in a well that follows RET above VDD, its gate driver and the well clamp are cascoded, and the switches from RET to VMID and to the sink have cascodes with their gates on VDD, so no gate oxide sees all of RET. The charge through the off switches stays at 0.069 mV a period at fast_hot.
 
 At power-up, in either supply order, the VDDL monitor holds every switch, the DAC and the strobe off until VDDL passes about 0.8 V, and RST_N must be held low until VDDL is up. Less than 1 pC passes through the electrode.

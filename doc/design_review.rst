@@ -66,7 +66,7 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - Restart at fast_hot, 1 kOhm, code 31: RET reaches VDD + 0.79 V, and the SWP_R shifter, a VDD shifter run from VHR, put up to 4.39 V across gate oxide. In every anodic phase at 1 kOhm SWH, open with its gate at 0 V, saw RET at up to VDD + 0.28 V from gate to drain. The thick oxide is made for 3.3 V.
      - high
      - No gate oxide may see more than 3.7 V, the highest VDD plus 0.1 V for switching edges. SWP_R has a shifter of its own on VHR (``celbal_level_hv``), with nMOS cascodes on VDD under its output nodes and pMOS cascodes on VDDL above them, so its latch sees at most VHR - VDDL while SWP_R's gate still swings from 0 V to VHR. SWH has an nMOS cascode with its gate on VDD.
-     - project rows ``oxide_restart`` and ``oxide_loop`` (at most 3.7 V), benches of two periods of the whole channel at every corner, every MOS of the simulated netlist at every time point. At tt the worst is 3.49 V (restart) and 3.42 V (loop), at slow_cold 3.35 V and 3.10 V. At fast_hot two edge kicks outside these circuits remain open (signoff/pending), in the comparator's latch and in every ``celbal_level_up``; every other MOS stays at or under 3.67 V. The first cut reached 4.39 V at fast_hot, 4.08 V at tt and 3.78 V at slow_cold, in its SWP_R shifter. Runs with ``signoff sim``, not yet in CI.
+     - project rows ``oxide_restart`` and ``oxide_loop`` (at most 3.7 V), benches of two periods of the whole channel at every corner, every MOS of the simulated netlist at every time point. At tt the worst is 3.49 V (restart) and 3.43 V (loop), at slow_cold 3.35 V (restart). At fast_hot two edge kicks outside these circuits remain open (signoff/pending), in the comparator's latch and in every ``celbal_level_up``; every other MOS stays at or under 3.67 V. The first cut reached 4.39 V at fast_hot, 4.08 V at tt and 3.78 V at slow_cold, in its SWP_R shifter. Runs with ``signoff sim``, not yet in CI.
    * - DR16
      - After the restart's anodic phase RET rests at 3.72 to 3.78 V for about 10 us while the gates of SWN_R and SWH are at 0 V, and the plan cascoded SWH alone. SNK follows RET while SWN_R is on, so the park follower and the sink's output cascode saw RET too. The same holds at every phase boundary where a switch opens while RET is above VDD.
      - high
@@ -76,4 +76,4 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - The clamp latch that ties VHR to VDD outside the anodic phase had all of VHR across one oxide whenever VHR rose, and its clamp closes while VHR can still be 0.4 V above VDD.
      - high
      - The latch has nMOS cascodes on VDD and pMOS cascodes on a bias VB (VDDL less an nMOS threshold), and the clamp's gate comes from the latch side, whose low level stays above VB. It releases the clamp within 3 ns of SWNR at every corner, before RET passes VDD. The oxide rows find every MOS in the simulated netlist, which also showed edge kicks in the comparator, the park gate and the latch's own pull-down nodes, now held under 3.7 V.
-     - the oxide rows. At fast_hot the clamp latch stays at or under 3.64 V. The restart row ``restart_offswitch`` is 0.066 mV a period.
+     - the oxide rows. At fast_hot the clamp latch stays at or under 3.64 V. The restart row ``restart_offswitch`` is 0.069 mV a period.
