@@ -46,8 +46,9 @@ XMCPA OUT VDDL LA LA sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 
 * cross-coupled loads on VHR
 * OUTB rises through these weak loads in about 0.2 us at slow_cold, against 5 ns
-* for its fall. SWP_R opens at the end of the cathodic phase, and the 20 us gap
-* that follows absorbs the slow edge.
+* for its fall, so SWP_R opens after SWN_W at the end of the cathodic phase and
+* carries the sink's turn-off tail. A stronger pull-up needs a pMOS cascode bias
+* below VDDL, or the latch locks up at slow_cold.
 XMLB LB LA VHR VHR sg13_hv_pmos w=0.6u l=1u ng=1 m=1
 * weak, L 1u, ratioed against the pull-downs at VDD 3.6 V, fast and hot
 XMLA LA LB VHR VHR sg13_hv_pmos w=0.6u l=1u ng=1 m=1
