@@ -2,20 +2,14 @@
 
 .subckt celbal_level_latch IN VDDL VDD VSS SAFE OK X Y
 
-* input inverters on VDDL
-* Both pull-downs take their gates from these, because the fast edge of the
-* kit cell that drives IN, taken straight to XMPDX, kicked X 0.2 V below VSS.
+* input inverter on VDDL
 XMIN INB IN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 * logic
 XMIP INB IN VDDL VDDL sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 * logic
-XMIN2 IN2 INB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-* logic
-XMIP2 IN2 INB VDDL VDDL sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-* logic
 
 * pull-downs driven at VDDL
-XMPDX X IN2 XS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+XMPDX X IN XS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 * wide to overcome the load pMOS at VDDL 1.08 V, slow and cold
 XMPDY Y INB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 * wide to overcome the load pMOS at VDDL 1.08 V, slow and cold
@@ -34,8 +28,8 @@ XMLY Y X VDD VDD sg13_hv_pmos w=0.45u l=2u ng=1 m=1
 * weak, L 2u, ratioed against the pull-downs
 
 * power-up bias: X follows the rail and Y stays low while SAFE is still too weak to act
-* 100 fF each, so that a pull-down turning off kicks its node at most about
-* 0.06 V below VSS, which the load pMOS sees on top of VDD
+* 100 fF each, so that a pull-down turning off kicks its node less than 0.1 V
+* below VSS, which the load pMOS sees on top of VDD
 XCX X VDD cap_cmim w=8u l=8u
 XCY Y VSS cap_cmim w=8u l=8u
 
