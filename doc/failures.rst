@@ -28,7 +28,10 @@ Shifter outputs on during a fast VDD ramp
    With VDD ramped in 1 us and VDDL at 0, SAFE stayed low until VDD reached about 1.4 V, and OUTB of a shifter fell to 0.19 V at VDD 1.32 V, which would turn a bridge pMOS on. Small cap_cmim capacitors in the monitor and in each shifter now set the power-up state, so OUTB lags VDD by at most 0.018 V.
 
 Shifter latch nodes kicked below VSS
-   With the lean up shifter, the oxide row read 3.79 V at fast_hot. XMPDX took its gate straight from the kit inverter, whose fast falling edge, as the pull-down turned off, kicked X 0.2 V below VSS, and the load pMOS then saw VDD plus that across its gate oxide. A second local inverter now drives XMPDX, but the local inverter on Y's pull-down still kicked Y 0.16 V down (3.76 V). Each latch node now carries 100 fF in place of 37 fF, which holds the kick to about 0.08 V (3.676 V at fast_hot), and the shifter's slowest edge grew from 11 to 18 ns at slow_cold.
+   With the lean up shifter, the oxide row read 3.79 V at fast_hot. A pull-down whose gate falls fast kicks its drain, the latch node, below VSS as it turns off (X by 0.2 V, driven straight from the kit inverter, and Y by 0.16 V, driven from the local inverter), and the load pMOS then sees VDD plus that across its gate oxide. A second local inverter for X cured X but made loop runs stop with a timestep too small at slow_cold, at a phase edge, and was taken out again. Each latch node now carries 100 fF in place of 37 fF, which holds both kicks under 0.1 V, and the shifter's slowest edge grew from 11 to 18 ns at slow_cold.
+
+Loop runs stopped at slow_cold
+   After the cascodes of the device-stress work and the shifter changes, every slow_cold loop run stopped with a timestep too small, "cause unrecorded", within 0.4 us of a phase edge, at 70, 90, 190 or 410 us. Trapezoidal integration, Gear at reltol 5e-4 with xtrtol 7 and a 2 us cap, and a sequencer delay of 100 ns or 1 us all stopped too, at other edges. The shifter latch without its second input inverter ran through in all four slow_cold cases, so the loop and power benches went back to Gear, which is safer at the latch edges, and the second inverter was dropped.
 
 Well rail of the return switch left floating below VDD
    In the first loop runs the residual settled near +10 mV whatever the loop did, and about 6 nC a period bypassed the sink. The well rail VHR of SWP_R and the park switch was held only by a two-transistor selector, which leaves it floating while RET is within a threshold of VDD. The switching charge of the shifters on that rail pulled it about 0.5 V below VDD, so SWP_R and the park switch conducted during both phases. The park switch is now an nMOS follower on VDD, which needs no well rail, and a clamp ties VHR to VDD outside the anodic phase.
@@ -75,7 +78,7 @@ Loop run over its CPU budget
    - The sequencer's outputs 10 ns after their input (above): 112 s against 110 s, kept for the fix, not for speed.
    - KLU in place of Sparse: 97 s, kept.
    - reltol 1e-3 in place of 5e-4: 89 s alone, 81 s with KLU, kept. The stop at a strobe edge that ruled out 1e-3 before (below) did not come back once the sequencer's outputs no longer cut the step back.
-   - Trapezoidal integration in place of Gear: 65 s with the two above, kept.
+   - Trapezoidal integration in place of Gear: 65 s with the two above, kept at first, then dropped when the slow_cold runs stopped (see "Loop runs stopped at slow_cold").
    - A 10 us step cap in place of 2 us: 56 s, kept.
    - The lean up shifter (12 MOS in place of 17, so the channel has 370 MOS in place of 445): 50 s, kept.
    - xtrtol 15 in place of 7: 40 s against 52 s, kept.
@@ -84,10 +87,10 @@ Loop run over its CPU budget
    - chgtol 1e-13: 41 s against 52 s, but the residual moved by 0.03 mV in the second period, not kept.
    - abstol 1e-10 with vntol 1e-5: no gain, not kept.
 
-   The whole loop run at tt with every kept change took 285 s of wall time with seven other runs on the machine, where the first landing's settings took 664 s beside it, and each of its 15 periods lay within 0.01 mV of that reference run.
+   The whole loop run at tt with every change up to the lean shifter took 285 s of wall time with seven other runs on the machine, where the first landing's settings took 664 s beside it, and each of its 15 periods lay within 0.01 mV of that reference run. With the single-output shifters and the inverters it took 194 s of CPU (191.5 s user, 2.8 s system, three other runs on the machine), again within 0.01 mV of the reference in every period. The device-stress work later added 39 MOS and the return to Gear, so the CI run's own figure, in the README, is the one that counts.
 
 Power-up run at reltol 1e-4
-   The powerup bench ran at reltol 1e-4, about 61 s of CPU a run and 366 s for its six. At reltol 1e-3 with KLU it takes 27 to 30 s, and the electrode charge and the peak VMID current move by under 7% (0.527 against 0.521 pC at fast_hot with VDDL first, against a limit of 250 pC). It stays at Gear.
+   The powerup bench ran at reltol 1e-4, about 61 s of CPU a run and 366 s for its six. At reltol 1e-3 with KLU it took 27 to 30 s, and the electrode charge and the peak VMID current moved by under 7%. Once the device-stress cascodes were in, every power-up run at reltol 1e-3 stopped with a timestep too small during a supply ramp, 0.8 us after a clock edge, and at reltol 1e-4 the fast_hot run stopped the same way. Gear at reltol 1e-4 with the step capped at 200 ns runs through at tt and fast_hot, and the bench stays there.
 
 DNL sweep in one DC analysis
    Each code of the DNL bench is an operating point that needs dynamic gmin stepping (32 a run, about 12 s). A DC sweep of the code through behavioural bit sources did no better, because every point still fell back to gmin stepping (18 s a run), and a transient through the codes stopped with a timestep too small where a behavioural bit switched without a breakpoint. ``.option noopiter``, which goes to gmin stepping without the plain Newton attempt, gave the same DNL in about 20% less time and is kept.
