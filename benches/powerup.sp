@@ -20,9 +20,10 @@ Rddl vddl_src vddl 0.5
 .param ref_init=0 ref_start={vdd_start} ref_ramp={ramp}
 .include benches/channel_drive.inc
 
-* Gear, because the supplies pass through the region where the logic barely
-* works; reltol 1e-3 moves the charge and the VMID current by under 7%
-.option method=gear reltol=1e-3 klu
+* Gear at reltol 1e-4 with the step capped at 200 ns, because the supplies pass
+* through the region where the logic barely works, and coarser settings stopped
+* with a timestep too small during a supply ramp
+.option method=gear reltol=1e-4
 .ic v(mid)=0 v(ret)=0 v(work)=0
 
 .control
@@ -30,7 +31,7 @@ set num_threads=1
 * XSPICE drops trtol to 1 when A devices are present; the analog default of 7 runs about 1.5 times faster
 set xtrtol=7
 save time i(vsense) i(vmid)
-tran 100n 800u 0 1u uic
+tran 100n 800u 0 200n uic
 let charge = integ(i(vsense))
 let charge_nc = vecmax(abs(charge)) * 1e9
 * VMID current while RST_N holds every switch open, up to the release at 615 us
