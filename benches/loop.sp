@@ -4,19 +4,19 @@
 
 .include benches/loop_drive.inc
 
-* Gear: trapezoidal integration ran 20% faster but stopped with a timestep too
-* small at slow_cold once the oxide cascodes were in
-.option method=gear reltol=1e-3 klu
+* Gear at reltol 5e-4: coarser settings, trapezoidal integration or KLU stopped
+* with a timestep too small at a phase edge at 5 kOhm once the device-stress
+* cascodes were in
+.option method=gear reltol=5e-4
 
 .control
 set num_threads=1
-* XSPICE drops trtol to 1 when A devices are present. At 15 every period's
-* residual stays within 0.01 mV of a run at 7, in 0.8 of the time.
-set xtrtol=15
+* XSPICE drops trtol to 1 when A devices are present; the analog default of 7 runs about 1.5 times faster
+set xtrtol=7
 save time v(work) v(ret) v(x1.vhr) i(vsense) v(x1.strobe) v(x1.swn_w) v(x1.swn_r)
 + @n.x1.xbridge.xswpr.nsg13_hv_pmos[ide] @n.x1.xbridge.xswpw.nsg13_hv_pmos[ide]
 + @n.x1.xbridge.xpark.nsg13_hv_nmos[ide] @n.x1.xbridge.xswh.nsg13_hv_nmos[ide]
-tran 100n 4.83m 0 10u
+tran 100n 4.83m 0 2u
 let well_forward_mv = vecmax(v(ret) - v(x1.vhr)) * 1e3
 echo "well_forward_mv = $&well_forward_mv"
 let work = v(work)

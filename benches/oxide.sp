@@ -4,8 +4,8 @@
 
 .include benches/loop_drive.inc
 
-* Gear, which does not ring at the switch edges where the peaks are read
-.option method=gear reltol=1e-3 klu
+* Gear at reltol 5e-4, as in the loop bench
+.option method=gear reltol=5e-4
 
 .control
 set num_threads=1

@@ -15,16 +15,16 @@ Rddl vddl_src vddl 0.5
 .param ref_init=1 ref_start=1n ref_ramp=1n rs=1000
 .include benches/channel_drive.inc
 
-* Gear: trapezoidal integration ran 20% faster but stopped with a timestep too
-* small at slow_cold once the oxide cascodes were in
-.option method=gear reltol=1e-3 klu
+* Gear at reltol 5e-4: coarser settings, trapezoidal integration or KLU stopped
+* with a timestep too small at a phase edge at 5 kOhm once the device-stress
+* cascodes were in
+.option method=gear reltol=5e-4
 .ic v(mid)={vdd/2} v(ret)={vdd/2} v(work)={vdd/2}
 
 .control
 set num_threads=1
-* XSPICE drops trtol to 1 when A devices are present. At 15 every period's
-* residual stays within 0.01 mV of a run at 7, in 0.8 of the time.
-set xtrtol=15
+* XSPICE drops trtol to 1 when A devices are present; the analog default of 7 runs about 1.5 times faster
+set xtrtol=7
 save time v(work) v(ret) i(vsense) i(vdd) i(vddl) v(x1.strobe) v(x1.swn_w) v(x1.swn_r)
 tran 100n 2.11m 0 1u
 
