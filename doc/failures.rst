@@ -30,8 +30,11 @@ Shifter outputs on during a fast VDD ramp
 Shifter latch nodes kicked below VSS
    With the lean up shifter, the oxide row read 3.79 V at fast_hot. A pull-down whose gate falls fast kicks its drain, the latch node, below VSS as it turns off (X by 0.2 V, driven straight from the kit inverter, and Y by 0.16 V, driven from the local inverter), and the load pMOS then sees VDD plus that across its gate oxide. A second local inverter for X cured X but made loop runs stop with a timestep too small at slow_cold, at a phase edge, and was taken out again. Each latch node now carries 100 fF in place of 37 fF, which holds both kicks under 0.1 V, and the shifter's slowest edge grew from 11 to 18 ns at slow_cold.
 
-Loop runs stopped at slow_cold
-   After the cascodes of the device-stress work and the shifter changes, every slow_cold loop run stopped with a timestep too small, "cause unrecorded", within 0.4 us of a phase edge, at 70, 90, 190 or 410 us. Trapezoidal integration, Gear at reltol 5e-4 with xtrtol 7 and a 2 us cap, and a sequencer delay of 100 ns or 1 us all stopped too, at other edges. The shifter latch without its second input inverter ran through in all four slow_cold cases, so the loop and power benches went back to Gear, which is safer at the latch edges, and the second inverter was dropped.
+Loop runs stopped at phase edges
+   After the cascodes of the device-stress work and the shifter changes, loop runs stopped with a timestep too small, "cause unrecorded", within 0.4 us of a phase edge: every slow_cold run at first, and later mostly the runs at 5 kOhm, at every corner. Trapezoidal integration, a sequencer delay of 100 ns or 1 us, and tying the drawn DAC array's floating substrate node to ground all stopped too, at other edges, and so did the channel with the DAC array and mirror on their schematics. Dropping the shifter's second input inverter let the first 0.45 ms through at slow_cold, but the whole runs still stopped later. On a run that stopped at 310 us, Gear at reltol 1e-4, or the first landing's settings (Gear, reltol 5e-4, xtrtol 7, a 2 us cap, Sparse), ran through, while Gear at reltol 1e-3 with Sparse stopped at the same point. The loop, power and oxide benches therefore went back to the first landing's settings, which costs most of the run time saved above, and the cause inside the circuit is not yet found.
+
+Charge through SWP_R after the cathodic phase
+   With the cascoded SWP_R shifter on VHR, the off-switch row rose from 0.02 to 0.04 mV to 0.08 to 0.15 mV a period, over its 0.1 mV at 5 kOhm, at tt and slow_cold. Integrating each switch's current over its off window put 2 to 4 pC a period on SWP_R in the gap after the cathodic phase, against 0.4 pC before. The shifter pulls SWP_R's gate up through weak latch loads (W 0.6u L 1u) behind pMOS cascodes biased at VDDL, so SWP_R opens 60 to 220 ns late and carries part of the WORK node's recharge. Loads four times as strong, with the pull-downs and cascodes widened to match, left the gap charge at 4 pC at tt and made the slow_cold loop runs stop at a phase edge, so they were taken out. A pull-up from VHR to the shifter's output cured the charge (0.112 mV) but locked the shifter at slow_cold. The row stays open in signoff/pending; the next attempt biases the shifter's pMOS cascodes on the clamp latch's VB instead of VDDL, which gives the loads their gate drive back.
 
 Well rail of the return switch left floating below VDD
    In the first loop runs the residual settled near +10 mV whatever the loop did, and about 6 nC a period bypassed the sink. The well rail VHR of SWP_R and the park switch was held only by a two-transistor selector, which leaves it floating while RET is within a threshold of VDD. The switching charge of the shifters on that rail pulled it about 0.5 V below VDD, so SWP_R and the park switch conducted during both phases. The park switch is now an nMOS follower on VDD, which needs no well rail, and a clamp ties VHR to VDD outside the anodic phase.
