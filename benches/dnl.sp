@@ -8,9 +8,6 @@ Celbal DAC DNL into a 1.0 V load
 
 Xsink vdd 0 vcasn iamp dacout snk legup legdn celbal_sink
 
-* Every code's operating point falls back to gmin stepping, so skip the plain
-* Newton attempt before it.
-.option noopiter
 
 .control
 set num_threads=1

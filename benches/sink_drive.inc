@@ -52,4 +52,7 @@ Xbridge vdd 0 vmid work ret snk swpw_b swpr_b swnw swnr swh park_b vhr vddl celb
 Vload ret work {vload}
 
 * start the reference pin and the well rail where they settle
-.nodeset v(iref)={vdd-1} v(vhr)={vdd}
+* and the bridge's clamp latch in its state outside the anodic phase, without
+* which a code's operating point could settle with the latch half switched
+.nodeset v(iref)={vdd-1} v(vhr)={vdd} v(xbridge.latch)=0.4 v(xbridge.latch_b)={vdd}
++ v(xbridge.hold)=0 v(xbridge.hold_b)={vdd}
