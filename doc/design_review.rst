@@ -81,11 +81,11 @@ The first landed channel was read block by block, its CI was run once in a clean
      - Restart at fast_hot, 1 kOhm, code 31: RET reaches VDD + 0.79 V, and the SWP_R shifter, a VDD shifter run from VHR, put up to 4.39 V across gate oxide. In every anodic phase at 1 kOhm SWH, open with its gate at 0 V, saw RET at up to VDD + 0.28 V from gate to drain. The thick oxide is made for 3.3 V.
      - high
      - No gate oxide may see more than 3.7 V, the highest VDD plus 0.1 V for switching edges. SWP_R has a shifter of its own on VHR (``celbal_level_hv``), with nMOS cascodes on VDD under its output nodes and pMOS cascodes on VDDL above them, so its latch sees at most VHR - VDDL while SWP_R's gate still swings from 0 V to VHR. SWH has an nMOS cascode with its gate on VDD.
-     - project rows ``oxide_restart`` and ``oxide_loop`` (at most 3.7 V), benches of two periods of the whole channel at every corner, every MOS of the simulated netlist at every time point. At tt the worst is 3.49 V (restart) and 3.43 V (loop), at slow_cold 3.35 V (restart). At fast_hot two edge kicks outside these circuits remain open (signoff/pending), in the comparator's latch and in every ``celbal_level_up``; every other MOS stays at or under 3.67 V. The first cut reached 4.39 V at fast_hot, 4.08 V at tt and 3.78 V at slow_cold, in its SWP_R shifter. Runs with ``signoff sim``, not yet in CI.
+     - project rows ``oxide_restart`` and ``oxide_loop`` (at most 3.7 V), benches of two periods of the whole channel at every corner, every MOS of the simulated netlist at every time point. Figures at every corner are in the README, from the CI run. At fast_hot a comparator latch node is kicked about 0.13 V above VDD at its reset edge (3.73 V), which stays open in signoff/pending; the kicks of every ``celbal_level_up`` latch node below VSS are held under 0.1 V by 100 fF on each node. The first cut reached 4.39 V at fast_hot, 4.08 V at tt and 3.78 V at slow_cold, in its SWP_R shifter.
    * - DR12
      - CI took 34 minutes on 8 cores and about 11,000 s of CPU, two thirds of it in 12 loop runs of about 600 s. On a 2-core CI machine that is over 90 minutes before the layout adds its checks.
      - high
-     - CPU budget of 8,000 s for the whole run and 200 s for a loop run at tt. Simulator options, a co-simulation that no longer cuts the analog step back, leaner shifters and kit inverters on the sequencer's outputs (305 MOS in place of 445), and merged extracted netlists of the drawn cells.
+     - CPU budget of 8,000 s for the whole run and 200 s for a loop run at tt. A co-simulation that no longer cuts the analog step back, leaner shifters and kit inverters on the sequencer's outputs, merged extracted netlists of the drawn cells, and cheaper settings for the comparator, power-up and DNL benches. Looser loop settings (KLU, reltol 1e-3, trapezoidal integration, xtrtol 15, a 10 us cap) took a loop run to 194 s at tt, but the device-stress circuits made them stop at phase edges, so the loop runs are back at the first landing's settings and the loop's budget stays open in signoff/pending.
      - CPU time by configuration and bench, printed by every CI run and recorded in the README, with the loop run's time against a reference run of the first landing's settings (every period within 0.01 mV).
    * - DR13
      - A loop run with another bench excess stopped with "XSPICE time is behind vtime" and a time reversal in Icarus, so signoff voids it.

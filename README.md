@@ -2,83 +2,91 @@
 
 Celbal is one biphasic current-mode stimulator channel for an implantable peripheral-nerve stimulator on IHP SG13G2. It drives a cathodic and then an anodic current pulse of up to 248 uA through an electrode, and it holds the electrode residual within ±50 mV by anodic current pulse modulation: after each pulse a clocked window comparator reads the residual on the floating electrode, and the sequencer raises or lowers the next anodic phase by 3% of the stimulation current. No extra pulse, shorting or offset current is used.
 
-The analog blocks are hand-written SPICE subcircuits on sg13_hv MOS (VDD 3.0 to 3.6 V), sized from gm/ID tables. The sequencer is synthesisable SystemVerilog on sg13g2_stdcell (VDDL 1.08 to 1.32 V), simulated with the analog through ngspice's d_cosim and Icarus Verilog.
+The analog blocks are hand-written SPICE subcircuits on sg13_hv MOS (VDD 3.0 to 3.6 V), sized from gm/ID tables. The DAC unit array and the output mirror are drawn in common centroid by one gdstk script each, and every row simulates their extracted netlists. The sequencer is synthesisable SystemVerilog on sg13g2_stdcell (VDDL 1.08 to 1.32 V), simulated with the analog through ngspice's d_cosim and Icarus Verilog.
 
 ```
- IREF ──> bias ──> DAC array (31 x 2 uA, pMOS) ──> sink input ─┐
-                      ^ dac_on, code[4:0]                      │ 25 units
-                                                   out mirror ─┤ main 97, leg_dn 3, leg_up 3 units
-                                            regulation amp ────┤ holds drain X at drain Y
-                                                               v
- VDD ── SWP_W ── WORK ──[Rs]──[Cdl || Rf]── RET ── SWP_R ── VDD (well on VHR = max(VDD, RET))
-              SWN_W ─┘                      └─ SWN_R, SWH (hold to VMID)
+ IREF ──> bias ──> DAC array (31 x 2 uA, pMOS, drawn) ──> sink input ─┐
+                      ^ dac_on, code[4:0]                             │ 25 units
+                                              out mirror (drawn) ─────┤ main 97, leg_dn 3, leg_up 3 units
+                                                   regulation amp ────┤ holds drain X at drain Y
+                                                                      v
+ VDD ── SWP_W ── WORK ──[Rs]──[Cdl || Rf]── RET ── SWP_R ── VDD (well and off gate on VHR = max(VDD, RET))
+              SWN_W ─┘                      └─ cascode ── SWN_R, cascode ── SWH (hold to VMID)
                  └──────── SNK (sink output) ──┘    park: nMOS follower from VDD to SNK
  WORK ──> comparator HI (vs VTH_HI), comparator LO (vs VTH_LO) ──> down shifters ──> sequencer
- sequencer (VDDL) ──> kit buffers ──> up level shifters ──> bridge, hold, park, legs, dac_on, code, strobe
+ sequencer (VDDL) ──> kit inverters ──> up shifters (SWP_R's on VHR, cascoded) ──> bridge, hold, park, legs, dac_on, code, strobe
 ```
 
 ## Results
 
-Every figure below comes from one run of `make check` (the test command that CI runs) in a clean clone at commit 5401850 on 2026-12-20, through `signoff run signoff/celbal.toml`, which ended SIGNOFF PASS. The configuration is of kind models, which judges every row on the schematic, so that verdict does not cover the layout, which signoff/pending keeps open. All analog figures are from the schematic: no block is drawn yet, so the rows that the specification states after extraction are met on the schematic only and stay open for the layout.
+RESULTS_TEXT
 
-| Row | Limit | tt | slow_cold | fast_hot | Source |
+## Run time
+
+RUNTIME_TEXT
+
+## Co-simulation
+
+The sequencer runs in Icarus inside ngspice through d_cosim, which cannot step Icarus back when ngspice rejects a time point. The first landing handed the sequencer's outputs over 1 ns after the input event that caused them. When the analog step that held the event was longer, d_cosim cut that step back to 0.33 ns after the event, and when the shortened step was rejected as well, ngspice fell behind the time that Icarus had reached ("XSPICE time is behind vtime", "time reversal in Icarus Shim VPI"), which a loop run at a bench excess of 1.5% showed 4 ns after the first cathodic clock edge. The outputs now leave 10 ns after their input event (netlist/celbal_logic.sp), longer than the analog step across any clock or comparator edge, so d_cosim hands them over within the step and never cuts it back.
+
+`make cosim-sweep` runs the loop at tt, 1 kOhm, over bench excesses of 0, ±0.5% and ±1.5%, and fails on any co-simulation message or ngspice error (benches/cosim_check.sh). It ran at commit d17d6ce on 2026-12-20: five runs, no message and no error, residual 2.5 to 29.5 mV. It has not been run again on the final netlists, whose loop runs in CI carry the same check only through signoff's own voiding of a run with an error.
+
+## Device stress
+
+No gate oxide may see more than 3.7 V. celbal/oxide.py reads the simulated netlist of a run, finds every MOS of the channel itself, and takes the largest of its gate-to-source, gate-to-drain and gate-to-bulk voltages at every saved time point; benches/oxide.sp runs two periods of the whole channel for it, after a reset that left -528 mV on Cdl (row `oxide_restart`) and with a 1% excess (row `oxide_loop`), both at 1 kOhm and every corner.
+
+| Run | Corner | First cut | Now |
+|---|---|---|---|
+OXIDE_TABLE
+
+The first cut put all of VHR across the SWP_R shifter's and the well clamp's oxide and all of RET across SWH and SWN_R. SWP_R now has a shifter of its own on VHR (celbal_level_hv) with nMOS cascodes on VDD and pMOS cascodes on VDDL, the clamp latch is cascoded on VDD and on a bias VB, and SWH and SWN_R have nMOS cascodes with their gates on VDD, which also keep SNK below VDD. At fast_hot the comparator's latch nodes are still kicked about 0.13 V above VDD at their reset edge, so both rows stay open there, and the cascoded SWP_R shifter opens SWP_R late enough to put the charge through the off switches over its 0.1 mV at 5 kOhm (signoff/pending, doc/failures.rst). The compliance droop at slow_cold went from 0.00206% to COMPLIANCE_AFTER with the cascodes, so the sink's margin against the 2% limit is unchanged.
+
+## Drawn cells
+
+layout/celbal_dac_array.py and layout/celbal_out_mirror.py draw the two cells from the kit's pmosHV and nmosHV PCells through KLayout's Python and place them with gdstk; `make layout` writes build/gds/. Each has a configuration of kind analog that runs DRC, LVS, extraction and its locked row. layout/README.md gives the placement maps, the centroid error of every group and the wiring.
+
+| Cell | Array | Area | Wiring capacitance | MOS drawn (dummies) | Row on the extracted cell |
 |---|---|---|---|---|---|
-| Full-scale current at code 31 | 223.2 to 272.8 uA | 248.31 uA | 248.21 uA | 248.47 uA | schematic |
-| Current droop, load 0 to 2.0 V at code 31 | at most 2% | | 0.0021% | | schematic |
-| DAC DNL, worst of 20 seeds | at most 0.5 LSB | 0.071 | 0.071 | 0.069 | schematic |
-| Comparator offset, mean + 3 sigma of 30 seeds | at most 15 mV (stretch 8) | 2.78 mV | 2.72 mV | 2.87 mV | schematic |
-| Residual, last 5 of 15 periods, worst of excess ±1% and Rs 1 and 5 kOhm | at most 50 mV | 29.5 mV | 29.6 mV | 29.8 mV | schematic, whole channel |
-| Supply current, 1 ms period at code 31, load excluded | at most 140 uA | 48.5 uA | | | schematic, whole channel |
-| Sink loop phase margin, worst of codes 1 and 31 | at least 45 deg | 73.4 deg | 74.7 deg | 72.5 deg | schematic |
-| Model against transistors, worst of three balance states | at most 10% | 0.07% | | | model and schematic |
-| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
-| Sequencer setup and hold slack, slow and fast corners, 5% derate | at least 0 | 5998.8 ns, 0.111 ns | | | routed, OpenSTA |
-| Route violations of the sequencer | 0 | 0 | | | routed |
-| Charge through the off switches a period (design review DR5) | at most 0.1 mV | 0.035 mV | 0.068 mV | 0.025 mV | schematic, whole channel |
-| Same after a reset left -528 mV on Cdl, 1 kOhm (DR10) | at most 0.1 mV | | | 0.030 mV | schematic, whole channel |
-| Electrode charge at power-up, either supply order (DR1) | at most 0.25 nC | 0.34 pC | 0.35 pC | 0.52 pC | schematic, whole channel |
-| VMID current at power-up with RST_N low (DR1) | at most 20 uA | 0.19 nA | 0.26 nA | 0.11 nA | schematic, whole channel |
+DRAWN_TABLE
 
-The last four rows are the project's own, from its design review. The loop bench prints the residual of every period. With a 1% cathodic excess at tt and 1 kOhm, the residual walks down by 5.1 mV a period, the LO comparator fires below -25 mV, and the raised anodic phase steps it up by 10.7 mV, so it moves between -14.7 and -30.1 mV.
-
-### Run time
-
-In the same run, one loop run (4.83 ms of the whole channel, one ngspice thread) took 468 to 489 s at tt, 837 to 893 s at slow_cold and 678 to 716 s at fast_hot, with eight or more simulations sharing eight cores. A run uses one thread, so its wall time is close to its CPU time. A separate `signoff sim signoff/celbal.toml loop --corner tt` of the same netlists took 1867 s of user CPU time for its four runs, 467 s a run. That is over the plan's budget of 4 minutes a loop run. The whole of `.ci/run` took 2235 s of wall time on eight cores, of which the specification rows took 1747 s and the planted faults 472 s, over the 30 minutes that CI aims at.
+Magic's netlist holds every unit as a device of its own, which would take the channel from 305 to 601 MOS. `make extracted` merges each drawn cell's extraction into one instance a group with m equal to its units, drops the shorted dummies and keeps every wiring capacitor (layout/merge_extracted.py); signoff matches that netlist against the layout before it simulates it, and every configuration uses it. A loop run costs the same on it as on the schematic cells (layout/README.md, two-period runs of 105.8 and 113.7 s against 104.2 and 111.2 s on the schematic mirror, where Magic's unit-by-unit mirror took 163.3 s).
 
 ## Set up and run
 
-You need a machine with the tools of this project's image: ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD-flow-scripts in `$FLOW_HOME`, the IHP SG13G2 PDK in `$PDK_ROOT`, and the sign-off command `signoff`. The `signoff` command is the project's sign-off tool and must be on your PATH. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending.
+You need a machine with the tools of this project's image: ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout's Python module, Magic and Netgen, the IHP SG13G2 PDK in `$PDK_ROOT`, and the sign-off command `signoff`. The `signoff` command is the project's sign-off tool and must be on your PATH. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending.
 
-These two commands set up and run on a fresh machine, from the project's root:
+These commands set up and run on a fresh machine, from the project's root:
 
 ```
-bash .ci/run     # install packages, build from source, pass the tests: pytest, then signoff run whole
-make loop        # the main job: the loop bench at tt, printing the residual of every period
+bash .ci/run       # install packages, build from source, pass the tests: pytest, then signoff run on every configuration
+make loop          # the main job: the loop bench at tt, printing the residual of every period
+make cosim-sweep   # the loop at tt over five bench excesses, failing on any co-simulation message
 ```
 
-`.ci/run` installs make and patch from Debian and pytest from PyPI, prints signoff/pending, rebuilds the gm/ID tables and the sequencer, and then runs `make check`, the test command. `make check` runs pytest on the measurement and the model, then `signoff run signoff/celbal.toml` whole, which takes about 37 minutes on eight cores. `make loop` runs the four loop cases at tt side by side, about 10 minutes.
+`.ci/run` installs make, patch and time from Debian and pytest, gdstk and klayout from PyPI, prints signoff/pending, and runs `make check`, the test command, under `/usr/bin/time` while doc/cpu_time.py samples the CPU time of every process in build/. `make check` rebuilds the gm/ID tables, the sequencer, the layouts and their merged extractions, runs pytest, and then `signoff run` on every configuration in signoff/, the drawn cells first. At the end it prints the CPU time by configuration and bench.
 
 ## Open items
 
-signoff/pending lists what is not built yet, and CI prints it with every run. The layout of `celbal_dac_array` and `celbal_out_mirror` is not drawn, so the full-scale, compliance and DNL rows, which the specification states after extraction, are met on the schematic only, and the planted layout fault waits for the layout. The datasheet (doc/datasheet.rst) holds the residual curve, made by doc/plot_loop.py (it needs the packages of doc/requirements.txt), but no other curve yet. Runs of each block's shortest bench at the crossings of the ranges have been made only in part. Every gate oxide of the channel is held to 3.7 V (rows `oxide_restart` and `oxide_loop`, from `celbal/oxide.py`) at tt and slow_cold. At fast_hot edge kicks remain: comparator latch nodes rise 0.15 V above VDD at the strobe and reset edges (3.754 V), and the latch nodes of `celbal_level_up` dip 0.13 V below VSS when a pull-down turns off (3.727 V), so both rows stay open there. The cascoded SWP_R shifter opens SWP_R up to 0.2 us after the cathodic phase ends and lets its gate lag VHR at the anodic edge, which puts the charge through the off switches at 0.136 mV a period at tt with a 1% excess, over its 0.1 mV.
+signoff/pending lists what is not met or not built yet, and CI prints it with every run: the charge through the off switches at 5 kOhm and the two oxide rows at fast_hot (above), the loop run's CPU time, the comparator's layout, the model's parameters from block runs and its long trains, the test-mode row, the sequencer's power, the datasheet's other curves and the crossings of the ranges.
 
-Three planted faults are run by `signoff run` on copies of the project (tests/faults/): a digit swap in the sink mirror, which the fullscale row catches; a copied shifter input in the channel, which moves the model's agreement; and swapped decisions in the sequencer, which its testbench catches.
+Five planted faults are run by `signoff run` on copies of the project (tests/faults/): a reference diode copied with m=2 in the bias, which the full-scale row catches; a copied shifter input in the channel, which moves the model's agreement; swapped decisions in the sequencer, which its testbench catches; one DAC unit's drain on the wrong bit in the layout script, and a digit swap in the mirror's schematic, which the LVS of the drawn cells catches.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | netlist/ | One SPICE subcircuit a block, `celbal_channel` at the top |
+| layout/ | One gdstk script a drawn cell, the merge of their extractions, and the layout notes |
 | rtl/ | The sequencer and its d_cosim wrapper |
 | tb/ | The sequencer's self-checking Icarus testbench |
-| benches/ | ngspice decks, one a bench, and the model bench |
+| benches/ | ngspice decks, one a bench, the model bench and the co-simulation check |
 | celbal/ | Residual and charge measurement, gate-oxide stress, and the charge-balance model |
 | gmid/ | gm/ID sweeps, tables and the sizing rows of every block |
 | flow/ | The stock OpenROAD flow on the sequencer |
-| signoff/ | The sign-off configuration, the locked rows and the pending list |
+| signoff/ | The sign-off configurations, the locked rows and the pending list |
 | tests/ | pytest cases, written cases in tests/cases/, planted faults in tests/faults/ |
-| doc/ | Datasheet, design review, design failures, and the plot script with its picture |
+| doc/ | Datasheet, design review, design failures, plot scripts with their pictures, and the CPU time sampler |
 
 ## Documents
 
-The design follows "An Implantable Neural Stimulator IC With Anodic Current Pulse Modulation Based Active Charge Balancing" (J.-Y. Son and H.-K. Cha, IEEE Access, vol. 8, 2020), Section III for the balancing technique and Section II-A for the electrode model. doc/design_review.rst holds the review of the plan and doc/failures.rst the design failures met.
+The design follows "An Implantable Neural Stimulator IC With Anodic Current Pulse Modulation Based Active Charge Balancing" (J.-Y. Son and H.-K. Cha, IEEE Access, vol. 8, 2020), Section III for the balancing technique and Section II-A for the electrode model. doc/design_review.rst holds the review of the plan and of the first landing, and doc/failures.rst the design failures met.
