@@ -96,7 +96,7 @@ Power-up run at reltol 1e-4
    The powerup bench ran at reltol 1e-4, about 61 s of CPU a run and 366 s for its six. At reltol 1e-3 with KLU it took 27 to 30 s, and the electrode charge and the peak VMID current moved by under 7%. Once the device-stress cascodes were in, every power-up run at reltol 1e-3 stopped with a timestep too small during a supply ramp, 0.8 us after a clock edge, and at reltol 1e-4 the fast_hot run stopped the same way. Gear at reltol 1e-4 with the step capped at 200 ns runs through at tt and fast_hot, and the bench stays there.
 
 DNL sweep in one DC analysis
-   Each code of the DNL bench is an operating point that needs dynamic gmin stepping (32 a run, about 12 s). A DC sweep of the code through behavioural bit sources did no better, because every point still fell back to gmin stepping (18 s a run), and a transient through the codes stopped with a timestep too small where a behavioural bit switched without a breakpoint. ``.option noopiter``, which goes to gmin stepping without the plain Newton attempt, gave the same DNL in about 20% less time at first. With the device-stress bridge in, one slow_cold sample then lost three codes' operating points and read 0.29 LSB, so noopiter was dropped, and the sink path benches set the bridge's clamp latch, its bias and its cascodes to their state outside the anodic phase with .nodeset, which brings every code back (0.031 and 0.033 LSB for the two slow_cold samples that had failed). Without the nodesets one sample read 0.63 LSB and another lost an operating point altogether.
+   Each code of the DNL bench is an operating point that needs dynamic gmin stepping (32 a run, about 12 s). A DC sweep of the code through behavioural bit sources did no better, because every point still fell back to gmin stepping (18 s a run), and a transient through the codes stopped with a timestep too small where a behavioural bit switched without a breakpoint. ``.option noopiter``, which goes to gmin stepping without the plain Newton attempt, gave the same DNL in about 20% less time at first. With the device-stress bridge in, one slow_cold sample then lost three codes' operating points and read 0.29 LSB, so noopiter was dropped, and the sink path benches set the bridge's clamp latch, its bias and its cascodes to their state outside the anodic phase with .nodeset, which brings every code back (0.031 and 0.033 LSB for the two slow_cold samples that had failed). Without the nodesets one sample read 0.63 LSB and another lost an operating point altogether. In the CI run that followed, other slow_cold samples still settled on false operating points (0.27 to 0.57 LSB) or lost one, so the sink path benches also put 1 TOhm from every node to ground (``.option rshunt=1e12``, under 4 pA a node), after which the two worst samples converged at every code with no fallback and read 0.023 and 0.022 LSB.
 
 Power-up run stopped at the monitor threshold
    The powerup bench with VDD first stopped with a timestep too small as VDDL crossed about 0.77 V, where the VDDL monitor switches. Its sense node had almost no capacitance, so the ratioed inverter switched with a very high gain. The monitor now holds its sense node with a capacitor to VDD and its restoring node with one to VSS, which also sets the power-up state, and the run goes through at every corner.
