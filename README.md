@@ -47,9 +47,10 @@ layout/celbal_dac_array.py and layout/celbal_out_mirror.py draw the two cells fr
 
 | Cell | Array | Area | Wiring capacitance | MOS drawn (dummies) | Row on the extracted cell |
 |---|---|---|---|---|---|
-DRAWN_TABLE
+| celbal_dac_array | 31 units and one dummy in 4 by 8, one ring of 28 dummies | 3087.7 um² | 444.3 fF | 120 (58) | DNL, worst of 20 seeds: 0.050 LSB at tt, 0.050 at slow_cold, 0.049 at fast_hot |
+| celbal_out_mirror | 128 units in 8 by 16, one ring of 52 dummies | 5324.9 um² | 658.8 fF | 180 (52) | full-scale current: 248.3 uA at tt, 248.2 at slow_cold, 248.5 at fast_hot |
 
-Magic's netlist holds every unit as a device of its own, which would take the channel from 305 to 601 MOS. `make extracted` merges each drawn cell's extraction into one instance a group with m equal to its units, drops the shorted dummies and keeps every wiring capacitor (layout/merge_extracted.py); signoff matches that netlist against the layout before it simulates it, and every configuration uses it. A loop run costs the same on it as on the schematic cells (layout/README.md, two-period runs of 105.8 and 113.7 s against 104.2 and 111.2 s on the schematic mirror, where Magic's unit-by-unit mirror took 163.3 s).
+Magic's netlist holds every unit as a device of its own, 300 MOS for the two cells against 14 once merged. `make extracted` merges each drawn cell's extraction into one instance a group with m equal to its units, drops the shorted dummies and keeps every wiring capacitor (layout/merge_extracted.py); signoff matches that netlist against the layout before it simulates it, and every configuration uses it. A loop run costs the same on it as on the schematic cells (layout/README.md, two-period runs of 105.8 and 113.7 s against 104.2 and 111.2 s on the schematic mirror, where Magic's unit-by-unit mirror took 163.3 s).
 
 ## Set up and run
 

@@ -165,7 +165,7 @@ The configuration simulates the array on its merged extraction (see "Extracted n
 | MOS in Magic's netlist | 120 (62 in the units, 58 in the dummies) |
 | MOS in the merged netlist | 10, one source and one cascode instance a bit |
 | MOS in the schematic | 12 instances, 120 devices with m |
-| DNL, worst of 20 seeds at tt, slow_cold and fast_hot | 0.049 LSB (slow_cold) |
+| DNL, worst of 20 seeds at tt, slow_cold and fast_hot | 0.049 LSB (slow_cold); 0.050 LSB in the CI run at commit 03053ee, where the sink path benches had their nodesets and 1 TOhm shunts |
 | Planted fault dac_unit_on_wrong_bit | caught by LVS |
 
 An earlier run on Magic's netlist, which holds every unit and every dummy as a device of its own and so draws the mismatch unit by unit, took 1986 s of CPU on two cores, about 33 s for each of the 60 DNL runs, and gave a worst DNL of 0.071 LSB at tt, 0.074 at slow_cold and 0.067 at fast_hot. The worst of 20 seeds differs between the two netlists because one draws the mismatch unit by unit and the other bit by bit.
