@@ -3,7 +3,7 @@ Celbal datasheet
 
 Celbal is one biphasic current-mode stimulator channel for an implantable peripheral-nerve stimulator on IHP SG13G2. It sinks a programmable current of 8 to 248 uA through an electrode in a cathodic and then an anodic phase, and it holds the electrode residual within ±50 mV by raising or lowering the next anodic phase by 3% of the stimulation current. The analog runs from VDD (3.0 to 3.6 V) and the sequencer from VDDL (1.08 to 1.32 V), from 0 to 70 C.
 
-All figures below are from the schematic, in the CI run recorded in the README. No block is drawn yet.
+All figures below come from the CI run recorded in the README. The DAC unit array and the output mirror are simulated on their extracted layout, and every other block on its schematic.
 
 Pins
 ----
@@ -134,37 +134,37 @@ Characteristics
    * - Full-scale current
      - code 31, 1.0 V on the load, untrimmed
      - 223.2 to 272.8 uA
-     - 248.21 to 248.47 uA
+     - 248.22 to 248.48 uA (extracted array and mirror)
    * - Current droop
      - code 31, 0 to 2.0 V on the load, 3.0 V, ss, 0 C
      - at most 2%
-     - 0.0021%
+     - 0.0021% (extracted array and mirror)
    * - DNL
      - 20 mismatch seeds
      - ±0.5 LSB
-     - 0.071 LSB
+     - 0.066 LSB (extracted array and mirror)
    * - Comparator offset
      - mean + 3 sigma of 30 seeds
      - 15 mV
-     - 2.87 mV
+     - 3.09 mV
    * - Electrode residual
      - code 31, ±1% excess, Rs 1 and 5 kOhm, last 5 of 15 periods
      - ±50 mV
-     - 29.8 mV
+     - 30.1 mV
    * - Supply current
      - code 31, 1 ms period, load current excluded, tt
      - 140 uA
-     - 48.5 uA
+     - 48.7 uA
    * - Sink loop phase margin
      - codes 1 and 31
      - at least 45 deg
-     - 72.5 deg
+     - 70.6 deg
    * - Gate-oxide voltage, any MOS
      - two periods at code 31, 1 kOhm, 1% excess or after a reset that left -528 mV on Cdl
      - at most 3.7 V
-     - 3.49 V at tt, 3.35 V at slow_cold; 3.75 V at fast_hot, open (see the README)
+     - 3.49 V at tt, 3.35 V at slow_cold; 3.78 V at fast_hot, open (see the README)
 
-The supply current counts VDD and VDDL. The sequencer's own standard cells are simulated in Icarus and draw nothing in ngspice, so the figure holds the kit buffers on its outputs but not its registers.
+The supply current counts VDD and VDDL. The sequencer's own standard cells are simulated in Icarus and draw nothing in ngspice, so the figure holds the kit inverters on its outputs but not its registers.
 
 .. figure:: residual.png
 
@@ -186,6 +186,6 @@ To test the window comparator and the legs:
 Reset and clock
 ---------------
 
-RST_N opens every bridge switch, the RET hold, the park switch and the DAC at once, without the clock. A stopped clock would hold a phase on, and Cdl would charge until the sink runs out of headroom, so the chip's clock monitor must assert RST_N when the clock stops. RST_N asserted in the middle of a pulse leaves that pulse unbalanced by up to one phase (528 mV at code 31), which the loop then removes at 15.8 mV a period, or 10.5 mV against a 1% excess. While it does, RET rises up to VDD + 0.79 V at the start of each anodic phase at 1 kOhm, against VDD + 0.28 V in steady operation, while WORK stays within 15 mV of the supply range. The return switch sits in a well that follows RET above VDD, its gate driver and the well clamp are cascoded, and the switches from RET to VMID and to the sink have cascodes with their gates on VDD, so no gate oxide sees all of RET. The charge through the off switches stays at 0.069 mV a period at fast_hot.
+RST_N opens every bridge switch, the RET hold, the park switch and the DAC at once, without the clock. A stopped clock would hold a phase on, and Cdl would charge until the sink runs out of headroom, so the chip's clock monitor must assert RST_N when the clock stops. RST_N asserted in the middle of a pulse leaves that pulse unbalanced by up to one phase (528 mV at code 31), which the loop then removes at 15.8 mV a period, or 10.5 mV against a 1% excess. While it does, RET rises up to VDD + 0.79 V at the start of each anodic phase at 1 kOhm, against VDD + 0.28 V in steady operation, while WORK stays within 15 mV of the supply range. The return switch sits in a well that follows RET above VDD, its gate driver and the well clamp are cascoded, and the switches from RET to VMID and to the sink have cascodes with their gates on VDD, so no gate oxide sees all of RET. The charge through the off switches stays at 0.077 mV a period at fast_hot in this case.
 
 At power-up, in either supply order, the VDDL monitor holds every switch, the DAC and the strobe off until VDDL passes about 0.8 V, and RST_N must be held low until VDDL is up. Less than 1 pC passes through the electrode.
