@@ -32,7 +32,6 @@ let i_swh = @n.x1.xbridge.xswh.nsg13_hv_nmos[ide]
 set wr_singlescale
 set wr_vecnames
 wrdata loop.dat work ret ielec strobe cathodic anodic i_swpr i_swpw i_park i_swh
-rusage all
 .endc
 
 .end
