@@ -21,6 +21,12 @@ let end_ua = current[last]*1e6
 let sink_end = v(snk)[last]
 echo "code 31 current $&start_ua uA at 0 V, $&end_ua uA at 2.0 V with SNK at $&sink_end V"
 echo "droop_pct = $&droop"
+
+* keep the curve for the datasheet
+let sink = v(snk)
+set wr_singlescale
+set wr_vecnames
+wrdata compliance.dat current sink
 .endc
 
 .end

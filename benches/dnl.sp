@@ -78,10 +78,13 @@ else
   let worst = 0
   let code = 1
   while code < 32
-    let dnl = abs((current[code] - current[code - 1])/lsb - 1)
+    let step = (current[code] - current[code - 1])/lsb - 1
+    let dnl = abs(step)
     if dnl > worst
       let worst = dnl
     end
+    let point_ua = current[code]*1e6
+    echo "code $&code: $&point_ua uA, dnl $&step LSB"
     let code = code + 1
   end
   let lsb_ua = lsb*1e6
