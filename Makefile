@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 BUILD := build
 CORNERS := tt ss ff
 
-.PHONY: all gmid sizes rtl logic-bench flow layout extracted test signoff check loop cosim-sweep clean
+.PHONY: all gmid sizes rtl logic-bench flow layout extracted test signoff check loop cosim-sweep trains clean
 
 all: rtl
 
@@ -76,6 +76,21 @@ COSIM_EXCESS := 0,0.5,-0.5,1.5,-1.5
 cosim-sweep: rtl extracted
 	signoff sim signoff/celbal.toml loop --corner tt --at excess=$(COSIM_EXCESS) --at rs=1000 --out $(BUILD)/cosim-sweep
 	bash benches/cosim_check.sh $(BUILD)/cosim-sweep/spec/loop 5
+
+# long pulse trains of the model at every code, outside CI: one sink run over
+# every code at TRAINS_CORNER, then the model, the page doc/trains.rst and its plot
+TRAINS_CORNER ?= tt
+# comparator offset at 3 sigma: the comparator_offset row's worst, at fast_hot,
+# in the CI run of commit 03053ee
+TRAINS_OFFSET_MV ?= 3.09
+TRAINS_OFFSET_SOURCE ?= the comparator_offset row's worst at 3 sigma, at fast_hot, in the CI run of commit 03053ee
+
+trains: extracted
+	signoff sim benches/trains.toml sink_codes --corner $(TRAINS_CORNER) --out $(BUILD)/trains
+	$(PYTHON) -m celbal.trains $(BUILD)/trains/spec/sink_codes/$(TRAINS_CORNER)/sink_codes.csv \
+		--offset-mv $(TRAINS_OFFSET_MV) --offset-source "$(TRAINS_OFFSET_SOURCE)" \
+		--corner $(TRAINS_CORNER) --commit $$(git rev-parse --short HEAD) --out doc/trains.rst
+	$(PYTHON) doc/plot_trains.py doc/trains.rst --out doc/trains.png
 
 clean:
 	rm -rf $(BUILD)

@@ -2,6 +2,10 @@
 
 .include netlist/celbal_channel.sp
 
+* code 31 and a 1% excess unless signoff sets them, with the restart case's
+* residual left on Cdl before the first pulse in start
+.param code=31 excess=1 rs=1000 start=0
+.param balance=1 test=0 test_leg=0
 .include benches/loop_drive.inc
 
 * Gear at reltol 5e-4: coarser settings, trapezoidal integration or KLU stopped

@@ -1,8 +1,6 @@
-* Celbal loop bench drive: code 31, IDLE 5, a 1% excess and the electrode
+* Celbal loop bench drive: IDLE 5, the bench excess and the electrode
 
-.param excess=1 rs=1000
-* residual left on Cdl before the first pulse, for the restart case
-.param start=0
+* The including deck sets code, excess, rs, start, balance, test and test_leg.
 .param unit_excess=2.48u
 .param clock=20u
 .param period={16*clock}
@@ -17,7 +15,7 @@ Vddl vddl_src 0 {vddl}
 Rddl vddl_src vddl 0.5
 
 * pins, channel and electrode
-.param code=31 idle=5 stim=1 balance=1 test=0 test_leg=0 release=15u
+.param idle=5 stim=1 release=15u
 .param ref_init=1 ref_start=1n ref_ramp=1n
 .include benches/channel_drive.inc
 

@@ -8,8 +8,30 @@ One stimulation period k, with the residual v[k] read at the strobe:
 
 I is the sink current at the code, leg[k] is +r_up (raise), -r_down (lower)
 or 0, e_c and e_a are the bench's cathodic and anodic excess, and Q_bridge
-is the bridge's measured charge error a period.  The decision for the next
-anodic phase compares v[k] with the thresholds plus each comparator's offset.
+is the bridge's charge error a period.  The decision for the next anodic
+phase takes the HI and LO comparators' own offsets:
+
+    lower  if v[k] > +V_th + o_hi
+    raise  if v[k] < -V_th - o_lo
+    nominal otherwise
+
+Each parameter comes from a block run at the corner of the model bench
+(benches/model.py):
+
+    I(code)      sink run (benches/model_sink.sp), leg_dn on and leg_up off;
+                 the DAC step of a code is I(code) - I(code - 1)
+    r_up         same run, (I with leg_up and leg_dn on) / I - 1
+    r_down       same run, 1 - (I with both legs off) / I
+    o_hi, o_lo   comparator run (benches/model_comparator.sp), both
+                 comparators in their channel roles; o_hi is the HI trip
+                 point on V(WORK) - VMID less V_th, and o_lo is -V_th less
+                 the LO trip point, so a positive offset widens the window
+    Q_bridge     bridge run (benches/model_bridge.sp), bias, DAC, sink,
+                 bridge and their shifters fed at the sequencer's timing,
+                 nominal legs and no excess, inverted through the equation
+                 above by bridge_charge()
+
+Cdl, Rf, the phase and the period are the bench's.
 """
 
 import math
@@ -69,6 +91,37 @@ class Channel:
             residuals.append(residual)
             state = self.decide(residual)
         return residuals
+
+
+@dataclass
+class Sink:
+    """Sink currents by code in the nominal, raised and lowered leg states, A."""
+    nominal: dict
+    raised: dict
+    lowered: dict
+
+    def dac_step(self, code):
+        return self.nominal[code] - self.nominal[code - 1]
+
+    def leg_up(self, code):
+        return self.raised[code] / self.nominal[code] - 1.0
+
+    def leg_down(self, code):
+        return 1.0 - self.lowered[code] / self.nominal[code]
+
+    def channel(self, code, **settings):
+        """The channel at one code, with that code's current and leg ratios."""
+        return Channel(current=self.nominal[code], leg_up=self.leg_up(code), leg_down=self.leg_down(code),
+                       **settings)
+
+
+def bridge_charge(channel, residuals):
+    """Mean Q_bridge a period that takes nominal periods with no excess through these residuals."""
+    if len(residuals) < 2:
+        raise ValueError("at least two periods are needed for a charge a period")
+    decay = math.exp(-channel.period / (channel.rf * channel.cdl))
+    moves = [later - earlier * decay for earlier, later in zip(residuals, residuals[1:])]
+    return sum(moves) / len(moves) * channel.cdl
 
 
 def change_per_period(residuals):

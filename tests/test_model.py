@@ -2,7 +2,7 @@
 
 import pytest
 
-from celbal.model import Channel, LOWER, NOMINAL, RAISE, change_per_period
+from celbal.model import Channel, LOWER, NOMINAL, RAISE, Sink, bridge_charge, change_per_period
 
 STEP = 248e-6 * 100e-6 / 47e-9     # one phase's charge on Cdl, 0.5277 V
 
@@ -70,3 +70,36 @@ def test_forced_state_and_balance_off_ignore_the_comparators():
 def test_change_per_period_needs_two_records():
     with pytest.raises(ValueError):
         change_per_period([0.01])
+
+
+def test_sink_gives_the_step_and_legs_of_each_code():
+    sink = Sink(nominal={30: 240e-6, 31: 248e-6}, raised={30: 247.2e-6, 31: 256e-6},
+                lowered={30: 234e-6, 31: 240e-6})
+    assert sink.dac_step(31) == pytest.approx(8e-6)
+    assert sink.leg_up(31) == pytest.approx(8 / 248)
+    assert sink.leg_down(31) == pytest.approx(8 / 248)
+    assert sink.leg_up(30) == pytest.approx(0.03)
+    assert sink.leg_down(30) == pytest.approx(0.025)
+    channel = sink.channel(30, offset_hi=1e-3)
+    assert (channel.current, channel.leg_up, channel.leg_down) == pytest.approx((240e-6, 0.03, 0.025))
+    assert channel.offset_hi == 1e-3
+
+
+def test_bridge_charge_is_recovered_from_nominal_periods():
+    for charge in (47e-12, -94e-12):
+        channel = Channel(current=248e-6, bridge_charge=charge)
+        residuals = channel.run(4, start=0.2, forced=NOMINAL)
+        assert bridge_charge(Channel(current=248e-6), [0.2] + residuals) == pytest.approx(charge, rel=1e-9)
+
+
+def test_bridge_charge_leaves_out_the_rf_decay():
+    # 0.2 V decays by about 0.136 mV a period, which is not bridge charge
+    channel = Channel(current=248e-6)
+    residuals = channel.run(3, start=0.2, forced=NOMINAL)
+    assert change_per_period([0.2] + residuals) == pytest.approx(-0.2 * 320e-6 / 0.47, rel=3e-3)
+    assert bridge_charge(channel, [0.2] + residuals) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_bridge_charge_needs_two_records():
+    with pytest.raises(ValueError):
+        bridge_charge(ideal(), [0.01])
