@@ -65,10 +65,10 @@ let lo_middle = 0
 let level = 0
 let decision = 0
 
-* Bisect both trip points on the residual WORK - VMID, one strobe a step.
-* HI decides high above its trip point and LO below its own.
+* Bisect both trip points on the residual WORK - VMID, one strobe a step,
+* to 0.8 uV. HI decides high above its trip point and LO below its own.
 let step = 0
-while step lt 12
+while step lt 16
   let hi_middle = (hi_low + hi_high) / 2
   let lo_middle = (lo_low + lo_high) / 2
   let level = vmid_v + hi_middle
