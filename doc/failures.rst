@@ -63,6 +63,9 @@ Breakpoint written twice
 Parameters in measures
    ``meas`` in a ``.control`` block cannot read a ``.param``, and a ``.meas`` with ``par()`` builds a hidden source whose node the bench's ``save`` list leaves out. The power and powerup benches' measures failed both ways. They now use ``meas`` in the control block with the window's times written out beside a comment.
 
+Run parameters replaced by a shared include
+   The model bench writes each block run's parameters as ``.param`` lines ahead of the block deck. A two-line test deck showed that ngspice keeps the last definition of a parameter, so the ``excess``, ``balance`` and ``test`` lines in the loop drive include would have replaced the bench's values without a message. Those parameters now stand in the loop and oxide decks, or come from the model bench ahead of its channel deck, and an oxide run at tt before and after the move wrote the same waveforms, bit for bit.
+
 Simulator
 ---------
 
