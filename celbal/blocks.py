@@ -1,11 +1,4 @@
-"""Block runs of the model bench.
-
-Each block run is one of the decks benches/model_*.sp.  The bench writes a
-deck of its own that holds the configuration's header and cells, the parent
-subcircuits above those cells, the run's parameters and then an include of
-the block deck, and runs it in ngspice in the bench folder.  The block deck
-reaches benches/*.inc through ngspice's sourcepath, set to the project root.
-"""
+"""Block runs of the model bench."""
 
 import math
 import os
@@ -35,6 +28,7 @@ def without_includes(text):
 
 def prepare(folder, root, pdk_root):
     """Give ngspice the kit's compiled models, the project as sourcepath, and the sequencer."""
+    # The run starts in the bench folder, so the block decks find benches/*.inc through sourcepath.
     models = os.path.join(pdk_root, "ihp-sg13g2/libs.tech/ngspice/osdi")
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set ng_nomodcheck\n")
