@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 BUILD := build
 CORNERS := tt ss ff
 
-.PHONY: all gmid sizes rtl logic-bench flow layout extracted test signoff check loop cosim-sweep clean
+.PHONY: all gmid sizes rtl logic-bench flow layout extracted test signoff check loop cosim-sweep crossings clean
 
 all: rtl
 
@@ -76,6 +76,11 @@ COSIM_EXCESS := 0,0.5,-0.5,1.5,-1.5
 cosim-sweep: rtl extracted
 	signoff sim signoff/celbal.toml loop --corner tt --at excess=$(COSIM_EXCESS) --at rs=1000 --out $(BUILD)/cosim-sweep
 	bash benches/cosim_check.sh $(BUILD)/cosim-sweep/spec/loop 5
+
+# block benches at the crossings of the ranges that no corner covers, outside
+# CI, and the table of their figures in doc/crossings.rst
+crossings: rtl extracted
+	bash crossings/run.sh
 
 clean:
 	rm -rf $(BUILD)
