@@ -112,3 +112,12 @@ Enum assignment
 
 Slack by corner
    The flow's timing script called a per-corner slack command that OpenSTA 3.1 does not have. It uses ``worst_slack -max`` and ``-min`` with ``-corner`` now.
+
+Power from a VCD of the sequencer's nets
+   OpenSTA annotated 36 of 784 pins from a VCD that held only the nets of the routed sequencer's own scope, because read_vcd matches instance pins and ports and not nets, and it propagated default activities to the rest, which gave 0.32 uW at IDLE 5 in place of 0.21 uW. The activity bench now dumps the ports of every cell, one level below the sequencer, and the flow stops unless every pin is annotated.
+
+Gate-level run with the routed delays
+   Icarus refused the SDF that OpenSTA writes for the routed sequencer ("Chosen value not defined" on its min::max triplets, "Invalid/malformed COND" on the conditional paths of the mux and flop cells), so the gate-level activity run uses the kit models' zero delays. A zero-delay run can race where the clock tree is deeper than a data path, so the flow runs the same bench on the RTL and stops unless both give the same output signature, decisions and residual.
+
+Activity bench reset at time 0
+   The first activity bench declared ``rst_n`` with an initial 0, as the logic bench once did, so the reset had no edge: the RTL's outputs stayed unknown until the first clock edges and the gate-level run took another course (-22.1 mV against -27.4 mV after 32 periods). The bench now starts with ``rst_n`` high and asserts it at 1 us.
