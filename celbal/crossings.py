@@ -59,7 +59,8 @@ def read_manifest(path):
             name, label, benches, command, status, cpu = fields
             try:
                 runs.append({"name": name, "label": label, "benches": benches.split(),
-                             "command": command, "status": int(status), "cpu": float(cpu)})
+                             "command": command, "status": int(status),
+                             "cpu": None if cpu == "unknown" else float(cpu)})
             except ValueError as error:
                 raise CrossingsError("{}:{}: {}".format(path, number, error)) from error
     if not runs:
@@ -243,7 +244,16 @@ def render(runs, commit):
 
     # Whole-channel runs at one crossing
     if singles:
-        lines += ["Whole channel", "-------------", ""]
+        lines += [
+            "Whole channel",
+            "-------------",
+            "",
+            "The loop runs once where the sink's headroom is least, at slow process, 3.0 V and "
+            "70 C, with a 1% cathodic excess and Rs of 5 kOhm. The power-up bench runs both "
+            "supply orders where the shifters' pull-downs, driven from VDDL, are weakest against "
+            "VDD, at slow process, 3.6 V and 0 C.",
+            "",
+        ]
         header = ["Bench", "Crossing", "Row", "Limit", "Figure"]
         body = []
         for run in singles:
@@ -269,10 +279,15 @@ def render(runs, commit):
     lines += ["Runs", "----", ""]
     header = ["Crossing", "Command", "Status", "CPU s"]
     body = [[run["label"], "``{}``".format(run["command"]), str(run["status"]),
-             "{:.0f}".format(run["cpu"])] for run in runs]
+             "not measured" if run["cpu"] is None else "{:.0f}".format(run["cpu"])]
+            for run in runs]
     lines += list_table(header, body, widths=[20, 60, 8, 8])
+    measured = [run["cpu"] for run in runs if run["cpu"] is not None]
+    total = "{:.0f} s in all".format(sum(measured))
+    if len(measured) < len(runs):
+        total += " for the {} runs that were measured".format(len(measured))
     lines.append("The CPU time is user plus system time from /usr/bin/time, children included, "
-                 "{:.0f} s in all.".format(sum(run["cpu"] for run in runs)))
+                 "{}. A status of 1 is a missed row.".format(total))
     lines.append("")
     return "\n".join(lines), found
 

@@ -23,6 +23,10 @@ loop_run="loop|slow_cold|--at temp=70 --at excess=1 --at rs=5000|ss, 3.0 V, 70 C
 powerup_run="powerup|slow_cold|--at vdd=3.6|ss, 3.6 V, 0 C"
 
 cd "$root"
+commit=$(git rev-parse --short HEAD)
+if [[ -n $(git status --porcelain --untracked-files=no) ]]; then
+  commit="$commit with uncommitted changes"
+fi
 rm -rf "$work"
 mkdir -p "$work"
 manifest=$work/manifest.tsv
@@ -32,7 +36,7 @@ run() {
   local name=$1 corner=$2 settings=$3 label=$4
   shift 4
   local out=$work/$name
-  local command="signoff sim $config $* --corner $corner $settings -j 1 --out build/crossings/$name"
+  local command="signoff sim $config $* --corner $corner${settings:+ $settings} -j 1 --out build/crossings/$name"
   echo "crossings: $name ($label): $*"
   # shellcheck disable=SC2086
   /usr/bin/time -f "%U %S" -o "$work/$name.time" \
@@ -40,8 +44,9 @@ run() {
     > "$work/$name.log" 2>&1
   local status=$?
   local cpu
-  cpu=$(awk '{printf "%.0f", $1 + $2}' "$work/$name.time" 2>/dev/null)
-  printf '%s\t%s\t%s\t%s\t%s\t%s\n' "$name" "$label" "$*" "$command" "$status" "${cpu:-0}" \
+  # the time file starts with a line of its own when the command failed
+  cpu=$(tail -n 1 "$work/$name.time" 2>/dev/null | awk '{printf "%.0f", $1 + $2}')
+  printf '%s\t%s\t%s\t%s\t%s\t%s\n' "$name" "$label" "$*" "$command" "$status" "${cpu:-unknown}" \
     >> "$manifest.$name"
   echo "crossings: $name finished with status $status in ${cpu:-?} s of CPU"
 }
@@ -72,8 +77,4 @@ for entry in "${crossings[@]}" "$loop_run" "$powerup_run"; do
 done
 
 # Table from the run folders
-commit=$(git rev-parse --short HEAD)
-if [[ -n $(git status --porcelain --untracked-files=no) ]]; then
-  commit="$commit with uncommitted changes"
-fi
 python3 -m celbal.crossings "$work" --commit "$commit" --output doc/crossings.rst

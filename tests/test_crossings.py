@@ -94,3 +94,12 @@ def test_missing_manifest_fails_the_command(tmp_path):
                              "--root", ROOT])
     assert status == 2
     assert not output.exists()
+
+
+def test_unmeasured_cpu_time_is_not_a_zero(tmp_path):
+    work = copy_case(tmp_path)
+    path = work / "manifest.tsv"
+    path.write_text(path.read_text().replace("\t0\t700\n", "\t0\tunknown\n"))
+    text, _ = crossings.render(crossings.collect(work, ROOT), "abc1234")
+    assert "not measured" in text
+    assert "22 s in all for the 2 runs that were measured" in text
