@@ -37,7 +37,7 @@ Charge through SWP_R after the cathodic phase
    With the cascoded SWP_R shifter on VHR, the off-switch row rose from 0.02 to 0.04 mV to 0.08 to 0.15 mV a period, over its 0.1 mV at 5 kOhm, at tt and slow_cold. Integrating each switch's current over its off window put 2 to 4 pC a period on SWP_R in the gap after the cathodic phase, against 0.4 pC before. The shifter pulls SWP_R's gate up through weak latch loads (W 0.6u L 1u) behind pMOS cascodes biased at VDDL, so SWP_R opens 60 to 220 ns late and carries part of the WORK node's recharge. Loads four times as strong, with the pull-downs and cascodes widened to match, left the gap charge at 4 pC at tt and made the slow_cold loop runs stop at a phase edge, so they were taken out. A pull-up from VHR to the shifter's output cured the charge (0.112 mV) but locked the shifter at slow_cold. The row stays open in signoff/pending; the next attempt biases the shifter's pMOS cascodes on the clamp latch's VB instead of VDDL, which gives the loads their gate drive back.
 
 Charge through the off switches at slow process and 70 C
-   At the crossing of slow process, 3.0 V and 70 C, which no corner covers, the loop at 5 kOhm with a 1% cathodic excess held the residual at 25.4 mV but put 0.170 mV a period through the off switches, against 0.152 mV at slow_cold and the 0.1 mV of design review DR5 (``make crossings``, doc/crossings.rst). Integrating each switch's current over its off window in periods 11 and 12 gave 6.1 and 6.2 pC on SWP_R in the gap after the cathodic phase, where its current fell below 10 uA only 43 ns after the cathodic control fell, and 0.86 to 0.89 pC on the park follower in each phase. The cause is the late opening of SWP_R through its cascoded shifter on VHR (above), which the heat makes slower, and the park follower's leakage adds to it. The netlists were not changed, and the case stays open with the off-switch row.
+   At the crossing of slow process, 3.0 V and 70 C, which no corner covers, the loop at 5 kOhm with a 1% cathodic excess held the residual at 25.4 mV but put 0.170 mV a period through the off switches, against 0.152 mV at slow_cold and the 0.1 mV of design review DR5 (``make crossings``, doc/crossings.rst). Integrating each switch's current over its off window in periods 11 and 12 gave 6.1 and 6.2 pC on SWP_R in the gap after the cathodic phase, where its current fell below 10 uA only 43 ns after the cathodic control fell, and 0.86 to 0.89 pC on the park follower in each phase. The charge comes from the late opening of SWP_R through its cascoded shifter on VHR (above), 6 pC here against 2 to 4 pC at the corners, and the park follower's leakage adds to it. The netlists were not changed, and the case stays open with the off-switch row.
 
 Well rail of the return switch left floating below VDD
    In the first loop runs the residual settled near +10 mV whatever the loop did, and about 6 nC a period bypassed the sink. The well rail VHR of SWP_R and the park switch was held only by a two-transistor selector, which leaves it floating while RET is within a threshold of VDD. The switching charge of the shifters on that rail pulled it about 0.5 V below VDD, so SWP_R and the park switch conducted during both phases. The park switch is now an nMOS follower on VDD, which needs no well rail, and a clamp ties VHR to VDD outside the anodic phase.
