@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 BUILD := build
 CORNERS := tt ss ff
 
-.PHONY: all gmid sizes rtl logic-bench flow layout extracted test signoff check loop cosim-sweep trains clean
+.PHONY: all gmid sizes rtl logic-bench flow layout extracted test signoff check loop cosim-sweep trains crossings clean
 
 all: rtl
 
@@ -91,6 +91,11 @@ trains: extracted
 		--offset-mv $(TRAINS_OFFSET_MV) --offset-source "$(TRAINS_OFFSET_SOURCE)" \
 		--corner $(TRAINS_CORNER) --commit $$(git rev-parse --short HEAD) --out doc/trains.rst
 	$(PYTHON) doc/plot_trains.py doc/trains.rst --out doc/trains.png
+
+# block benches at the crossings of the ranges that no corner covers, outside
+# CI, and the table of their figures in doc/crossings.rst
+crossings: rtl extracted
+	bash crossings/run.sh
 
 clean:
 	rm -rf $(BUILD)
