@@ -96,12 +96,12 @@ The first landed channel was read block by block, its CI was run once in a clean
      - The model takes the bridge's charge error from a whole-channel run, one comparator's offset for both comparators and no DAC step, and runs 3 periods only.
      - medium
      - Every parameter from block runs at the corner, each comparator's own offset and the DAC step of the code in use, and long trains outside CI.
-     - not built yet, listed in signoff/pending (``model_block_runs``, ``long_trains``).
+     - model bench (row ``model_agreement``): the sink over codes, both comparators in their channel roles, and the bridge with the sink alone, each a deck of its own at the bench's corner; 0.095% at tt in CI, 0.067% at slow_cold and 0.087% at fast_hot outside CI. ``make trains`` (doc/trains.rst): 10,000 periods at every code with 1% and 2% excess and offsets of ±3.09 mV, worst 38.62 mV at tt.
    * - DR15
      - The pin range of WORK and RET was given as 0 to VDD + 0.6 V while the restart run reaches VDD + 0.76 V, and the supply figure leaves out the sequencer's own cells.
      - low
      - The datasheet states the range that the restart run shows. The sequencer's power from the routed flow is added to the supply figure as an estimate.
-     - datasheet pin table from the restart run. The sequencer's power is not built yet, listed in signoff/pending (``sequencer_power``).
+     - datasheet pin table and "Terminal range" from the restart run (RET at VDD + 0.79 V at fast_hot). The flow bench prints the sequencer's power from OpenSTA with the activity of a gate-level run of the routed netlist, 0.21 uW at the typical corner (0.17 uA from VDDL), and the datasheet adds it to the supply figure as an estimate.
    * - DR16
      - After the restart's anodic phase RET rests at 3.72 to 3.78 V for about 10 us while the gates of SWN_R and SWH are at 0 V, and the plan cascoded SWH alone. SNK follows RET while SWN_R is on, so the park follower and the sink's output cascode saw RET too. The same holds at every phase boundary where a switch opens while RET is above VDD.
      - high
