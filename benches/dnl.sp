@@ -72,7 +72,7 @@ end
 setplot const
 destroy all
 
-* take each missing code from its own operating point instead
+* take every code from its own operating point if the transient left one
 let missing = 0
 let code = 0
 while code < 32
