@@ -112,6 +112,8 @@ These commands set up and run on a fresh machine, from the project's root:
 bash .ci/run       # install packages, build from source, pass the tests: pytest, then signoff run on every configuration
 make loop          # the main job: the loop bench at tt, printing the residual of every period
 make cosim-sweep   # the loop at tt over five bench excesses, failing on any co-simulation message
+make trains        # the model's 10,000-period trains at every code, writes doc/trains.rst and doc/trains.png (TRAINS_CORNER=tt)
+make crossings     # each block's shortest bench at the crossings of the ranges, outside CI, writes doc/crossings.rst
 ```
 
 `.ci/run` installs make, patch and time from Debian and pytest, gdstk and klayout from PyPI, prints signoff/pending, and runs `make check`, the test command, under `/usr/bin/time` while doc/cpu_time.py samples the CPU time of every process in build/. `make check` rebuilds the gm/ID tables, the sequencer, the layouts and their merged extractions, runs pytest, and then `signoff run` on every configuration in signoff/, the drawn cells first. At the end it prints the CPU time by configuration and bench.
