@@ -27,8 +27,14 @@ XMXB DB DA VSS VSS sg13_hv_nmos w=0.96u l=8u ng=1 m=1
 XCDA DA VSS cap_cmim w=24u l=24u
 XCDB DB VSS cap_cmim w=24u l=24u
 
+* strobe edge
+* About 180 kOhm into the strobe gates stretches STROBE's edges to a few ns.
+* A fast rise kicked a P node above VDD as its reset pMOS turned off, and a
+* fast fall let the rising Y node kick the other above VDD.
+XRSTB STROBE STB VSS rhigh w=0.5u l=60u m=1
+
 * latch tail
-XMTAIL TL STROBE VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XMTAIL TL STB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 * switch, speed only
 
 * latch input pair
@@ -48,13 +54,13 @@ XMPB YB YA VDD VDD sg13_hv_pmos w=2u l=1u ng=1 m=1
 * L 1u, 2 um2 for matching
 
 * reset to VDD while STROBE is low
-XMRYA YA STROBE VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+XMRYA YA STB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+* wide, it holds the high Y node at VDD while the other rises
+XMRYB YB STB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+* wide, as XMRYA
+XMRPA PA STB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 * switch
-XMRYB YB STROBE VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-* switch
-XMRPA PA STROBE VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-* switch
-XMRPB PB STROBE VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+XMRPB PB STB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 * switch
 
 * latch node loads

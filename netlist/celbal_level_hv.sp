@@ -1,26 +1,26 @@
 * Celbal VDDL to VHR level shifter
 
-.subckt celbal_level_hv IN VDDL VDD VHR VSS SAFE OUT OUTB
+.subckt celbal_level_hv IN VDDL VDD VHR VB VSS SAFE OUTB
 
 * input gates on VDDL, both held low by SAFE so the latch below is never fought
 XMAN1 A IN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 * logic
 XMAN2 A SAFE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 * logic
-XMAP1 AP SAFE VDDL VDDL sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-* logic, off whenever SAFE is above VDDL
-XMAP2 A IN AP VDDL sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-* logic
-XMBN1 B A VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-* logic
+XMAP1 AP SAFE VDDL VDDL sg13_hv_pmos w=3u l=0.45u ng=1 m=1
+* off whenever SAFE is above VDDL; wide, A's rise opens SWP_R
+XMAP2 A IN AP VDDL sg13_hv_pmos w=3u l=0.45u ng=1 m=1
+* wide, as XMAP1
+XMBN1 B A VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 m=1
+* drives the output pull-down too
 XMBN2 B SAFE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 * logic
-XMBP1 BP SAFE VDDL VDDL sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-* logic, off whenever SAFE is above VDDL
-XMBP2 B A BP VDDL sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-* logic
+XMBP1 BP SAFE VDDL VDDL sg13_hv_pmos w=3u l=0.45u ng=1 m=1
+* off whenever SAFE is above VDDL
+XMBP2 B A BP VDDL sg13_hv_pmos w=3u l=0.45u ng=1 m=1
+* drives the output pull-down too
 
-* pull-downs driven at VDDL
+* latch pull-downs driven at VDDL
 XMPDB NB B VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1 m=1
 * wide, in series with its cascode it must still beat the latch at VDDL 1.08 V
 XMPDA NA A VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1 m=1
@@ -31,31 +31,47 @@ XMSAFE NA SAFE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 * logic
 
 * nMOS cascodes on VDD: their sources stay below VDD, so the pull-downs never see VHR
-XMCB OUTB VDD NB VSS sg13_hv_nmos w=6u l=0.45u ng=1 m=1
+XMCB HB VDD NB VSS sg13_hv_nmos w=6u l=0.45u ng=1 m=1
 * as wide as the pull-down
-XMCA OUT VDD NA VSS sg13_hv_nmos w=6u l=0.45u ng=1 m=1
+XMCA HA VDD NA VSS sg13_hv_nmos w=6u l=0.45u ng=1 m=1
 * as wide as the pull-down
 
-* pMOS cascodes on VDDL: the latch nodes stop a threshold above VDDL, so the
-* latch sees at most VHR - VDDL. Wells on their own sources avoid the body effect
-* that would hold the low latch node too high at VDD 3.0 V.
-XMCPB OUTB VDDL LB LB sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+* pMOS cascodes on VB: the low latch node stops near VB + |Vtp|, so the loads
+* and the output pMOS see at most VHR - VB (VB stays above VHR - 3.7 V) and
+* still get the gate drive that VDDL left them at VDD 3.0 V, slow and cold.
+* Wells on their own sources avoid the body effect that would hold the low
+* latch node higher.
+XMCPB HB VB LB LB sg13_hv_pmos w=4u l=0.45u ng=1 m=1
 * switch
-XMCPA OUT VDDL LA LA sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+XMCPA HA VB LA LA sg13_hv_pmos w=4u l=0.45u ng=1 m=1
 * switch
 
 * cross-coupled loads on VHR
-* OUTB rises through these weak loads in about 0.2 us at slow_cold, against 5 ns
-* for its fall, so SWP_R opens after SWN_W at the end of the cathodic phase and
-* carries the sink's turn-off tail. A stronger pull-up needs a pMOS cascode bias
-* below VDDL, or the latch locks up at slow_cold.
-XMLB LB LA VHR VHR sg13_hv_pmos w=0.6u l=1u ng=1 m=1
-* weak, L 1u, ratioed against the pull-downs at VDD 3.6 V, fast and hot
-XMLA LA LB VHR VHR sg13_hv_pmos w=0.6u l=1u ng=1 m=1
-* weak, L 1u, ratioed against the pull-downs at VDD 3.6 V, fast and hot
+XMLB LB LA VHR VHR sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
+* weak, ratioed against the pull-downs at VDDL 1.08 V with VDD 3.6 V, slow and cold
+XMLA LA LB VHR VHR sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
+* weak, as XMLB
 
-* power-up bias: OUTB follows the rail and OUT stays low while SAFE is still too weak to act
-XCB OUTB VHR cap_cmim w=5u l=5u
-XCA OUT VSS cap_cmim w=5u l=5u
+* output stage
+* SWP_R's gate hangs on an output stage rather than on the latch, so that it
+* opens within a few ns of SWN_W. Through the weak loads it opened 60 to 220 ns
+* late and passed the WORK node's recharge. LA falls fast through the pull-down,
+* and the output pMOS then lifts OUTB to VHR, which is VDD whenever OUTB moves.
+XMOP OUTB LA VHR VHR sg13_hv_pmos w=12u l=0.45u ng=1 m=1
+* sees VHR only when LA is low, at most VHR - VB; OUTB is low only in the cathodic phase, where VHR is VDD
+XMONC OUTB VDD NO VSS sg13_hv_nmos w=8u l=0.45u ng=1 m=1
+* cascode on VDD, as for the latch
+XMON NO B VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 m=1
+* overcomes XMOP until LA has risen, which closes SWP_R before SWN_W at every corner but slow_cold
+
+* power-up bias: HB follows the rail and HA stays low while SAFE is still too weak to act
+* HA's capacitor is small, because XMOP stays on until HA has risen
+XCB HB VHR cap_cmim w=3u l=3u
+XCA HA VSS cap_cmim w=2u l=2u
+
+* A pull-down turning off kicks its drain below VSS, which the cascode sees
+* against its gate at VDD. About 14 fF on each holds it under 0.08 V at fast_hot.
+XCNA NA VSS cap_cmim w=3u l=3u
+XCNB NB VSS cap_cmim w=3u l=3u
 
 .ends celbal_level_hv

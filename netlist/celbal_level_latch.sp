@@ -7,6 +7,9 @@ XMIN INB IN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 * logic
 XMIP INB IN VDDL VDDL sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 * logic
+* About 14 fF on INB, so that a fast fall of IN kicks INB less than 0.08 V
+* below VSS, which XMPDY sees against Y at VDD.
+XCINB INB VSS cap_cmim w=3u l=3u
 
 * pull-downs driven at VDDL
 XMPDX X IN XS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
