@@ -27,3 +27,9 @@ Iexc_a ret 0 PULSE(0 {unit_excess*max(-excess,0)} {first_anodic} 10n 10n {5*cloc
 
 * electrode at VMID, with the restart case's residual on Cdl
 .ic v(mid)={vdd/2+start} v(ret)={vdd/2} v(work)={vdd/2+start}
+
+* start the low, floating nodes of the clamp latch and the SWP_R shifter at
+* VDDL, from where their cascodes take them down to the level they hold after
+* power-up. The channel's operating point fails and the transient one left
+* them anywhere down to 0.46 V below VSS at slow_cold.
+.ic v(x1.xbridge.latch)={vddl} v(x1.xup_swpr.la)={vddl}

@@ -46,7 +46,7 @@ Rswnr swnrs swnr 1k
 Rswh swhs swh 1k
 Rpark parks park_b 1k
 Vlogic vddl 0 {vddl}
-Xbridge vdd 0 vmid work ret snk swpw_b swpr_b swnw swnr swh park_b vhr vddl vb celbal_bridge
+Xbridge vdd 0 vmid work ret snk swpw_b swpr_b swnw swnr swh park_b vhr vddl celbal_bridge
 
 * place the load, RET above WORK
 Vload ret work {vload}
@@ -60,4 +60,4 @@ Vload ret work {vload}
 * phase, without which some operating points at slow_cold failed to converge
 .nodeset v(iref)={vdd-1} v(vhr)={vdd} v(xbridge.latch)=0.4 v(xbridge.latch_b)={vdd}
 + v(xbridge.hold)=0 v(xbridge.hold_b)={vdd} v(xbridge.hold_low)=0 v(xbridge.hold_b_low)={vdd-0.55}
-+ v(vb)=0.43 v(xbridge.swnr_drain)={vdd-0.5} v(xbridge.swh_drain)={vdd-0.5}
++ v(xbridge.vb)=0.43 v(xbridge.swnr_drain)={vdd-0.5} v(xbridge.swh_drain)={vdd-0.5}

@@ -1,6 +1,6 @@
 * Celbal H-bridge
 
-.subckt celbal_bridge VDD VSS VMID WORK RET SNK SWPW_B SWPR_B SWNW SWNR SWH PARK_B VHR VDDL VB
+.subckt celbal_bridge VDD VSS VMID WORK RET SNK SWPW_B SWPR_B SWNW SWNR SWH PARK_B VHR VDDL
 
 * supply switches
 * WORK never rises above VDD, so SWP_W keeps its well on VDD

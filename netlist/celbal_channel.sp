@@ -29,7 +29,7 @@ Xmonitor VDDL VDD VSS safe ok celbal_vddl_monitor
 * up shifters
 * SWP_R has its gate and well on VHR, so its shifter runs from VHR
 Xup_swpw swp_w VDDL VDD VSS safe ok swpw_b celbal_level_up_b
-Xup_swpr swp_r VDDL VDD vhr vb VSS safe swpr_b celbal_level_hv
+Xup_swpr swp_r VDDL VDD vhr VSS safe swpr_b celbal_level_hv
 Xup_swnw swn_w VDDL VDD VSS safe ok swnw_h celbal_level_up_sink
 Xup_swnr swn_r VDDL VDD VSS safe ok swnr_h celbal_level_up
 Xup_swh swh VDDL VDD VSS safe ok swh_h celbal_level_up
@@ -50,7 +50,7 @@ Xdac VDD VSS vbp vcp d0_h d1_h d2_h d3_h d4_h dac_on_h dac_out celbal_dac
 Xsink VDD VSS vcasn iamp dac_out snk leg_up_h leg_dn_h celbal_sink
 
 * bridge
-Xbridge VDD VSS VMID WORK RET snk swpw_b swpr_b swnw_h swnr_h swh_h park_b vhr VDDL vb celbal_bridge
+Xbridge VDD VSS VMID WORK RET snk swpw_b swpr_b swnw_h swnr_h swh_h park_b vhr VDDL celbal_bridge
 
 * window comparator
 Xcomp_hi VDD VSS icmph WORK VTH_HI strobe_h comp_hi comp_hi_b celbal_comparator

@@ -1,6 +1,6 @@
 * Celbal VDDL to VHR level shifter
 
-.subckt celbal_level_hv IN VDDL VDD VHR VB VSS SAFE OUTB
+.subckt celbal_level_hv IN VDDL VDD VHR VSS SAFE OUTB
 
 * input gates on VDDL, both held low by SAFE so the latch below is never fought
 XMAN1 A IN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
@@ -37,10 +37,9 @@ XMCA HA VDD NA VSS sg13_hv_nmos w=6u l=0.45u ng=1 m=1
 * as wide as the pull-down
 
 * pMOS cascodes on VB: the low latch node stops near VB + |Vtp|, so the loads
-* and the output pMOS see at most VHR - VB (VB stays above VHR - 3.7 V) and
-* still get the gate drive that VDDL left them at VDD 3.0 V, slow and cold.
-* Wells on their own sources avoid the body effect that would hold the low
-* latch node higher.
+* and the output pMOS see at most VHR - VB and still get the gate drive that
+* VDDL left them at VDD 3.0 V, slow and cold. Wells on their own sources avoid
+* the body effect that would hold the low latch node higher.
 XMCPB HB VB LB LB sg13_hv_pmos w=4u l=0.45u ng=1 m=1
 * switch
 XMCPA HA VB LA LA sg13_hv_pmos w=4u l=0.45u ng=1 m=1
@@ -63,6 +62,16 @@ XMONC OUTB VDD NO VSS sg13_hv_nmos w=8u l=0.45u ng=1 m=1
 * cascode on VDD, as for the latch
 XMON NO B VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 m=1
 * overcomes XMOP until LA has risen, which closes SWP_R before SWN_W at every corner but slow_cold
+
+* cascode bias VB, VDDL less an nMOS threshold in weak inversion, as in the
+* bridge's clamp latch. It is the shifter's own, because the latch's edges kick
+* it by 0.1 V and the clamp latch's floating low node would follow.
+XVBD VDDL VDDL VB VSS sg13_hv_nmos w=20u l=0.45u ng=1 m=1
+* wide, so that it runs deep in weak inversion and drops little at fast_hot
+XVBS VB VDDL VSS VSS sg13_hv_nmos w=0.45u l=40u ng=1 m=1
+* long, 0.08 to 0.28 uA over the corners
+XCVB VB VSS cap_cmim w=10u l=10u
+* holds VB through the latch's switching
 
 * power-up bias: HB follows the rail and HA stays low while SAFE is still too weak to act
 * HA's capacitor is small, because XMOP stays on until HA has risen
