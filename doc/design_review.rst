@@ -80,8 +80,8 @@ The first landed channel was read block by block, its CI was run once in a clean
    * - DR11
      - Restart at fast_hot, 1 kOhm, code 31: RET reaches VDD + 0.79 V, and the SWP_R shifter, a VDD shifter run from VHR, put up to 4.39 V across gate oxide. In every anodic phase at 1 kOhm SWH, open with its gate at 0 V, saw RET at up to VDD + 0.28 V from gate to drain. The thick oxide is made for 3.3 V.
      - high
-     - No gate oxide may see more than 3.7 V, the highest VDD plus 0.1 V for switching edges. SWP_R has a shifter of its own on VHR (``celbal_level_hv``), with nMOS cascodes on VDD under its output nodes and pMOS cascodes on VDDL above them, so its latch sees at most VHR - VDDL while SWP_R's gate still swings from 0 V to VHR. SWH has an nMOS cascode with its gate on VDD.
-     - project rows ``oxide_restart`` and ``oxide_loop`` (at most 3.7 V), benches of two periods of the whole channel at every corner, every MOS of the simulated netlist at every time point. Figures at every corner are in the README, from the CI run. At fast_hot a comparator latch node is kicked about 0.13 V above VDD at its reset edge (3.73 V), which stays open in signoff/pending; the kicks of every ``celbal_level_up`` latch node below VSS are held under 0.1 V by 100 fF on each node. The first cut reached 4.39 V at fast_hot, 4.08 V at tt and 3.78 V at slow_cold, in its SWP_R shifter.
+     - No gate oxide may see more than 3.7 V, the highest VDD plus 0.1 V for switching edges. SWP_R has a shifter of its own on VHR (``celbal_level_hv``), with nMOS cascodes on VDD under its latch nodes and pMOS cascodes on a bias VB (VDDL less an nMOS threshold) above them, so its latch sees at most VHR - VB. SWP_R's gate hangs on an output stage, a pMOS on VHR driven by the latch's low node and a pull-down cascoded on VDD, and still swings from 0 V to VHR. SWH has an nMOS cascode with its gate on VDD.
+     - project rows ``oxide_restart`` and ``oxide_loop`` (at most 3.7 V), benches of two periods of the whole channel at every corner, every MOS of the simulated netlist at every time point. Figures at every corner are in the README, from the CI run. Edge kicks past the rails are held under 0.1 V: 100 fF on each latch node and about 14 fF on the input inverter's output of every ``celbal_level_up`` latch, about 14 fF on the pull-down drains of ``celbal_level_hv``, and a resistor of about 180 kOhm that slows the comparators' strobe edges. The first cut reached 4.39 V at fast_hot, 4.08 V at tt and 3.78 V at slow_cold, in its SWP_R shifter.
    * - DR12
      - CI took 34 minutes on 8 cores and about 11,000 s of CPU, two thirds of it in 12 loop runs of about 600 s. On a 2-core CI machine that is over 90 minutes before the layout adds its checks.
      - high
