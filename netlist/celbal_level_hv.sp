@@ -61,7 +61,7 @@ XMOP OUTB LA VHR VHR sg13_hv_pmos w=12u l=0.45u ng=1 m=1
 XMONC OUTB VDD NO VSS sg13_hv_nmos w=8u l=0.45u ng=1 m=1
 * cascode on VDD, as for the latch
 XMON NO B VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 m=1
-* overcomes XMOP until LA has risen, which closes SWP_R before SWN_W at every corner but slow_cold
+* wide, it pulls OUTB down against XMOP until LA has risen; SWP_R closes ahead of SWN_W except at slow_cold (16 against 13 ns)
 
 * cascode bias VB, VDDL less an nMOS threshold in weak inversion, as in the
 * bridge's clamp latch. It is the shifter's own, because the latch's edges kick
