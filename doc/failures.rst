@@ -31,7 +31,7 @@ Shifter latch nodes kicked below VSS
    With the lean up shifter, the oxide row read 3.79 V at fast_hot. A pull-down whose gate falls fast kicks its drain, the latch node, below VSS as it turns off (X by 0.2 V, driven straight from the kit inverter, and Y by 0.16 V, driven from the local inverter), and the load pMOS then sees VDD plus that across its gate oxide. A second local inverter for X cured X but made loop runs stop with a timestep too small at slow_cold, at a phase edge, and was taken out again. Each latch node now carries 100 fF in place of 37 fF, which holds both kicks under 0.1 V, and the shifter's slowest edge grew from 11 to 18 ns at slow_cold. The latch's own input inverter then kicked INB 0.19 V below VSS when IN fell fast, and XMPDY saw it against Y at VDD, 3.785 V at fast_hot. Smaller inverter devices brought it to 0.11 to 0.13 V only. About 14 fF on INB holds it under 0.08 V, and the edges that pass through INB grew by 0.3 to 1.3 ns.
 
 Loop runs stopped at phase edges
-   After the cascodes of the device-stress work and the shifter changes, loop runs stopped with a timestep too small, "cause unrecorded", within 0.4 us of a phase edge: every slow_cold run at first, and later mostly the runs at 5 kOhm, at every corner. Trapezoidal integration, a sequencer delay of 100 ns or 1 us, and tying the drawn DAC array's floating substrate node to ground all stopped too, at other edges, and so did the channel with the DAC array and mirror on their schematics. Dropping the shifter's second input inverter let the first 0.45 ms through at slow_cold, but the whole runs still stopped later. On a run that stopped at 310 us, Gear at reltol 1e-4, or the first landing's settings (Gear, reltol 5e-4, xtrtol 7, a 2 us cap, Sparse), ran through, while Gear at reltol 1e-3 with Sparse stopped at the same point. The loop, power and oxide benches therefore went back to the first landing's settings, which costs most of the run time saved above, and the cause inside the circuit is not yet found.
+   After the cascodes of the device-stress work and the shifter changes, loop runs stopped with a timestep too small, "cause unrecorded", within 0.4 us of a phase edge: every slow_cold run at first, and later mostly the runs at 5 kOhm, at every corner. Trapezoidal integration, a sequencer delay of 100 ns or 1 us, and tying the drawn DAC array's floating substrate node to ground all stopped too, at other edges, and so did the channel with the DAC array and mirror on their schematics. Dropping the shifter's second input inverter let the first 0.45 ms through at slow_cold, but the whole runs still stopped later. On a run that stopped at 310 us, Gear at reltol 1e-4, or the first landing's settings (Gear, reltol 5e-4, xtrtol 7, a 2 us cap, Sparse), ran through, while Gear at reltol 1e-3 with Sparse stopped at the same point. The loop, power and oxide benches therefore went back to the first landing's settings, which costs most of the run time saved above, and the cause inside the circuit is not yet found. With the output stage on the SWP_R shifter and the sink switch's own shifter, all twelve loop runs of the off-switch and residual rows ran through at these settings. Looser settings were not tried on that netlist.
 
 Charge through SWP_R after the cathodic phase
    With the cascoded SWP_R shifter on VHR, the off-switch row rose from 0.02 to 0.04 mV to 0.08 to 0.15 mV a period, over its 0.1 mV at 5 kOhm, at tt and slow_cold. Integrating each switch's current over its off window put 2 to 4 pC a period on SWP_R in the gap after the cathodic phase, against 0.4 pC before. The shifter pulls SWP_R's gate up through weak latch loads (W 0.6u L 1u) behind pMOS cascodes biased at VDDL, so SWP_R opens 60 to 220 ns late and carries part of the WORK node's recharge. Loads four times as strong, with the pull-downs and cascodes widened to match, left the gap charge at 4 pC at tt and made the slow_cold loop runs stop at a phase edge, so they were taken out. A pull-up from VHR to the shifter's output cured the charge (0.112 mV) but locked the shifter at slow_cold. The row's window for SWP_R starts at the sequencer's edge, so it also counted the sink current that still flowed while SWN_W's shifter turned off (11 ns at tt, 15 ns at slow_cold, 2.6 to 3.6 pC). Both switches now open within a few ns of the edge. The shifter's pMOS cascodes sit on a bias VB made as the clamp latch's (VDDL less an nMOS threshold), which puts the low latch node near 1 V in place of about 2 V, and SWP_R's gate hangs on an output stage: a pMOS on VHR driven by that latch node and a cascoded pull-down driven at VDDL. SWN_W has a shifter of its own (celbal_level_up_sink) whose output follows the latch node that falls fast. SWP_R's gap charge fell from 4.4 to 0.6 pC at tt and from 5.3 to 1.2 pC at slow_cold, at 5 kOhm. In exchange SWN_W closes 10 to 14 ns after the edge in place of 2 to 3 ns, so the park follower carries the sink's current a little longer at the start of the cathodic phase (1.2 pC in place of 0.8 pC at slow_cold). The output stage draws SWP_R's gate charge from VHR, which sags 0.2 to 0.3 V below VDD for about 10 ns at each edge of the cathodic phase.
