@@ -8,6 +8,7 @@
 .include celbal_level_latch.sp
 .include celbal_level_up.sp
 .include celbal_level_up_b.sp
+.include celbal_level_up_sink.sp
 .include celbal_level_hv.sp
 .include celbal_level_down.sp
 .include celbal_vddl_monitor.sp
@@ -28,8 +29,8 @@ Xmonitor VDDL VDD VSS safe ok celbal_vddl_monitor
 * up shifters
 * SWP_R has its gate and well on VHR, so its shifter runs from VHR
 Xup_swpw swp_w VDDL VDD VSS safe ok swpw_b celbal_level_up_b
-Xup_swpr swp_r VDDL VDD vhr VSS safe swpr_h swpr_b celbal_level_hv
-Xup_swnw swn_w VDDL VDD VSS safe ok swnw_h celbal_level_up
+Xup_swpr swp_r VDDL VDD vhr VSS safe swpr_b celbal_level_hv
+Xup_swnw swn_w VDDL VDD VSS safe ok swnw_h celbal_level_up_sink
 Xup_swnr swn_r VDDL VDD VSS safe ok swnr_h celbal_level_up
 Xup_swh swh VDDL VDD VSS safe ok swh_h celbal_level_up
 Xup_park park VDDL VDD VSS safe ok park_b celbal_level_up_b
