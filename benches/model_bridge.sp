@@ -77,8 +77,8 @@ Xmonitor vddl vdd 0 safe ok celbal_vddl_monitor
 
 * up shifters, SWP_R's on VHR
 Xup_swpw swp_w vddl vdd 0 safe ok swpw_b celbal_level_up_b
-Xup_swpr swp_r vddl vdd vhr 0 safe swpr_h swpr_b celbal_level_hv
-Xup_swnw swn_w vddl vdd 0 safe ok swnw_h celbal_level_up
+Xup_swpr swp_r vddl vdd vhr 0 safe swpr_b celbal_level_hv
+Xup_swnw swn_w vddl vdd 0 safe ok swnw_h celbal_level_up_sink
 Xup_swnr swn_r vddl vdd 0 safe ok swnr_h celbal_level_up
 Xup_swh swh vddl vdd 0 safe ok swh_h celbal_level_up
 Xup_park park vddl vdd 0 safe ok park_b celbal_level_up_b
@@ -121,6 +121,9 @@ Rs welec mid {rs}
 Cdl mid ret 47n
 Rf mid ret 10meg
 .ic v(mid)={vdd/2} v(ret)={vdd/2} v(work)={vdd/2}
+* start the clamp latch's and the SWP_R shifter's floating low nodes at VDDL,
+* as in the loop bench
+.ic v(xbridge.latch)={vddl} v(xup_swpr.la)={vddl}
 
 * Gear at reltol 5e-4, as in the loop bench
 .option method=gear reltol=5e-4

@@ -20,6 +20,9 @@ Rddl vddl_src vddl 0.5
 * cascodes were in
 .option method=gear reltol=5e-4
 .ic v(mid)={vdd/2} v(ret)={vdd/2} v(work)={vdd/2}
+* start the clamp latch's and the SWP_R shifter's floating low nodes at VDDL,
+* as in the loop bench
+.ic v(x1.xbridge.latch)={vddl} v(x1.xup_swpr.la)={vddl}
 
 .control
 set num_threads=1

@@ -21,6 +21,9 @@ Rddl vddl_src vddl 0.5
 
 .option method=gear reltol=5e-4
 .ic v(mid)={vdd/2+start} v(ret)={vdd/2} v(work)={vdd/2+start}
+* start the clamp latch's and the SWP_R shifter's floating low nodes at VDDL,
+* as in the loop bench
+.ic v(x1.xbridge.latch)={vddl} v(x1.xup_swpr.la)={vddl}
 
 .control
 set num_threads=1
