@@ -36,6 +36,9 @@ Loop runs stopped at phase edges
 Charge through SWP_R after the cathodic phase
    With the cascoded SWP_R shifter on VHR, the off-switch row rose from 0.02 to 0.04 mV to 0.08 to 0.15 mV a period, over its 0.1 mV at 5 kOhm, at tt and slow_cold. Integrating each switch's current over its off window put 2 to 4 pC a period on SWP_R in the gap after the cathodic phase, against 0.4 pC before. The shifter pulls SWP_R's gate up through weak latch loads (W 0.6u L 1u) behind pMOS cascodes biased at VDDL, so SWP_R opens 60 to 220 ns late and carries part of the WORK node's recharge. Loads four times as strong, with the pull-downs and cascodes widened to match, left the gap charge at 4 pC at tt and made the slow_cold loop runs stop at a phase edge, so they were taken out. A pull-up from VHR to the shifter's output cured the charge (0.112 mV) but locked the shifter at slow_cold. The row stays open in signoff/pending; the next attempt biases the shifter's pMOS cascodes on the clamp latch's VB instead of VDDL, which gives the loads their gate drive back.
 
+Charge through the off switches at slow process and 70 C
+   At the crossing of slow process, 3.0 V and 70 C, which no corner covers, the loop at 5 kOhm with a 1% cathodic excess held the residual at 25.4 mV but put 0.170 mV a period through the off switches, against 0.152 mV at slow_cold and the 0.1 mV of design review DR5 (``make crossings``, doc/crossings.rst). Integrating each switch's current over its off window in periods 11 and 12 gave 6.1 and 6.2 pC on SWP_R in the gap after the cathodic phase, where its current fell below 10 uA only 43 ns after the cathodic control fell, and 0.86 to 0.89 pC on the park follower in each phase. The charge comes from the late opening of SWP_R through its cascoded shifter on VHR (above), 6 pC here against 2 to 4 pC at the corners, and the park follower's leakage adds to it. The netlists were not changed, and the case stays open with the off-switch row.
+
 Well rail of the return switch left floating below VDD
    In the first loop runs the residual settled near +10 mV whatever the loop did, and about 6 nC a period bypassed the sink. The well rail VHR of SWP_R and the park switch was held only by a two-transistor selector, which leaves it floating while RET is within a threshold of VDD. The switching charge of the shifters on that rail pulled it about 0.5 V below VDD, so SWP_R and the park switch conducted during both phases. The park switch is now an nMOS follower on VDD, which needs no well rail, and a clamp ties VHR to VDD outside the anodic phase.
 
@@ -62,6 +65,9 @@ Breakpoint written twice
 
 Parameters in measures
    ``meas`` in a ``.control`` block cannot read a ``.param``, and a ``.meas`` with ``par()`` builds a hidden source whose node the bench's ``save`` list leaves out. The power and powerup benches' measures failed both ways. They now use ``meas`` in the control block with the window's times written out beside a comment.
+
+Run parameters replaced by a shared include
+   The model bench writes each block run's parameters as ``.param`` lines ahead of the block deck. A two-line test deck showed that ngspice keeps the last definition of a parameter, so the ``excess``, ``balance`` and ``test`` lines in the loop drive include would have replaced the bench's values without a message. Those parameters now stand in the loop and oxide decks, or come from the model bench ahead of its channel deck, and an oxide run at tt before and after the move wrote the same waveforms, bit for bit.
 
 Simulator
 ---------
@@ -98,6 +104,18 @@ Power-up run at reltol 1e-4
 DNL sweep in one DC analysis
    Each code of the DNL bench is an operating point that needs dynamic gmin stepping (32 a run, about 12 s). A DC sweep of the code through behavioural bit sources did no better, because every point still fell back to gmin stepping (18 s a run), and a transient through the codes stopped with a timestep too small where a behavioural bit switched without a breakpoint. ``.option noopiter``, which goes to gmin stepping without the plain Newton attempt, gave the same DNL in about 20% less time at first. With the device-stress bridge in, one slow_cold sample then lost three codes' operating points and read 0.29 LSB, so noopiter was dropped, and the sink path benches set the bridge's clamp latch, its bias and its cascodes to their state outside the anodic phase with .nodeset, which brings every code back (0.031 and 0.033 LSB for the two slow_cold samples that had failed). Without the nodesets one sample read 0.63 LSB and another lost an operating point altogether. In the CI run that followed, other slow_cold samples still settled on false operating points (0.27 to 0.57 LSB) or lost one, so the sink path benches also put 1 TOhm from every node to ground (``.option rshunt=1e12``, under 4 pA a node), after which the two worst samples converged at every code with no fallback and read 0.023 and 0.022 LSB.
 
+DNL codes counted through in one transient
+   The DNL bench now counts through the codes in one Gear transient, each bit driven by a pulse train with 10 ns edges, so that every edge is a breakpoint, and each code held 10 us and sampled at the end of its hold. A run takes about 4 s of CPU in place of 12 to 15 s (``signoff sim`` at tt, slow_cold and fast_hot, 5 samples each, on both configurations, at commit f1a1be0 plus this change). Over those 30 runs every code's current stayed within 1.9e-6 of the operating point bench and the worst DNL within 3.8e-5 LSB. Over 20 samples at slow_cold, 18 agreed as closely, and in the other two the operating point bench had settled on a false point at one code (code 25 of sample 14 and code 27 of sample 16, each 1.2e-3 high), which had raised sample 16 from 0.036 to 0.066 LSB. A single operating point at code 27 of sample 16, with the code given as a parameter, agreed with the transient within 2e-7. When the transient leaves a code unsampled, or still moving by 0.001 LSB over its last time step, the bench takes every code from its own operating point as before, which a run with that check forced reproduced to the last printed digit.
+
+DNL sweep from the previous code's solution
+   A DC sweep of the code with each bit ramped over 0.6 of a code, 0.1 code a point, fell back to gmin stepping at 46 points (22.5 s a run at tt). A sweep of one bit's gate in 0.05 V steps fell back where the bit switch reached its full current (1.40 to 1.45 V), and with ``itl2`` at 200 or 1000 every code of a stepped sweep still fell back (17 s and 52 s a run). Newton from the previous code's solution does not converge at all, so more iterations do not help, and the DC sweep was dropped.
+
+Trapezoidal ringing in the DNL holds
+   The first transient through the codes used trapezoidal integration with a 2 us step cap. The sampled current rang from point to point and did not decay over a 10 us hold, with errors up to 2.8e-3 of the current at code 16. Gear integration settles it to 7e-7 within the same hold.
+
+DNL transient stopped at a rising bit edge
+   At tt sample 1 the transient stopped with a timestep too small, "trouble with node iref", on the first step after a rising bit edge, with edges of 3, 30, 50 and 100 ns, and ran through with 5, 10, 15 and 20 ns. The stop stayed with KLU, with ``pivrel`` 0.1 or 1, ``itl4`` 100, reltol 1e-4, vntol 1e-5, trapezoidal integration, 1 pF on IREF, and with the reference resistor replaced by an ideal one. The 3 ns case ran through without rshunt, without the bridge, and with rshunt at 1e10 or 1e14, so the stop is not tied to one element and its cause is not found. The bench keeps 10 ns edges, which ran through on all 60 samples above, and falls back to operating points if the transient stops.
+
 Power-up run stopped at the monitor threshold
    The powerup bench with VDD first stopped with a timestep too small as VDDL crossed about 0.77 V, where the VDDL monitor switches. Its sense node had almost no capacitance, so the ratioed inverter switched with a very high gain. The monitor now holds its sense node with a capacitor to VDD and its restoring node with one to VSS, which also sets the power-up state, and the run goes through at every corner.
 
@@ -112,3 +130,12 @@ Enum assignment
 
 Slack by corner
    The flow's timing script called a per-corner slack command that OpenSTA 3.1 does not have. It uses ``worst_slack -max`` and ``-min`` with ``-corner`` now.
+
+Power from a VCD of the sequencer's nets
+   OpenSTA annotated 36 of 784 pins from a VCD that held only the nets of the routed sequencer's own scope, because read_vcd matches instance pins and ports and not nets, and it propagated default activities to the rest, which gave 0.32 uW at IDLE 5 in place of 0.21 uW. The activity bench now dumps the ports of every cell, one level below the sequencer, and the flow stops unless every pin is annotated.
+
+Gate-level run with the routed delays
+   Icarus refused the SDF that OpenSTA writes for the routed sequencer ("Chosen value not defined" on its min::max triplets, "Invalid/malformed COND" on the conditional paths of the mux and flop cells), so the gate-level activity run uses the kit models' zero delays. A zero-delay run can race where the clock tree is deeper than a data path, so the flow runs the same bench on the RTL and stops unless both give the same output signature, decisions and residual.
+
+Activity bench reset at time 0
+   The first activity bench declared ``rst_n`` with an initial 0, as the logic bench once did, so the reset had no edge: the RTL's outputs stayed unknown until the first clock edges and the gate-level run took another course (-22.1 mV against -27.4 mV after 32 periods). The bench now starts with ``rst_n`` high and asserts it at 1 us.
