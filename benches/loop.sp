@@ -8,19 +8,21 @@
 .param balance=1 test=0 test_leg=0
 .include benches/loop_drive.inc
 
-* Gear at reltol 5e-4: coarser settings, trapezoidal integration or KLU stopped
-* with a timestep too small at a phase edge at 5 kOhm once the device-stress
-* cascodes were in
+* Gear at reltol 5e-4. Trapezoidal integration leaves the MOS models' internal
+* source and bulk nodes ringing from step to step after a phase edge, which
+* stops runs with a timestep too small and moves the residual by 0.03 mV.
 .option method=gear reltol=5e-4
 
 .control
 set num_threads=1
-* XSPICE drops trtol to 1 when A devices are present; the analog default of 7 runs about 1.5 times faster
-set xtrtol=7
+* XSPICE drops trtol to 1 when A devices are present. 30 takes about half the
+* time points of trtol 7 at the phase edges and moves no period's residual by
+* more than 0.002 mV.
+set xtrtol=30
 save time v(work) v(ret) v(x1.vhr) i(vsense) v(x1.strobe) v(x1.swn_w) v(x1.swn_r)
 + @n.x1.xbridge.xswpr.nsg13_hv_pmos[ide] @n.x1.xbridge.xswpw.nsg13_hv_pmos[ide]
 + @n.x1.xbridge.xpark.nsg13_hv_nmos[ide] @n.x1.xbridge.xswh.nsg13_hv_nmos[ide]
-tran 100n 4.83m 0 2u
+tran 100n 4.83m 0 10u
 let well_forward_mv = vecmax(v(ret) - v(x1.vhr)) * 1e3
 echo "well_forward_mv = $&well_forward_mv"
 let work = v(work)

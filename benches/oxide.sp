@@ -8,16 +8,16 @@
 .param balance=1 test=0 test_leg=0
 .include benches/loop_drive.inc
 
-* Gear at reltol 5e-4, as in the loop bench
+* Gear at reltol 5e-4 and trtol 30, as in the loop bench
 .option method=gear reltol=5e-4
 
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=30
 
 * keep every node voltage, the oxide script finds the devices itself
 save all
-tran 100n 0.67m 0 2u
+tran 100n 0.67m 0 10u
 write oxide.raw
 .endc
 
