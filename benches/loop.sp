@@ -11,14 +11,16 @@
 * Gear at reltol 5e-4. Trapezoidal integration leaves the MOS models' internal
 * source and bulk nodes ringing from step to step after a phase edge, which
 * stops runs with a timestep too small and moves the residual by 0.03 mV.
-.option method=gear reltol=5e-4
+* KLU, because Sparse reorders the matrix at almost every factorisation at
+* slow_cold, which took 40% of the run
+.option method=gear reltol=5e-4 klu
 
 .control
 set num_threads=1
-* XSPICE drops trtol to 1 when A devices are present. 30 takes about half the
-* time points of trtol 7 at the phase edges and moves no period's residual by
-* more than 0.002 mV.
-set xtrtol=30
+* XSPICE drops trtol to 1 when A devices are present. 12 saves about 13% of
+* the iterations of trtol 7. Above 15 the residual drifts from period to period
+* at slow_cold, by 0.0027 mV a period at 30.
+set xtrtol=12
 save time v(work) v(ret) v(x1.vhr) i(vsense) v(x1.strobe) v(x1.swn_w) v(x1.swn_r)
 + @n.x1.xbridge.xswpr.nsg13_hv_pmos[ide] @n.x1.xbridge.xswpw.nsg13_hv_pmos[ide]
 + @n.x1.xbridge.xpark.nsg13_hv_nmos[ide] @n.x1.xbridge.xswh.nsg13_hv_nmos[ide]
