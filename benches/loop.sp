@@ -11,8 +11,8 @@
 * Gear at reltol 5e-4. Trapezoidal integration leaves the MOS models' internal
 * source and bulk nodes ringing from step to step after a phase edge, which
 * stops runs with a timestep too small and moves the residual by 0.03 mV.
-* KLU, because Sparse reorders the matrix at almost every factorisation at
-* slow_cold, which took 40% of the run
+* KLU, because Sparse takes ten times as long a factorisation at slow_cold as
+* at tt, 40% of the run there
 .option method=gear reltol=5e-4 klu
 
 .control

@@ -31,7 +31,7 @@ Shifter latch nodes kicked below VSS
    With the lean up shifter, the oxide row read 3.79 V at fast_hot. A pull-down whose gate falls fast kicks its drain, the latch node, below VSS as it turns off (X by 0.2 V, driven straight from the kit inverter, and Y by 0.16 V, driven from the local inverter), and the load pMOS then sees VDD plus that across its gate oxide. A second local inverter for X cured X but made loop runs stop with a timestep too small at slow_cold, at a phase edge, and was taken out again. Each latch node now carries 100 fF in place of 37 fF, which holds both kicks under 0.1 V, and the shifter's slowest edge grew from 11 to 18 ns at slow_cold.
 
 Loop runs stopped at phase edges
-   After the cascodes of the device-stress work and the shifter changes, loop runs stopped with a timestep too small, "cause unrecorded", within 0.4 us of a phase edge: every slow_cold run at first, and later mostly the runs at 5 kOhm, at every corner. Trapezoidal integration, a sequencer delay of 100 ns or 1 us, and tying the drawn DAC array's floating substrate node to ground all stopped too, at other edges, and so did the channel with the DAC array and mirror on their schematics. Dropping the shifter's second input inverter let the first 0.45 ms through at slow_cold, but the whole runs still stopped later. On a run that stopped at 310 us, Gear at reltol 1e-4, or the first landing's settings (Gear, reltol 5e-4, xtrtol 7, a 2 us cap, Sparse), ran through, while Gear at reltol 1e-3 with Sparse stopped at the same point. The loop, power and oxide benches therefore went back to the first landing's settings, which costs most of the run time saved above, and the cause inside the circuit is not yet found.
+   After the cascodes of the device-stress work and the shifter changes, loop runs stopped with a timestep too small, "cause unrecorded", within 0.4 us of a phase edge: every slow_cold run at first, and later mostly the runs at 5 kOhm, at every corner. Trapezoidal integration, a sequencer delay of 100 ns or 1 us, and tying the drawn DAC array's floating substrate node to ground all stopped too, at other edges, and so did the channel with the DAC array and mirror on their schematics. Dropping the shifter's second input inverter let the first 0.45 ms through at slow_cold, but the whole runs still stopped later. On a run that stopped at 310 us, Gear at reltol 1e-4, or the first landing's settings (Gear, reltol 5e-4, xtrtol 7, a 2 us cap, Sparse), ran through, while Gear at reltol 1e-3 with Sparse stopped at the same point. The loop, power and oxide benches therefore went back to the first landing's settings, which costs most of the run time saved above. The stops under trapezoidal integration were later traced to ringing on the models' internal nodes (see "Trapezoidal ringing on the models' internal nodes").
 
 Charge through SWP_R after the cathodic phase
    With the cascoded SWP_R shifter on VHR, the off-switch row rose from 0.02 to 0.04 mV to 0.08 to 0.15 mV a period, over its 0.1 mV at 5 kOhm, at tt and slow_cold. Integrating each switch's current over its off window put 2 to 4 pC a period on SWP_R in the gap after the cathodic phase, against 0.4 pC before. The shifter pulls SWP_R's gate up through weak latch loads (W 0.6u L 1u) behind pMOS cascodes biased at VDDL, so SWP_R opens 60 to 220 ns late and carries part of the WORK node's recharge. Loads four times as strong, with the pull-downs and cascodes widened to match, left the gap charge at 4 pC at tt and made the slow_cold loop runs stop at a phase edge, so they were taken out. A pull-up from VHR to the shifter's output cured the charge (0.112 mV) but locked the shifter at slow_cold. The row stays open in signoff/pending; the next attempt biases the shifter's pMOS cascodes on the clamp latch's VB instead of VDDL, which gives the loads their gate drive back.
@@ -100,6 +100,21 @@ Loop run over its CPU budget
 
 Power-up run at reltol 1e-4
    The powerup bench ran at reltol 1e-4, about 61 s of CPU a run and 366 s for its six. At reltol 1e-3 with KLU it took 27 to 30 s, and the electrode charge and the peak VMID current moved by under 7%. Once the device-stress cascodes were in, every power-up run at reltol 1e-3 stopped with a timestep too small during a supply ramp, 0.8 us after a clock edge, and at reltol 1e-4 the fast_hot run stopped the same way. Gear at reltol 1e-4 with the step capped at 200 ns runs through at tt and fast_hot, and the bench stays there.
+
+Trapezoidal ringing on the models' internal nodes
+   With the SWP_R output stage and the shifter capacitors in (commit d7a340e), the loose settings of "Loop run over its CPU budget" (trapezoidal integration, reltol 1e-3, KLU, xtrtol 15, a 10 us cap) ran the loop at 5 kOhm and a 1% cathodic excess through at tt, slow_cold and fast_hot in 151, 168 and 149 s of CPU. By the fifteenth period, though, the residual had moved from the reference run by 0.034, 0.051 and 0.024 mV. Trapezoidal integration at reltol 5e-4, with the rest unchanged, stopped at tt with a timestep too small, "cause unrecorded", about 20 ns after the clock edge that ends the eighth anodic phase (2550.02 us). A rerun of that deck that saved every node over its last 0.6 us showed the internal source and bulk nodes of the PSP models changing sign from one time point to the next while the shifter latches switched, for example the source node of each shifter's input nMOS by 14 mV either side of VSS and the internal source of SWP_W by 15 mV. Trapezoidal integration leaves such fast modes undamped, and Gear damps them. The message names no node because ngspice clears its trouble node whenever a device model reports its own limiting as still active. Every Gear run below ran through, so the loop, oxide and test mode benches stay on Gear.
+
+Loop run at trtol 12 with KLU
+   With Gear, reltol 5e-4, xtrtol 7, a 2 us cap and Sparse, the loop at 5 kOhm and a 1% cathodic excess took 268 s of CPU at tt, 529 s at slow_cold and 257 s at fast_hot (``signoff sim`` at commit 0764c52). Each change below was compared with those runs period by period, at tt over the whole run and at slow_cold over the first three periods. Times are user CPU from ``/usr/bin/time`` with three to seven other runs on the machine, so the Newton iterations are given as well:
+
+   - KLU with a 10 us cap: at tt every period within 0.0001 mV and the same 93,000 iterations. At slow_cold Sparse spent 55 of 138 s factorising, 2.6 ms a factorisation against 0.26 ms at tt, and KLU 7 s. KLU's first period came out 0.0017 mV lower, and the next two kept that offset within 0.0002 mV. Kept.
+   - xtrtol 15: 76,000 iterations at tt and every period within 0.0011 mV, but at slow_cold the residual moved about 0.0006 mV further each period.
+   - xtrtol 30, or reltol 1e-3 with xtrtol 15: 63,000 iterations and 185 to 204 s at tt, every period within 0.0014 mV. At slow_cold the residual moved 0.0027 mV further each period, 0.034 mV by the fifteenth (0.032 and 0.015 mV in two other slow_cold cases), so it was not kept.
+   - xtrtol 60, or reltol 1e-3 with xtrtol 30: 50,000 iterations and 148 to 160 s at tt, with the residual row 0.0049 mV lower, too close to the 0.005 mV allowed. Not kept.
+   - Sparse in place of KLU at xtrtol 30: the same iterations at tt, with 21 s of factorisation and solution against 19 s.
+   - xtrtol 12 with KLU: 81,000 iterations at tt and every period within 0.0005 mV. At slow_cold the first three periods lay within 0.0010 mV, moving about 0.0004 mV a period. Kept.
+
+   About 21 time points follow every clock edge even where nothing switches, because ngspice restarts the step at a tenth of the source's 5 ns edge and doubles it from there. That is 6,400 of the 24,000 points of a tt run, and no tolerance moves it.
 
 DNL sweep in one DC analysis
    Each code of the DNL bench is an operating point that needs dynamic gmin stepping (32 a run, about 12 s). A DC sweep of the code through behavioural bit sources did no better, because every point still fell back to gmin stepping (18 s a run), and a transient through the codes stopped with a timestep too small where a behavioural bit switched without a breakpoint. ``.option noopiter``, which goes to gmin stepping without the plain Newton attempt, gave the same DNL in about 20% less time at first. With the device-stress bridge in, one slow_cold sample then lost three codes' operating points and read 0.29 LSB, so noopiter was dropped, and the sink path benches set the bridge's clamp latch, its bias and its cascodes to their state outside the anodic phase with .nodeset, which brings every code back (0.031 and 0.033 LSB for the two slow_cold samples that had failed). Without the nodesets one sample read 0.63 LSB and another lost an operating point altogether. In the CI run that followed, other slow_cold samples still settled on false operating points (0.27 to 0.57 LSB) or lost one, so the sink path benches also put 1 TOhm from every node to ground (``.option rshunt=1e12``, under 4 pA a node), after which the two worst samples converged at every code with no fallback and read 0.023 and 0.022 LSB.
