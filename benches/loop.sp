@@ -17,10 +17,10 @@
 
 .control
 set num_threads=1
-* XSPICE drops trtol to 1 when A devices are present. 12 saves about 13% of
-* the iterations of trtol 7. Above 15 the residual drifts from period to period
-* at slow_cold, by 0.0027 mV a period at 30.
-set xtrtol=12
+* XSPICE drops trtol to 1 when A devices are present; the analog default of 7
+* runs about 1.5 times faster. Looser values move the slow_cold residual a little
+* further each period, 0.0004 mV at 12 and 0.0027 mV at 30.
+set xtrtol=7
 save time v(work) v(ret) v(x1.vhr) i(vsense) v(x1.strobe) v(x1.swn_w) v(x1.swn_r)
 + @n.x1.xbridge.xswpr.nsg13_hv_pmos[ide] @n.x1.xbridge.xswpw.nsg13_hv_pmos[ide]
 + @n.x1.xbridge.xpark.nsg13_hv_nmos[ide] @n.x1.xbridge.xswh.nsg13_hv_nmos[ide]

@@ -8,12 +8,12 @@
 .param balance=1 test=0 test_leg=0
 .include benches/loop_drive.inc
 
-* Gear at reltol 5e-4 and trtol 12 with KLU, as in the loop bench
+* Gear at reltol 5e-4 with KLU, as in the loop bench
 .option method=gear reltol=5e-4 klu
 
 .control
 set num_threads=1
-set xtrtol=12
+set xtrtol=7
 
 * keep every node voltage, the oxide script finds the devices itself
 save all

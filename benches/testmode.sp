@@ -19,13 +19,13 @@ Rddl vddl_src vddl 0.5
 .param ref_init=1 ref_start=1n ref_ramp=1n
 .include benches/channel_drive.inc
 
-* Gear at reltol 5e-4 and trtol 12 with KLU, as in the loop bench
+* Gear at reltol 5e-4 with KLU, as in the loop bench
 .option method=gear reltol=5e-4 klu
 .ic v(mid)={vdd/2+start} v(ret)={vdd/2} v(work)={vdd/2+start}
 
 .control
 set num_threads=1
-set xtrtol=12
+set xtrtol=7
 save time v(work) v(ret) i(vsense) v(x1.strobe) v(x1.swn_w) v(x1.swn_r) v(dec_hi) v(dec_lo) v(test_leg)
 * four periods, the last decision 10 us after the fourth strobe at 1290 us
 tran 100n 1.31m 0 10u
