@@ -112,7 +112,7 @@ Loop run at trtol 12 with KLU
    - xtrtol 30, or reltol 1e-3 with xtrtol 15: 63,000 iterations and 185 to 204 s at tt, every period within 0.0014 mV. At slow_cold the residual moved 0.0027 mV further each period, 0.034 mV by the fifteenth (0.032 and 0.015 mV in two other slow_cold cases), so it was not kept.
    - xtrtol 60, or reltol 1e-3 with xtrtol 30: 50,000 iterations and 148 to 160 s at tt, with the residual row 0.0049 mV lower, too close to the 0.005 mV allowed. Not kept.
    - Sparse in place of KLU at xtrtol 30: the same iterations at tt, with 21 s of factorisation and solution against 19 s.
-   - xtrtol 12 with KLU: 81,000 iterations at tt and every period within 0.0005 mV. At slow_cold the first three periods lay within 0.0010 mV, moving about 0.0004 mV a period. Kept.
+   - xtrtol 12 with KLU: 81,000 iterations at tt and every period within 0.0005 mV. At slow_cold the first three periods lay within 0.0010 mV, moving about 0.0004 mV a period, and three whole slow_cold runs took 240 to 250 s. In one of them (-1% excess, 5 kOhm) the residual row moved by 0.0054 mV, over the 0.005 mV allowed, so it was not kept.
 
    About 21 time points follow every clock edge even where nothing switches, because ngspice restarts the step at a tenth of the source's 5 ns edge and doubles it from there. That is 6,400 of the 24,000 points of a tt run, and no tolerance moves it.
 
