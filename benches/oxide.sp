@@ -8,8 +8,9 @@
 .param balance=1 test=0 test_leg=0
 .include benches/loop_drive.inc
 
-* Gear at reltol 5e-4 with KLU, as in the loop bench
-.option method=gear reltol=5e-4 klu
+* Gear at reltol 5e-4, xtrtol 7, a 2 us cap and Sparse. KLU with a 10 us cap
+* missed the 3.35 V peak of the restart case at slow_cold.
+.option method=gear reltol=5e-4
 
 .control
 set num_threads=1
@@ -17,7 +18,7 @@ set xtrtol=7
 
 * keep every node voltage, the oxide script finds the devices itself
 save all
-tran 100n 0.67m 0 10u
+tran 100n 0.67m 0 2u
 write oxide.raw
 .endc
 

@@ -113,7 +113,7 @@ Power-up run at reltol 1e-4
 Trapezoidal ringing on the models' internal nodes
    With the SWP_R output stage and the shifter capacitors in (commit d7a340e), the loose settings of "Loop run over its CPU budget" (trapezoidal integration, reltol 1e-3, KLU, xtrtol 15, a 10 us cap) ran the loop at 5 kOhm and a 1% cathodic excess through at tt, slow_cold and fast_hot in 151, 168 and 149 s of CPU. By the fifteenth period, though, the residual had moved from the reference run by 0.034, 0.051 and 0.024 mV. Trapezoidal integration at reltol 5e-4, with the rest unchanged, stopped at tt with a timestep too small, "cause unrecorded", about 20 ns after the clock edge that ends the eighth anodic phase (2550.02 us). A rerun of that deck that saved every node over its last 0.6 us showed the internal source and bulk nodes of the PSP models changing sign from one time point to the next while the shifter latches switched, for example the source node of each shifter's input nMOS by 14 mV either side of VSS and the internal source of SWP_W by 15 mV. Trapezoidal integration leaves such fast modes undamped, and Gear damps them. The message names no node because ngspice clears its trouble node whenever a device model reports its own limiting as still active. Every Gear run below ran through, so the loop, oxide and test mode benches stay on Gear.
 
-Loop run at trtol 12 with KLU
+Loop run with KLU and a 10 us cap
    With Gear, reltol 5e-4, xtrtol 7, a 2 us cap and Sparse, the loop at 5 kOhm and a 1% cathodic excess took 268 s of CPU at tt, 529 s at slow_cold and 257 s at fast_hot (``signoff sim`` at commit 0764c52). Each change below was compared with those runs period by period, at tt over the whole run and at slow_cold over the first three periods. Times are user CPU from ``/usr/bin/time`` with three to seven other runs on the machine, so the Newton iterations are given as well:
 
    - KLU with a 10 us cap: at tt every period within 0.0001 mV and the same 93,000 iterations. At slow_cold Sparse spent 55 of 138 s factorising, 2.6 ms a factorisation against 0.26 ms at tt, and KLU 7 s. KLU's first period came out 0.0017 mV lower, and the next two kept that offset within 0.0002 mV. Kept.
@@ -122,6 +122,10 @@ Loop run at trtol 12 with KLU
    - xtrtol 60, or reltol 1e-3 with xtrtol 30: 50,000 iterations and 148 to 160 s at tt, with the residual row 0.0049 mV lower, too close to the 0.005 mV allowed. Not kept.
    - Sparse in place of KLU at xtrtol 30: the same iterations at tt, with 21 s of factorisation and solution against 19 s.
    - xtrtol 12 with KLU: 81,000 iterations at tt and every period within 0.0005 mV. At slow_cold the first three periods lay within 0.0010 mV, moving about 0.0004 mV a period, and three whole slow_cold runs took 240 to 250 s. In one of them (-1% excess, 5 kOhm) the residual row moved by 0.0054 mV, over the 0.005 mV allowed, so it was not kept.
+
+   The loop and test mode benches keep xtrtol 7 and take KLU and the 10 us cap. On the d7a340e channel the case above then took 247 s at tt, 339 s at slow_cold and 226 s at fast_hot, measured like the runs before it (commit 3bcfe78). On the channel with the SWP_R shifter's own cascode bias (commit e73c7fe) all 12 loop cases ran through, each period within 0.0041 mV of the Sparse runs on that channel, the residual rows within 0.0037 mV and the off-switch rows within 0.0002 mV. CPU times of those runs wandered from 278 to 422 s with the load on the machine, while the time points stayed those of the earlier runs, so 200 s at tt is not reached.
+
+   The oxide bench with KLU and the 10 us cap gave the same figures within 0.7 mV at every corner but one. In the restart case at slow_cold it read 3.075 V against 3.348 V, because the 3.35 V across the gate of the SWP_R shifter's pMOS cascode and the clamp latch's (at 210.4 and 210.5 us, as the first anodic phase ends) did not occur. The oxide bench therefore stays at the settings it had, where a run takes about 60 s.
 
    About 21 time points follow every clock edge even where nothing switches, because ngspice restarts the step at a tenth of the source's 5 ns edge and doubles it from there. That is 6,400 of the 24,000 points of a tt run, and no tolerance moves it.
 
