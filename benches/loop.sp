@@ -8,19 +8,23 @@
 .param balance=1 test=0 test_leg=0
 .include benches/loop_drive.inc
 
-* Gear at reltol 5e-4: coarser settings, trapezoidal integration or KLU stopped
-* with a timestep too small at a phase edge at 5 kOhm once the device-stress
-* cascodes were in
-.option method=gear reltol=5e-4
+* Gear at reltol 5e-4. Trapezoidal integration leaves the MOS models' internal
+* source and bulk nodes ringing from step to step after a phase edge, which
+* stops runs with a timestep too small and moves the residual by 0.03 mV.
+* KLU, because Sparse takes ten times as long a factorisation at slow_cold as
+* at tt, 40% of the run there
+.option method=gear reltol=5e-4 klu
 
 .control
 set num_threads=1
-* XSPICE drops trtol to 1 when A devices are present; the analog default of 7 runs about 1.5 times faster
+* XSPICE drops trtol to 1 when A devices are present; the analog default of 7
+* runs about 1.5 times faster. Looser values move the slow_cold residual a little
+* further each period, 0.0004 mV at 12 and 0.0027 mV at 30.
 set xtrtol=7
 save time v(work) v(ret) v(x1.vhr) i(vsense) v(x1.strobe) v(x1.swn_w) v(x1.swn_r)
 + @n.x1.xbridge.xswpr.nsg13_hv_pmos[ide] @n.x1.xbridge.xswpw.nsg13_hv_pmos[ide]
 + @n.x1.xbridge.xpark.nsg13_hv_nmos[ide] @n.x1.xbridge.xswh.nsg13_hv_nmos[ide]
-tran 100n 4.83m 0 2u
+tran 100n 4.83m 0 10u
 let well_forward_mv = vecmax(v(ret) - v(x1.vhr)) * 1e3
 echo "well_forward_mv = $&well_forward_mv"
 let work = v(work)

@@ -8,7 +8,8 @@
 .param balance=1 test=0 test_leg=0
 .include benches/loop_drive.inc
 
-* Gear at reltol 5e-4, as in the loop bench
+* Gear at reltol 5e-4, xtrtol 7, a 2 us cap and Sparse. KLU with a 10 us cap
+* missed the 3.35 V peak of the restart case at slow_cold.
 .option method=gear reltol=5e-4
 
 .control
