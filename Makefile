@@ -32,7 +32,7 @@ flow:
 	bash flow/run.sh
 
 # drawn cells, one gdstk script a cell
-LAYOUT_CELLS := celbal_dac_array celbal_out_mirror
+LAYOUT_CELLS := celbal_dac_array celbal_out_mirror celbal_comparator
 
 layout: $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 

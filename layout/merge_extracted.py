@@ -68,6 +68,14 @@ def parse_mos(number_of_line, line):
     return head[0], tuple(head[1:5]), head[5], parameters
 
 
+def swap_source_and_drain(mos):
+    """The same MOS with source and drain exchanged, junctions following their terminals."""
+    name, nets, model, parameters = mos
+    partner = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+    swapped = {partner.get(key, key): value for key, value in parameters.items()}
+    return name, (nets[2], nets[1], nets[0], nets[3]), model, swapped
+
+
 def check_capacitor(number_of_line, line):
     tokens = line.split()
     if len(tokens) < 4 or number(tokens[3]) is None:
@@ -140,6 +148,11 @@ def merge(text):
             counts["other"] += 1
             output.append(line)
             continue
+
+        # Source and drain are interchangeable, so fingers drawn in either
+        # orientation join one group
+        if mos[1][0].lower() > mos[1][2].lower():
+            mos = swap_source_and_drain(mos)
 
         # Drop a dummy only when every terminal is on one net
         name, nets, model, parameters = mos

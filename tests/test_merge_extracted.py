@@ -94,3 +94,34 @@ def test_empty_input_fails(tmp_path):
     assert result.returncode != 0
     assert "no element" in result.stderr
     assert text == ""
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_fingers_in_either_orientation_join_one_instance(tmp_path, reverse):
+    # Write the fingers in both orders, so that either may come first
+    lines = open(os.path.join(CASES, "merge_swapped.spice")).read().splitlines()
+    if reverse:
+        lines[2], lines[3] = lines[3], lines[2]
+    case = tmp_path / "case.spice"
+    case.write_text("\n".join(lines) + "\n")
+    target = tmp_path / "merged.spice"
+    result = subprocess.run([sys.executable, SCRIPT, str(case), str(target)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    text = target.read_text()
+    found = devices(text)
+
+    # one instance with DA as drain; the junctions of DA and IBIAS keep their totals
+    mos = [name for name in found if found[name][0][-1] == "sg13_hv_pmos"]
+    assert len(mos) == 1
+    nets, params = found[mos[0]]
+    assert nets[:4] == ["DA", "INP", "IBIAS", "IBIAS"]
+    assert params["m"] == "2"
+    assert 2 * value(params["ad"]) == pytest.approx(3e-12)
+    assert 2 * value(params["as"]) == pytest.approx(8e-12)
+    assert 2 * value(params["pd"]) == pytest.approx(12e-6)
+    assert 2 * value(params["ps"]) == pytest.approx(32e-6)
+
+    # the MIM, the resistor and the floating body pass unchanged
+    assert "X2 DA VSS cap_cmim l=24u w=24u" in text.splitlines()
+    assert "X3 STROBE STB VSS rhigh l=60u w=0.5u" in text.splitlines()
+    assert "Rfloat0 net_n30_0 0 1e15" in text.splitlines()
