@@ -55,7 +55,7 @@ XBUFN cmpb_buf cmpb vddl vss sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(out) v(xdut.da) v(xdut.db) v(icmph) @n.xdut.xminp.nsg13_hv_pmos[ids] @n.xdut.xminn.nsg13_hv_pmos[ids]
+save v(out) v(xdut.da) v(xdut.db) v(icmph) @n.xbias.xmcmphc.nsg13_hv_pmos[ids]
 
 * keep the search state in the constants plot, visible from every run
 setplot const
@@ -105,7 +105,7 @@ alter vinp dc = $&vp
 alter vinn dc = $&vn
 op
 let diff_low = v(xdut.db) - v(xdut.da)
-let tail_ua = (abs(@n.xdut.xminp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xminn.nsg13_hv_pmos[ids])) * 1e6
+let tail_ua = abs(@n.xbias.xmcmphc.nsg13_hv_pmos[ids]) * 1e6
 let tail_headroom_v = vdd_v - v(icmph)
 destroy
 
