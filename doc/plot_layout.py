@@ -7,8 +7,8 @@ import klayout.lay as lay
 
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
-# Layers shown: wells, diffusion, poly, contacts, metals and vias up to Metal3
-SHOWN = {(31, 0), (1, 0), (14, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)}
+# Layers shown: wells, diffusion, poly, contacts, metals and vias up to Metal3, MIM
+SHOWN = {(31, 0), (1, 0), (14, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (36, 0)}
 
 
 def main():
