@@ -176,6 +176,100 @@ The DNL row simulates the extracted array in benches/dnl.sp, and the bias, the o
 
 doc/celbal_dac_array.png is made by `python3 doc/plot_layout.py build/gds/celbal_dac_array.gds doc/celbal_dac_array.png`, which takes any GDS file and draws its top cell.
 
+## celbal_comparator
+
+The window comparator is one preamplifier-latch comparator, drawn once and instantiated twice by the channel (HI and LO). layout/celbal_comparator.py makes every device from the kit's PCells (pmosHV, nmosHV, cmim, rhigh and via_stack) through KLayout's Python, one at a time, and places them with gdstk in rows that are mirror images about a vertical axis. Every net of the A side (DA, PA, YA, OUTB) lies left of the axis and its B twin at the mirrored place on the right.
+
+```
+make build/gds/celbal_comparator.gds
+signoff extract -D merged= signoff/celbal_comparator.toml celbal_comparator   # LVS match in seconds
+make extracted
+signoff run signoff/celbal_comparator.toml -j 2
+```
+
+The script prints the centroid error of the input pair and each row's height as it runs.
+
+### Placement
+
+The map lists the rows from the top, each from left to right. A is a finger of XMINP, B a finger of XMINN and d a dummy with every terminal on its row's tie net.
+
+```
+capacitors   XCDA           XCYA  |  XCYB           XCDB
+latch loads  XMOBP XMRPA XMRYA XMPA | XMPB XMRYB XMRPB XMOP       (n-well on VDD)
+latch        XMOBN XMNA XMLA   XMTAIL   XMLB XMNB XMON
+loads        d  XMDA  XMXA  |  XMXB  XMDB  d
+input pair   d  A  B  B  A  |  B  A  A  B  d                    (n-well on IBIAS)
+resistor     XRSTB, STROBE at the left end, STB at the right
+```
+
+Each input device is four fingers of W 16u L 4u in one row. The pattern ABBA BAAB puts both centroids on the axis, and because it is its own mirror image with A and B exchanged, the DA and DB wiring is mirrored as well. Magic extracts the fingers one by one, and layout/merge_extracted.py joins them into one instance of m=4 for each device (see "Extracted netlists in the channel").
+
+### Centroid errors
+
+All devices of a row share one baseline, so no group has an error in y. The pair's two devices share one centroid. Every other matched pair is a mirror image about the axis, so its midpoint lies on the axis and the table gives the distance between its two devices.
+
+| Group | Devices | Centroid error in x | Distance between the devices |
+|---|---|---|---|
+| Input pair | XMINP, XMINN, 4 fingers each | 0 and 0 | 0 (common centroid) |
+| Diode loads | XMDA, XMDB | 0 | 28.44 um |
+| Cross-coupled loads | XMXA, XMXB | 0 | 9.48 um |
+| Latch input pair | XMLA, XMLB | 0 | 4.81 um |
+| Regenerative nMOS | XMNA, XMNB | 0 | 10.17 um |
+| Regenerative pMOS | XMPA, XMPB | 0 | 2.68 um |
+| Y resets | XMRYA, XMRYB | 0 | 7.49 um |
+| P resets | XMRPA, XMRPB | 0 | 11.75 um |
+| Output inverters | XMOBN and XMON, XMOBP and XMOP | 0 | 14.98 um, 16.01 um |
+| Preamplifier loads | XCDA, XCDB | 0 | 56.0 um |
+| Latch node loads | XCYA, XCYB | 0 | 23.0 um |
+
+### Wiring
+
+Each row has its tie strip at the bottom, then its source and drain tracks, the devices, and the gate tracks above them. Sources and drains reach their Metal2 tracks down Metal1 stubs from the diffusion strips, and gates reach theirs up Metal1 stubs from a contact head above the channel, so no stub crosses the tie strip. The nets of the tie (VSS, VDD or IBIAS) run their stubs straight into the tie's Metal1. Vertical Metal3 spines join the rows, with DA, OUTB, PA and YA left of the axis, their twins right of it, STB on the axis and VSS at both outer edges. Two A and B nets that never meet across the axis share one track height, each on its own side.
+
+| Row | Tracks below the devices | Tracks above the devices |
+|---|---|---|
+| Input pair | DA and DB over the 16 um fingers, at 6 and 10 um | INP, INN |
+| Loads | DA and DB | DA, DB |
+| Latch | TL, PA and PB, YA and YB, OUTB and OUT | DA and DB, STB, YA, YB |
+| Latch loads | PA and PB, YA and YB, OUTB and OUT | STB, YA, YB |
+
+The bottom plates of the four MIM capacitors lie on one Metal5 sheet, tied to the VSS spines by via stacks, and each top plate leaves its capacitor on TopMetal1 down to a via stack on its own spine. The strobe resistor lies along the bottom of the cell. Magic writes the body of the rhigh resistor as a net of its own, which holds 7.5 fF to VSS and signoff ties to ground through 1e15 Ohm, so that capacitance is left off the resistor's ends.
+
+### Ports
+
+| Port | Layer | Place |
+|---|---|---|
+| VDD | Metal1 | Tie strip of the latch loads, left end |
+| IBIAS | Metal1 | Tie strip of the input pair, left end |
+| VSS | Metal3 | Foot of the left VSS spine |
+| INP, INN | Metal2 | Left and right ends of their gate tracks over the pair |
+| STROBE | Metal2 | Left end of the strobe resistor |
+| OUT, OUTB | Metal3 | Foot of their spines |
+
+### Results
+
+These figures come from one `signoff run signoff/celbal_comparator.toml -j 2` at commit 9562a34, which ended SIGNOFF PASS in 285 s of wall time and 566 s of CPU time (558 s user, 7 s system, from /usr/bin/time). The offset row simulates the merged extraction in benches/comparator.sp with the bias cell and the level shifters on their schematics. The schematic figures come from `signoff sim signoff/celbal_comparator.toml comparator --schematic -j 2` at the same commit (645 s of user CPU). The row is the mean plus and minus three sample sigmas of 30 seeds, and the table gives both ends.
+
+| Item | Result |
+|---|---|
+| DRC, the kit's KLayout deck | no violation |
+| LVS, Magic and Netgen | match |
+| Cell area (bounding box, 81.2 x 79.6 um) | 6463.5 um2 |
+| Extracted wiring capacitance | 190.2 fF |
+| MOS in Magic's netlist | 31 (8 pair fingers, 4 dummies) |
+| MOS in the merged netlist | 21, as in the schematic |
+| Planted fault pair_finger_on_wrong_drain | caught by LVS |
+
+| Corner | Offset, extracted | Offset, schematic |
+|---|---|---|
+| tt | -2.54 to +2.14 mV | -2.59 to +2.39 mV |
+| slow_cold | -2.00 to +2.55 mV | -2.51 to +2.34 mV |
+| fast_hot | -2.68 to +2.09 mV | -2.68 to +2.46 mV |
+
+The largest wiring capacitances are IBIAS to INP and to INN (28.1 and 27.8 fF, the gate tracks over the pair's well) and VSS to DA and to DB (19.7 and 19.4 fF). Each A net carries the same total wiring as its B twin within 1.4 fF (DA 35.2 and DB 35.1 fF, PA and PB 7.5 fF, OUTB and OUT 5.3 fF, INP 39.3 and INN 39.9 fF), and the largest difference is on the latch nodes (YA 19.7 and YB 18.4 fF), which carry 54 fF of MIM each besides. The YA gate track crosses the STB spine on the axis, so YA couples 1.8 fF to STB against 0.6 fF for YB. At tt and with no mismatch, the extracted and the schematic comparator trip at the same input (0.015 mV, the bisection's step) with the same preamplifier gain (25.7).
+
+doc/celbal_comparator.png is made by `python3 doc/plot_layout.py build/gds/celbal_comparator.gds doc/celbal_comparator.png`.
+
 ## Extracted netlists in the channel
 
 Magic's netlist holds every unit of a drawn cell as its own device, and the loop runs of the channel pay for each one. The channel is therefore simulated on a merged netlist of each drawn cell. You build these from the project's root:
@@ -186,7 +280,7 @@ make extracted
 
 For each drawn cell with a configuration of its own, this runs `signoff extract` with the configuration's own `merged` path emptied, which writes Magic's build/extracted/CELL.spice, and then layout/merge_extracted.py, which writes build/extracted/CELL.merged.spice. signoff/celbal.toml names that file as the cell's extracted netlist, and the `check`, `signoff` and `loop` targets build it first.
 
-The script joins MOS with the same four nets, model and parameters into one instance whose m is their unit count. Junction areas and perimeters are averaged per unit, so that the totals stay as extracted. A MOS with every terminal on one net is a shorted dummy and is dropped, while a dummy with any terminal on another net is kept. Capacitors and every other element pass through unchanged. The script stops with an error on a line that it cannot read and on an input without elements.
+The script joins MOS with the same four nets, model and parameters into one instance whose m is their unit count. Source and drain are interchangeable, so a finger that Magic writes with them exchanged joins the same instance, its junction values exchanged with them. Junction areas and perimeters are averaged per unit, so that the totals stay as extracted. A MOS with every terminal on one net is a shorted dummy and is dropped, while a dummy with any terminal on another net is kept. Capacitors and every other element pass through unchanged. The script stops with an error on a line that it cannot read and on an input without elements.
 
 Note that the copies of an instance with m share one mismatch draw, which SG13G2 scales by 1/sqrt(m W L). A merged group therefore has the statistics of its units together, but its units no longer mismatch one another.
 
