@@ -266,7 +266,7 @@ These figures come from one `signoff run signoff/celbal_comparator.toml -j 2` at
 | slow_cold | -2.00 to +2.55 mV | -2.51 to +2.34 mV |
 | fast_hot | -2.68 to +2.09 mV | -2.68 to +2.46 mV |
 
-The largest wiring capacitances are IBIAS to INP and to INN (28.1 and 27.8 fF, the gate tracks over the pair's well) and VSS to DA and to DB (19.7 and 19.4 fF). Each A net carries the same total wiring as its B twin within 1.4 fF (DA 35.2 and DB 35.1 fF, PA and PB 7.5 fF, OUTB and OUT 5.3 fF, INP 39.3 and INN 39.9 fF), and the largest difference is on the latch nodes (YA 19.7 and YB 18.4 fF), which carry 54 fF of MIM each besides. The YA gate track crosses the STB spine on the axis, so YA couples 1.8 fF to STB against 0.6 fF for YB. At tt and with no mismatch, the extracted and the schematic comparator trip at the same input (0.015 mV, the bisection's step) with the same preamplifier gain (25.7).
+The largest wiring capacitances are IBIAS to INP and to INN (28.1 and 27.8 fF, the gate tracks over the pair's well) and VSS to DA and to DB (19.7 and 19.4 fF). Each A net carries the same total wiring as its B twin within 1.4 fF (DA 35.2 and DB 35.1 fF, PA and PB 7.5 fF, OUTB and OUT 5.3 fF, INP 39.3 and INN 39.9 fF), and the largest difference is on the latch nodes (YA 19.7 and YB 18.4 fF), which carry 54 fF of MIM each besides. In both latch rows the YA gate track runs next to the STB gate track and the YB track one pitch further, so YA couples 1.8 fF to STB against 0.6 fF for YB. Putting the STB track between the YA and YB tracks would even this out. At tt and with no mismatch, the extracted and the schematic comparator trip at the same input (0.015 mV, the bisection's step) with the same preamplifier gain (25.7).
 
 doc/celbal_comparator.png is made by `python3 doc/plot_layout.py build/gds/celbal_comparator.gds doc/celbal_comparator.png`.
 
