@@ -139,3 +139,15 @@ Gate-level run with the routed delays
 
 Activity bench reset at time 0
    The first activity bench declared ``rst_n`` with an initial 0, as the logic bench once did, so the reset had no edge: the RTL's outputs stayed unknown until the first clock edges and the gate-level run took another course (-22.1 mV against -27.4 mV after 32 periods). The bench now starts with ``rst_n`` high and asserts it at 1 us.
+
+Layout
+------
+
+Via pads under the Metal2 minimum area
+   The first DRC run of the comparator found five Metal2 areas under 0.144 um². The via stacks from the tie strips to the VSS spines had Metal2 pads of 0.3 by 0.3 um, and the STB gate track of the latch reached one device on the axis, so it was only 0.5 um long. The tie pads are now 0.6 um wide, and a track shorter than 0.8 um is widened to that length.
+
+Pair fingers split by their orientation
+   Magic writes two of the four fingers of each input device with source and drain exchanged, because the right half of the row is the mirror image of the left. The merge took them for different devices and would have simulated XMINP and XMINN as two instances of m=2 each, which draw their mismatch apart. The merge now puts source and drain of every MOS in one order and exchanges the junction values with them.
+
+Offset bench probing the pair by name
+   On the extracted comparator the offset bench stopped with "vector @n.xdut.xminp.nsg13_hv_pmos[ids] is not available", because Magic's netlist renumbers the devices. The bench now reads the tail current from the bias cell's output cascode (XMcmphc), which feeds the comparator alone and is simulated on its schematic in both configurations.
