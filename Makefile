@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 BUILD := build
 CORNERS := tt ss ff
 
-.PHONY: all gmid sizes rtl logic-bench flow layout extracted test signoff check loop cosim-sweep trains crossings clean
+.PHONY: all gmid sizes rtl logic-bench flow layout extracted test signoff check loop cosim-sweep trains crossings comparator clean
 
 all: rtl
 
@@ -91,6 +91,13 @@ trains: extracted
 		--offset-mv $(TRAINS_OFFSET_MV) --offset-source "$(TRAINS_OFFSET_SOURCE)" \
 		--corner $(TRAINS_CORNER) --commit $$(git rev-parse --short HEAD) --out doc/trains.rst
 	$(PYTHON) doc/plot_trains.py doc/trains.rst --out doc/trains.png
+
+# the drawn comparator's own sign-off, outside CI: its configuration lives in
+# layout/ because the CI budget cannot hold its offset samples
+comparator: rtl $(BUILD)/gds/celbal_comparator.gds
+	signoff extract -D merged= layout/celbal_comparator.toml celbal_comparator
+	$(PYTHON) layout/merge_extracted.py $(BUILD)/extracted/celbal_comparator.spice $(BUILD)/extracted/celbal_comparator.merged.spice
+	signoff run layout/celbal_comparator.toml
 
 # block benches at the crossings of the ranges that no corner covers, outside
 # CI, and the table of their figures in doc/crossings.rst
