@@ -8,97 +8,56 @@ Celbal DAC DNL into a 1.0 V load
 
 Xsink vdd 0 vcasn iamp dacout snk legup legdn celbal_sink
 
-* Gear, because trapezoidal integration rings from point to point in the long
-* holds and leaves up to 3e-3 of error in the sampled current.
-.option method=gear
-
 
 .control
 set num_threads=1
 
-* Every point starts as 1 A, which no code can reach, so a point that fails
-* leaves a mark instead of a current.
-setplot const
-let current = vector(32)*0 + 1
-let supply = @vsupply[dc]
-
-* Count through the codes in one transient, each bit a pulse train with 10 ns
-* edges, so that every edge is a breakpoint. Each code is held 10 us, which
-* settles the current well under 1e-5 of its value at every corner.
-let hold = 10e-6
-let edge = 10e-9
-let delay = hold
-let width = delay - edge
-let period = 2*delay
-alter @vd0[pulse] = [ 0 $&supply $&delay $&edge $&edge $&width $&period ]
-let delay = 2*delay
-let width = delay - edge
-let period = 2*delay
-alter @vd1[pulse] = [ 0 $&supply $&delay $&edge $&edge $&width $&period ]
-let delay = 2*delay
-let width = delay - edge
-let period = 2*delay
-alter @vd2[pulse] = [ 0 $&supply $&delay $&edge $&edge $&width $&period ]
-let delay = 2*delay
-let width = delay - edge
-let period = 2*delay
-alter @vd3[pulse] = [ 0 $&supply $&delay $&edge $&edge $&width $&period ]
-let delay = 2*delay
-let width = delay - edge
-let period = 2*delay
-alter @vd4[pulse] = [ 0 $&supply $&delay $&edge $&edge $&width $&period ]
-let span = 32*hold + edge
-let largest = hold/5
-save i(vload)
-tran $&largest $&span 0 $&largest
-
-* sample each code at the end of its hold, where a breakpoint leaves a point
-let code = 0
-while code < 32
-  let at = (code + 1)*hold
-  let hit = (time ge (at - 1e-12)) and (time le (at + 1e-12))
-  let count = mean(hit)*length(hit)
-  if count > 0.5
-    let index = mean(hit*vector(length(hit)))*length(hit)/count
-    let last = i(vload)[index]
-    let before = i(vload)[index - 1]
-    * a code still moving by 0.001 LSB over its last step is not taken
-    if abs(last - before) < 8e-9
-      let current[code] = last
-    end
-  end
-  let code = code + 1
-end
-setplot const
+* read the supply from the first operating point
+let supply = vector(2)
+op
+let supply[0] = v(vdd)
 destroy all
 
-* take every code from its own operating point if the transient left one
-let missing = 0
+* Step every code in one run, so the run is one mismatch sample. Each point
+* starts as 1 A, which no code can reach, so an operating point that fails
+* leaves a mark instead of the previous code's current.
+let current = vector(32)*0 + 1
 let code = 0
 while code < 32
-  if current[code] > 0.5
-    let missing = missing + 1
+  let rest = code
+  let level4 = 0
+  let level3 = 0
+  let level2 = 0
+  let level1 = 0
+  let level0 = 0
+  if rest >= 16
+    let level4 = supply[0]
+    let rest = rest - 16
   end
+  if rest >= 8
+    let level3 = supply[0]
+    let rest = rest - 8
+  end
+  if rest >= 4
+    let level2 = supply[0]
+    let rest = rest - 4
+  end
+  if rest >= 2
+    let level1 = supply[0]
+    let rest = rest - 2
+  end
+  if rest >= 1
+    let level0 = supply[0]
+  end
+  alter vd4 dc = $&level4
+  alter vd3 dc = $&level3
+  alter vd2 dc = $&level2
+  alter vd1 dc = $&level1
+  alter vd0 dc = $&level0
+  op
+  let current[code] = i(vload)
+  destroy all
   let code = code + 1
-end
-if missing > 0
-  echo "transient left $&missing codes, so every code is taken from its own operating point"
-  let code = 0
-  while code < 32
-    let rest = code
-    let bit = 0
-    while bit < 5
-      let level = supply*(rest - 2*floor(rest/2))
-      alter vd$&bit dc = $&level
-      let rest = floor(rest/2)
-      let bit = bit + 1
-    end
-    let current[code] = 1
-    op
-    let current[code] = i(vload)
-    destroy all
-    let code = code + 1
-  end
 end
 
 * check every point

@@ -133,7 +133,7 @@ DNL sweep in one DC analysis
    Each code of the DNL bench is an operating point that needs dynamic gmin stepping (32 a run, about 12 s). A DC sweep of the code through behavioural bit sources did no better, because every point still fell back to gmin stepping (18 s a run), and a transient through the codes stopped with a timestep too small where a behavioural bit switched without a breakpoint. ``.option noopiter``, which goes to gmin stepping without the plain Newton attempt, gave the same DNL in about 20% less time at first. With the device-stress bridge in, one slow_cold sample then lost three codes' operating points and read 0.29 LSB, so noopiter was dropped, and the sink path benches set the bridge's clamp latch, its bias and its cascodes to their state outside the anodic phase with .nodeset, which brings every code back (0.031 and 0.033 LSB for the two slow_cold samples that had failed). Without the nodesets one sample read 0.63 LSB and another lost an operating point altogether. In the CI run that followed, other slow_cold samples still settled on false operating points (0.27 to 0.57 LSB) or lost one, so the sink path benches also put 1 TOhm from every node to ground (``.option rshunt=1e12``, under 4 pA a node), after which the two worst samples converged at every code with no fallback and read 0.023 and 0.022 LSB.
 
 DNL codes counted through in one transient
-   The DNL bench now counts through the codes in one Gear transient, each bit driven by a pulse train with 10 ns edges, so that every edge is a breakpoint, and each code held 10 us and sampled at the end of its hold. A run takes about 4 s of CPU in place of 12 to 15 s (``signoff sim`` at tt, slow_cold and fast_hot, 5 samples each, on both configurations, at commit f1a1be0 plus this change). Over those 30 runs every code's current stayed within 1.9e-6 of the operating point bench and the worst DNL within 3.8e-5 LSB. Over 20 samples at slow_cold, 18 agreed as closely, and in the other two the operating point bench had settled on a false point at one code (code 25 of sample 14 and code 27 of sample 16, each 1.2e-3 high), which had raised sample 16 from 0.036 to 0.066 LSB. A single operating point at code 27 of sample 16, with the code given as a parameter, agreed with the transient within 2e-7. When the transient leaves a code unsampled, or still moving by 0.001 LSB over its last time step, the bench takes every code from its own operating point as before, which a run with that check forced reproduced to the last printed digit.
+   The DNL bench counted through the codes in one Gear transient, each bit driven by a pulse train with 10 ns edges, so that every edge is a breakpoint, and each code held 10 us and sampled at the end of its hold. A run takes about 4 s of CPU in place of 12 to 15 s (``signoff sim`` at tt, slow_cold and fast_hot, 5 samples each, on both configurations, at commit f1a1be0 plus this change). Over those 30 runs every code's current stayed within 1.9e-6 of the operating point bench and the worst DNL within 3.8e-5 LSB. Over 20 samples at slow_cold, 18 agreed as closely, and in the other two the operating point bench had settled on a false point at one code (code 25 of sample 14 and code 27 of sample 16, each 1.2e-3 high), which had raised sample 16 from 0.036 to 0.066 LSB. A single operating point at code 27 of sample 16, with the code given as a parameter, agreed with the transient within 2e-7. When the transient leaves a code unsampled, or still moving by 0.001 LSB over its last time step, the bench takes every code from its own operating point as before, which a run with that check forced reproduced to the last printed digit.
 
 DNL sweep from the previous code's solution
    A DC sweep of the code with each bit ramped over 0.6 of a code, 0.1 code a point, fell back to gmin stepping at 46 points (22.5 s a run at tt). A sweep of one bit's gate in 0.05 V steps fell back where the bit switch reached its full current (1.40 to 1.45 V), and with ``itl2`` at 200 or 1000 every code of a stepped sweep still fell back (17 s and 52 s a run). Newton from the previous code's solution does not converge at all, so more iterations do not help, and the DC sweep was dropped.
@@ -142,7 +142,7 @@ Trapezoidal ringing in the DNL holds
    The first transient through the codes used trapezoidal integration with a 2 us step cap. The sampled current rang from point to point and did not decay over a 10 us hold, with errors up to 2.8e-3 of the current at code 16. Gear integration settles it to 7e-7 within the same hold.
 
 DNL transient stopped at a rising bit edge
-   At tt sample 1 the transient stopped with a timestep too small, "trouble with node iref", on the first step after a rising bit edge, with edges of 3, 30, 50 and 100 ns, and ran through with 5, 10, 15 and 20 ns. The stop stayed with KLU, with ``pivrel`` 0.1 or 1, ``itl4`` 100, reltol 1e-4, vntol 1e-5, trapezoidal integration, 1 pF on IREF, and with the reference resistor replaced by an ideal one. The 3 ns case ran through without rshunt, without the bridge, and with rshunt at 1e10 or 1e14, so the stop is not tied to one element and its cause is not found. The bench keeps 10 ns edges, which ran through on all 60 samples above, and falls back to operating points if the transient stops.
+   At tt sample 1 the transient stopped with a timestep too small, "trouble with node iref", on the first step after a rising bit edge, with edges of 3, 30, 50 and 100 ns, and ran through with 5, 10, 15 and 20 ns. The stop stayed with KLU, with ``pivrel`` 0.1 or 1, ``itl4`` 100, reltol 1e-4, vntol 1e-5, trapezoidal integration, 1 pF on IREF, and with the reference resistor replaced by an ideal one. The 3 ns case ran through without rshunt, without the bridge, and with rshunt at 1e10 or 1e14, so the stop is not tied to one element and its cause is not found. The bench kept 10 ns edges, which ran through on all 60 samples above, and fell back to operating points if the transient stopped. ``make crossings`` then stopped the transient in sample 18 at ff, 3.0 V, 70 C and in one sample at ff, 3.6 V, 70 C with R and C at their worst case, again at the first rising edge with "trouble with node iref". The fallback printed a figure (0.013 LSB), but signoff counts a run whose log holds an ngspice error as failed, which is right, so a fallback inside the deck cannot serve. The DNL bench is back at one operating point a code, and the transient is kept here for a later attempt once the stop is understood.
 
 Power-up run stopped at the monitor threshold
    The powerup bench with VDD first stopped with a timestep too small as VDDL crossed about 0.77 V, where the VDDL monitor switches. Its sense node had almost no capacitance, so the ratioed inverter switched with a very high gain. The monitor now holds its sense node with a capacitor to VDD and its restoring node with one to VSS, which also sets the power-up state, and the run goes through at every corner.
