@@ -182,10 +182,11 @@ The window comparator is one preamplifier-latch comparator, drawn once and insta
 
 ```
 make build/gds/celbal_comparator.gds
-signoff extract -D merged= signoff/celbal_comparator.toml celbal_comparator   # LVS match in seconds
-make extracted
-signoff run signoff/celbal_comparator.toml -j 2
+signoff extract -D merged= layout/celbal_comparator.toml celbal_comparator   # LVS match in seconds
+make comparator   # extraction, merge and the whole signoff run
 ```
+
+Its configuration is layout/celbal_comparator.toml, outside signoff/, so CI does not run it: the offset row's 90 samples on the extracted cell cost about 570 s of CPU, which the CI budget of 8,000 s cannot hold (README, "Run time"). For the same reason the channel's configuration has no layout key for it and simulates the schematic comparator.
 
 The script prints the centroid error of the input pair and each row's height as it runs.
 
@@ -248,7 +249,7 @@ The bottom plates of the four MIM capacitors lie on one Metal5 sheet, tied to th
 
 ### Results
 
-These figures come from one `signoff run signoff/celbal_comparator.toml -j 2` at commit 9562a34, which ended SIGNOFF PASS in 285 s of wall time and 566 s of CPU time (558 s user, 7 s system, from /usr/bin/time). The offset row simulates the merged extraction in benches/comparator.sp with the bias cell and the level shifters on their schematics. The schematic figures come from `signoff sim signoff/celbal_comparator.toml comparator --schematic -j 2` at the same commit (645 s of user CPU). The row is the mean plus and minus three sample sigmas of 30 seeds, and the table gives both ends.
+These figures come from one `signoff run signoff/celbal_comparator.toml -j 2` at commit 9562a34, when the configuration still sat in signoff/, which ended SIGNOFF PASS in 285 s of wall time and 566 s of CPU time (558 s user, 7 s system, from /usr/bin/time). The offset row simulates the merged extraction in benches/comparator.sp with the bias cell and the level shifters on their schematics. The schematic figures come from `signoff sim signoff/celbal_comparator.toml comparator --schematic -j 2` at the same commit (645 s of user CPU). `make comparator` at commit 2f25f90, with the configuration in layout/, ended SIGNOFF PASS with the same offsets. The row is the mean plus and minus three sample sigmas of 30 seeds, and the table gives both ends.
 
 | Item | Result |
 |---|---|
