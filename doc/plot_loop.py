@@ -4,6 +4,7 @@
 import argparse
 import glob
 import os
+import re
 import sys
 
 import matplotlib
@@ -33,11 +34,13 @@ def main():
     for axis, corner in zip(axes, CORNERS):
         for folder in folders:
             name = os.path.basename(folder)
-            if not name.startswith(corner + "_excess_"):
+            # the corner's own runs only, not those at a crossing of the ranges
+            match = re.fullmatch(re.escape(corner) + r"_excess_(\S+)_rs_(\d+)", name)
+            if not match:
                 continue
             print("plot: reading", name, flush=True)
             records = residual.measure(residual.read_waves(os.path.join(folder, "loop.dat")), 0.5)
-            excess, rs = name[len(corner) + len("_excess_"):].split("_rs_")
+            excess, rs = match.groups()
             label = "{} excess, {} kOhm".format("cathodic" if float(excess) > 0 else "anodic",
                                                  int(float(rs)) // 1000)
             axis.plot(range(1, len(records) + 1), [record["residual"] * 1e3 for record in records],
