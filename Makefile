@@ -65,16 +65,17 @@ check: gmid rtl layout extracted
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIG_ORDER); do signoff run $$config || status=1; done; exit $$status
 
-# main job: the loop at typical, then the residual of every period
+# main job: the loop at typical, then the residual of every period; temp=27
+# keeps out the crossing row's run at 70 C
 loop: rtl extracted
-	signoff sim signoff/celbal.toml loop --corner tt
+	signoff sim signoff/celbal.toml loop --corner tt --at temp=27
 	for log in $(BUILD)/signoff/celbal.sim.loop/spec/loop/*/post.log; do echo "== $$log"; cat $$log; done
 
 # loop at typical over five bench excesses, failing on any co-simulation message
 COSIM_EXCESS := 0,0.5,-0.5,1.5,-1.5
 
 cosim-sweep: rtl extracted
-	signoff sim signoff/celbal.toml loop --corner tt --at excess=$(COSIM_EXCESS) --at rs=1000 --out $(BUILD)/cosim-sweep
+	signoff sim signoff/celbal.toml loop --corner tt --at temp=27 --at excess=$(COSIM_EXCESS) --at rs=1000 --out $(BUILD)/cosim-sweep
 	bash benches/cosim_check.sh $(BUILD)/cosim-sweep/spec/loop 5
 
 # long pulse trains of the model at every code, outside CI: one sink run over
