@@ -85,7 +85,7 @@ The first landed channel was read block by block, its CI was run once in a clean
    * - DR12
      - CI took 34 minutes on 8 cores and about 11,000 s of CPU, two thirds of it in 12 loop runs of about 600 s. On a 2-core CI machine that is over 90 minutes before the layout adds its checks.
      - high
-     - CPU budget of 8,000 s for the whole run and 200 s for a loop run at tt. A co-simulation that no longer cuts the analog step back, leaner shifters and kit inverters on the sequencer's outputs, merged extracted netlists of the drawn cells, and cheaper settings for the comparator, power-up and DNL benches. Looser loop settings (KLU, reltol 1e-3, trapezoidal integration, xtrtol 15, a 10 us cap) took a loop run to 194 s at tt, but the device-stress circuits made them stop at phase edges, so the loop runs are back at the first landing's settings and the loop's budget stays open in signoff/pending.
+     - CPU budget of 8,000 s for the whole run and 200 s for a loop run at tt. A co-simulation that no longer cuts the analog step back, leaner shifters and kit inverters on the sequencer's outputs, merged extracted netlists of the drawn cells, and cheaper settings for the comparator, power-up and DNL benches. Looser loop settings (KLU, reltol 1e-3, trapezoidal integration, xtrtol 15, a 10 us cap) took a loop run to 194 s at tt, but with the device-stress circuits trapezoidal integration rings on the transistor models' internal nodes and looser tolerances drift at slow_cold. The loop runs use Gear at reltol 5e-4 with KLU and a 10 us cap (247 s at tt, 339 s at slow_cold), and the budgets stay open in signoff/pending: the CI run at commit 4cb6de7 took 9,249 s of CPU.
      - CPU time by configuration and bench, printed by every CI run and recorded in the README, with the loop run's time against a reference run of the first landing's settings (every period within 0.01 mV).
    * - DR13
      - A loop run with another bench excess stopped with "XSPICE time is behind vtime" and a time reversal in Icarus, so signoff voids it.
@@ -96,7 +96,7 @@ The first landed channel was read block by block, its CI was run once in a clean
      - The model takes the bridge's charge error from a whole-channel run, one comparator's offset for both comparators and no DAC step, and runs 3 periods only.
      - medium
      - Every parameter from block runs at the corner, each comparator's own offset and the DAC step of the code in use, and long trains outside CI.
-     - model bench (row ``model_agreement``): the sink over codes, both comparators in their channel roles, and the bridge with the sink alone, each a deck of its own at the bench's corner; 0.095% at tt in CI, 0.067% at slow_cold and 0.087% at fast_hot outside CI. ``make trains`` (doc/trains.rst): 10,000 periods at every code with 1% and 2% excess and offsets of ±3.09 mV, worst 38.62 mV at tt.
+     - model bench (row ``model_agreement``): the sink over codes, both comparators in their channel roles, and the bridge with the sink alone, each a deck of its own at the bench's corner; 0.063% at tt in the CI run at commit 4cb6de7, 0.046% at slow_cold and 0.060% at fast_hot outside CI (commit ce3cc0d). ``make trains`` (doc/trains.rst): 10,000 periods at every code with 1% and 2% excess and offsets of ±3.09 mV, worst 38.62 mV at tt.
    * - DR15
      - The pin range of WORK and RET was given as 0 to VDD + 0.6 V while the restart run reaches VDD + 0.76 V, and the supply figure leaves out the sequencer's own cells.
      - low

@@ -19,54 +19,63 @@ The analog blocks are hand-written SPICE subcircuits on sg13_hv MOS (VDD 3.0 to 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (which runs `make check`, the test command) in a clean clone of commit 03053ee with an empty HOME and nothing beside the clone, on 2026-12-21: pytest 39 passed; `signoff run` ended SIGNOFF PASS on signoff/celbal_dac_array.toml and signoff/celbal_out_mirror.toml and SIGNOFF OPEN on signoff/celbal.toml, whose three failing rows are listed in signoff/pending; all five planted faults were caught; exit 0. Later commits change only documents and the wording of signoff/pending. In the channel's configuration the DAC array and the output mirror are simulated on their merged extracted netlists and every other block on its schematic, so signoff marks those rows "on the schematic"; the drawn cells' own configurations judge their rows on the extracted cell alone.
+Every figure below marked CI comes from one run of `.ci/run` (which runs `make check`, the test command) in a clean clone of commit 4cb6de7 with an empty HOME and nothing beside the clone, on 2026-12-21: pytest 100 passed; `signoff run` ended SIGNOFF PASS on signoff/celbal_dac_array.toml, signoff/celbal_out_mirror.toml and signoff/celbal.toml (22 of 22 rows met, 3 of 3 planted faults caught in the channel, the layout faults caught in the drawn cells), so `make check` returned 0. Later commits change only documents, the layout notes and signoff/pending. In the channel's configuration the DAC array and the output mirror are simulated on their merged extracted netlists and every other block on its schematic, so signoff marks those rows "on the schematic"; the drawn cells' own configurations judge their rows on the extracted cell alone. Figures marked model come from celbal/model.py with parameters from block runs, and those marked routed from the sequencer's routed netlist.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Full-scale current at code 31 | 223.2 to 272.8 uA | 248.31 uA | 248.22 uA | 248.48 uA | extracted DAC array and mirror, rest schematic |
-| Same, on the drawn mirror's own configuration | 223.2 to 272.8 uA | 248.3 uA | 248.2 uA | 248.5 uA | extracted mirror |
-| Current droop, load 0 to 2.0 V at code 31 | at most 2% | | 0.00206% | | extracted DAC array and mirror, rest schematic |
-| DAC DNL, worst of 20 seeds | at most 0.5 LSB | 0.049 | 0.066 | 0.048 | extracted DAC array and mirror, rest schematic |
-| Same, on the drawn array's own configuration | at most 0.5 LSB | 0.050 | 0.050 | 0.049 | extracted array |
-| Comparator offset, mean + 3 sigma of 30 seeds | at most 15 mV (stretch 8) | 2.99 mV | 2.91 mV | 3.09 mV | schematic |
-| Residual, last 5 of 15 periods, worst of excess ±1% and Rs 1 and 5 kOhm | at most 50 mV | 29.8 mV | 30.1 mV | 29.0 mV | whole channel, drawn cells extracted |
-| Supply current, 1 ms period at code 31, load excluded | at most 140 uA | 48.7 uA | | | whole channel |
-| Sink loop phase margin, worst of codes 1 and 31 | at least 45 deg | 70.7 deg | 72.1 deg | 70.6 deg | extracted mirror, rest schematic |
-| Model against transistors, worst of three balance states | at most 10% | 0.078% | | | model and whole channel |
-| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
-| Sequencer setup and hold slack, slow and fast corners, 5% derate | at least 0 | 5998.8 ns, 0.111 ns | | | routed, OpenSTA |
-| Route violations of the sequencer | 0 | 0 | | | routed |
-| Charge through the off switches a period (design review DR5) | at most 0.1 mV | 0.114 mV (missed) | 0.152 mV (missed) | 0.100 mV (missed) | whole channel |
-| Same after a reset left -528 mV on Cdl, 1 kOhm (DR10) | at most 0.1 mV | | | 0.077 mV | whole channel |
-| Largest gate-oxide voltage, restart case (DR11, DR16, DR17) | at most 3.7 V | 3.49 V | 3.35 V | 3.78 V (missed) | whole channel |
-| Largest gate-oxide voltage, 1% excess at 1 kOhm | at most 3.7 V | 3.48 V | 3.15 V | 3.78 V (missed) | whole channel |
-| Electrode charge at power-up, either supply order (DR1) | at most 0.25 nC | 0.47 pC | 0.53 pC | 0.38 pC | whole channel |
-| VMID current at power-up with RST_N low (DR1) | at most 20 uA | 0.24 nA | 0.24 nA | 3.8 nA | whole channel |
+| Full-scale current at code 31 | 223.2 to 272.8 uA | 248.31 uA | 248.22 uA | 248.48 uA | CI, extracted DAC array and mirror, rest schematic |
+| Same, on the drawn mirror's own configuration | 223.2 to 272.8 uA | 248.31 uA | 248.22 uA | 248.48 uA | CI, extracted mirror |
+| Current droop, load 0 to 2.0 V at code 31 | at most 2% | | 0.00206% | | CI, extracted DAC array and mirror, rest schematic |
+| DAC DNL, worst of 20 seeds | at most 0.5 LSB | 0.049 | 0.066 | 0.048 | CI, extracted DAC array and mirror, rest schematic |
+| Same, on the drawn array's own configuration | at most 0.5 LSB | 0.050 | 0.050 | 0.049 | CI, extracted array |
+| Comparator offset, mean ± 3 sigma of 30 seeds | at most 15 mV (stretch 8) | -2.59 / +2.39 mV | -2.51 / +2.34 mV | -2.68 / +2.46 mV | CI, schematic |
+| Same, on the drawn comparator's own configuration | at most 15 mV | -2.54 / +2.14 mV | -2.00 / +2.55 mV | -2.68 / +2.09 mV | `make comparator` at 2f25f90, extracted comparator, outside CI |
+| Residual, last 5 of 15 periods, worst of excess ±1% and Rs 1 and 5 kOhm | at most 50 mV | 29.38 mV | 29.27 mV | 30.13 mV | CI, whole channel, drawn array and mirror extracted |
+| Supply current, 1 ms period at code 31, load excluded | at most 140 uA | 48.83 uA | | | CI, whole channel |
+| Same with the sequencer's own cells (estimate) | | 49.0 uA | | | CI, with 0.17 uA from the routed flow's power estimate |
+| Sink loop phase margin, worst of codes 1 and 31 | at least 45 deg | 70.7 deg | 72.1 deg | 70.6 deg | CI, extracted mirror, rest schematic |
+| Model against transistors, worst of three balance states | at most 10% | 0.063% | 0.046% | 0.060% | tt: CI; slow_cold and fast_hot: `signoff sim signoff/celbal.toml model --corner C` at ce3cc0d, outside CI |
+| Worst residual over the last 9,000 of 10,000 periods, codes 1 to 31, excess ±1% and ±2%, offsets ±3.09 mV | | 38.62 mV | | | model, `make trains` at 0372688 (doc/trains.rst) |
+| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | CI, Icarus |
+| Sequencer setup and hold slack, slow and fast corners, 5% derate | at least 0 | 5998.8 ns, 0.111 ns | | | CI, routed, OpenSTA |
+| Route violations of the sequencer | 0 | 0 | | | CI, routed |
+| Sequencer power, 1 ms period at code 31 | | 0.21 uW | | | CI flow bench, routed, typical Liberty corner, estimate |
+| Charge through the off switches a period (design review DR5) | at most 0.1 mV | 0.044 mV | 0.074 mV | 0.034 mV | CI, whole channel |
+| Same at slow process, 3.0 V and 70 C, 1% cathodic excess, 5 kOhm | at most 0.1 mV | | 0.074 mV | | CI, whole channel |
+| Same after a reset left -528 mV on Cdl, 1 kOhm (DR10) | at most 0.1 mV | | | 0.035 mV | CI, whole channel |
+| Test-mode threshold, distance from ±25 mV in leg steps | at most 1 | 0.34 (up), 0.66 (down) | | | CI, whole channel |
+| Largest gate-oxide voltage, restart case (DR11, DR16, DR17) | at most 3.7 V | 3.49 V | 3.35 V | 3.69 V | CI, whole channel |
+| Largest gate-oxide voltage, 1% excess at 1 kOhm | at most 3.7 V | 3.40 V | 3.08 V | 3.69 V | CI, whole channel |
+| Electrode charge at power-up, either supply order (DR1) | at most 0.25 nC | 0.46 pC | 0.52 pC | 0.34 pC | CI, whole channel |
+| VMID current at power-up with RST_N low (DR1) | at most 20 uA | 0.24 nA | 0.24 nA | 3.7 nA | CI, whole channel |
 
-The rows from the charge through the off switches down are the project's own, from its design review. The loop bench prints the residual of every period; with a 1% cathodic excess at tt and 1 kOhm the residual walks down by 5.1 mV a period, the LO comparator fires below -25 mV, and the raised anodic phase steps it up by 10.7 mV.
+The rows from the charge through the off switches down are the project's own, from its design review and the crossings of the ranges. The loop bench prints the residual of every period; with a 1% cathodic excess at tt and 1 kOhm the residual walks down by 5.1 mV a period, the LO comparator fires below -25 mV, and the raised anodic phase steps it up by 10.7 mV. The DNL of 0.066 LSB at slow_cold comes from seed 16, where one operating point of the DNL bench settles on a false point 1.2e-3 high at code 27; a transient through the codes read 0.036 LSB for that seed and 0.049 LSB for the worst of the 20 (doc/failures.rst).
 
 ## Run time
 
-The first landing's CI took about 11,000 s of CPU and 34 minutes on eight cores ("Cost of a CI run" in the architecture): 7,155 s in the 12 loop runs, 1,091 s in the comparator runs, 693 s in the DNL runs, 511 s in the restart run, 474 s in the model bench and as much again in its planted fault, and 390 s in the power-up runs. The run above took 1,775 s of wall time on eight cores and 10,408 s of CPU (10,292 s user, 116 s system, children included, from /usr/bin/time), so it misses the budget of 8,000 s, and on a 2-core machine it would take about 90 minutes. doc/cpu_time.py sampled it by configuration and bench (a run under a quarter of a second is missed, so the sum is 10,191 s):
+The first landing's CI took about 11,000 s of CPU and 34 minutes on eight cores ("Cost of a CI run" in the architecture), and the run before this one 10,408 s. The CI run above took 1,536 s of wall time for `make check` on eight cores and 9,249 s of CPU (9,155 s user, 94 s system, children included, from /usr/bin/time), so it still misses the budget of 8,000 s, and on a 2-core machine it would take about 80 minutes. doc/cpu_time.py sampled it by configuration and bench (a process under a quarter of a second is missed, so the sum is 9,079 s):
 
 | Configuration | Bench or check | ngspice runs | CPU s |
 |---|---|---|---|
-| celbal | loop | 12 | 5440 |
-| celbal | dnl | 60 | 994 |
-| celbal_dac_array | dnl | 60 | 952 |
-| celbal | comparator | 90 | 750 |
-| celbal | powerup | 6 | 391 |
-| celbal | restart | 1 | 329 |
-| celbal | faults (three) | 11 | 323 |
-| celbal | model | 8 | 308 |
-| celbal | oxide_restart | 3 | 207 |
-| celbal | oxide_loop | 3 | 202 |
-| flow | sequencer to GDS and timing | 0 | 124 |
-| celbal | power | 1 | 98 |
-| both drawn cells | drc, lvs, pex, their rows and faults | 6 | 64 |
-| celbal | stability, fullscale, compliance | 10 | 12 |
+| celbal | loop (12 runs and the crossing row) | 13 | 4130 |
+| celbal_dac_array | dnl | 60 | 1059 |
+| celbal | dnl | 60 | 961 |
+| celbal | comparator | 90 | 720 |
+| celbal | powerup | 6 | 444 |
+| celbal | restart | 1 | 313 |
+| celbal | faults (three) | 9 | 310 |
+| celbal | model | 6 | 256 |
+| celbal | oxide_restart | 3 | 224 |
+| celbal | oxide_loop | 3 | 209 |
+| celbal | testmode | 2 | 169 |
+| flow | sequencer to GDS, timing and power | 0 | 102 |
+| celbal | power | 1 | 93 |
+| both drawn cells | drc, lvs, pex, their rows and faults | 6 | 73 |
+| celbal | stability, fullscale, compliance, cells | 10 | 16 |
 
-One loop run took 369 to 386 s at tt, 639 to 679 s at slow_cold and 317 to 332 s at fast_hot, against a budget of 200 s at tt. With looser settings (KLU, reltol 1e-3, trapezoidal integration, xtrtol 15, a 10 us step cap) and the lean shifters, a loop run took 194 s of CPU at tt on the netlists before the device-stress work, every period within 0.01 mV of a reference run with the first landing's settings, and the model bench fell from 474 to 170 s. The device-stress circuits made loop runs with those settings stop at phase edges, so the loop, power and oxide benches went back to the first landing's settings. Every attempt, kept or not, is in doc/failures.rst, and loop_run_time stays in signoff/pending. The comparator bench (reltol 1e-3, 750 s against 1,091) and the model bench keep their savings.
+The loop and test-mode benches now run Gear at reltol 5e-4 and xtrtol 7 with KLU and a 10 us step cap, which took a loop run (1% excess, 5 kOhm) from 268 to 247 s of CPU at tt, from 529 to 339 s at slow_cold and from 257 to 226 s at fast_hot (commit 3bcfe78), every period of all 12 cases within 0.0041 mV of runs with Sparse and a 2 us cap. With the device-stress circuits, trapezoidal integration rings on the transistor models' internal nodes and looser truncation tolerances move the slow_cold residual a little further each period, and about 21 time points follow every clock edge whatever the tolerances, so a loop run stays over its 200 s at tt (doc/failures.rst, "Loop run over its CPU budget" and the entries after it). The oxide and power benches keep Sparse and a 2 us cap, because the oxide peak of the restart case at slow_cold depends on them.
+
+A transient through the codes took the DNL bench from 12 to 15 s a run to about 4 s, which would have saved about 1,400 s of this run, but it stopped at two crossings of the ranges with a timestep too small at a code edge, and signoff voids a run whose log holds an ngspice error, so the DNL bench is back at one operating point a code (doc/failures.rst). The drawn comparator's own configuration would add about 570 s, so it runs outside CI with `make comparator`.
 
 On the drawn cells (DR19), a two-period loop run cost 105.8 and 113.7 s of user CPU on the merged mirror against 104.2 and 111.2 s on the schematic one, and 163.3 s on Magic's unit-by-unit netlist (layout/README.md).
 
@@ -74,31 +83,50 @@ On the drawn cells (DR19), a two-period loop run cost 105.8 and 113.7 s of user 
 
 The sequencer runs in Icarus inside ngspice through d_cosim, which cannot step Icarus back when ngspice rejects a time point. The first landing handed the sequencer's outputs over 1 ns after the input event that caused them. When the analog step that held the event was longer, d_cosim cut that step back to 0.33 ns after the event, and when the shortened step was rejected as well, ngspice fell behind the time that Icarus had reached ("XSPICE time is behind vtime", "time reversal in Icarus Shim VPI"), which a loop run at a bench excess of 1.5% showed 4 ns after the first cathodic clock edge. The outputs now leave 10 ns after their input event (netlist/celbal_logic.sp), longer than the analog step across any clock or comparator edge, so d_cosim hands them over within the step and never cuts it back.
 
-`make cosim-sweep` runs the loop at tt, 1 kOhm, over bench excesses of 0, ±0.5% and ±1.5%, and fails on any co-simulation message or ngspice error (benches/cosim_check.sh). It ran at commit d17d6ce on 2026-12-20: five runs, no message and no error, residual 2.5 to 29.5 mV. It has not been run again on the final netlists, whose loop runs in CI carry the same check only through signoff's own voiding of a run with an error.
+`make cosim-sweep` runs the loop at tt, 1 kOhm, over bench excesses of 0, ±0.5% and ±1.5%, and fails on any co-simulation message or ngspice error (benches/cosim_check.sh). At commit 4d4befd, on the final netlists, four of its runs went through with no co-simulation message (residual 2.6 to 29.3 mV), and the run at -0.5% stopped with a timestep too small, "cause unrecorded", at 960 us under the loop bench's KLU and 10 us step cap. That miss is listed in signoff/pending. The CI's loop, restart and test-mode runs go through with the same settings.
 
 ## Device stress
 
 No gate oxide may see more than 3.7 V. celbal/oxide.py reads the simulated netlist of a run, finds every MOS of the channel itself, and takes the largest of its gate-to-source, gate-to-drain and gate-to-bulk voltages at every saved time point; benches/oxide.sp runs two periods of the whole channel for it, after a reset that left -528 mV on Cdl (row `oxide_restart`) and with a 1% excess (row `oxide_loop`), both at 1 kOhm and every corner.
 
-| Run | Corner | First cut | Now |
+| Run | Corner | First cut | Now (CI) |
 |---|---|---|---|
-| oxide_restart | tt | 4.08 V (SWP_R shifter) | 3.49 V (clamp latch cascode XHOLDPC2) |
-| oxide_restart | slow_cold | 3.78 V (SWP_R shifter) | 3.35 V |
-| oxide_restart | fast_hot | 4.39 V (SWP_R shifter) | 3.78 V (an up shifter's pull-down XMPDY, gate to drain) |
-| oxide_loop | tt | not run | 3.48 V |
-| oxide_loop | slow_cold | not run | 3.15 V |
-| oxide_loop | fast_hot | 3.98 V (comparator latch) | 3.78 V (an up shifter's pull-down XMPDY, gate to drain) |
+| oxide_restart | tt | 4.08 V (SWP_R shifter) | 3.49 V |
+| oxide_restart | slow_cold | 3.78 V (SWP_R shifter) | 3.35 V (the SWP_R shifter's pMOS cascode XMCPB as the first anodic phase ends) |
+| oxide_restart | fast_hot | 4.39 V (SWP_R shifter) | 3.69 V (the load pMOS XMLY of the SWN_W shifter's latch, its gate kicked 0.087 V below VSS) |
+| oxide_loop | tt | not run | 3.40 V |
+| oxide_loop | slow_cold | not run | 3.08 V |
+| oxide_loop | fast_hot | 3.98 V (comparator latch) | 3.69 V (the same load pMOS) |
 
-The first cut put all of VHR across the SWP_R shifter's and the well clamp's oxide and all of RET across SWH and SWN_R. SWP_R now has a shifter of its own on VHR (celbal_level_hv) with nMOS cascodes on VDD and pMOS cascodes on VDDL, the clamp latch is cascoded on VDD and on a bias VB, and SWH and SWN_R have nMOS cascodes with their gates on VDD, which also keep SNK below VDD. At fast_hot the input inverter of every up shifter latch kicks its output 0.19 V below VSS, which the pull-down XMPDY sees against its drain at VDD, and a comparator latch node is kicked about 0.13 V above VDD at its reset edge, so both rows stay open there, and the cascoded SWP_R shifter opens SWP_R late enough to put the charge through the off switches over its 0.1 mV at 5 kOhm (signoff/pending, doc/failures.rst). The compliance droop at slow_cold was 0.00206% before the cascodes and 0.00206% after (CI run above), so the sink's margin against the 2% limit is unchanged.
+The first cut put all of VHR across the SWP_R shifter's and the well clamp's oxide and all of RET across SWH and SWN_R. SWP_R now has a shifter of its own on VHR (celbal_level_hv) with nMOS cascodes on VDD and pMOS cascodes on a bias of its own (VDDL less an nMOS threshold), and SWP_R's gate hangs on an output stage driven from the latch's low node, so SWP_R opens within a few ns of the cathodic phase's end. SWN_W has a shifter of its own (celbal_level_up_sink) whose output follows the latch's fast edge. The clamp latch is cascoded on VDD and on its bias VB, and SWH and SWN_R have nMOS cascodes with their gates on VDD, which also keep SNK below VDD. Small capacitors on the shifters' input inverters and pull-down drains and a resistor that slows the comparators' strobe hold every edge kick under 0.1 V. The worst device is now an up shifter's load pMOS, whose gate is kicked 0.087 V below VSS, 13 mV inside the limit at fast_hot. The compliance droop at slow_cold is 0.00206% with the cascodes, as before them, so the sink's margin against the 2% limit is unchanged.
+
+## Model and long trains
+
+celbal/model.py is the charge-balance model: the residual of each period from the sink current of the code, the leg ratios, each comparator's own offset and the bridge's charge error a period. The model bench (benches/model.py, row `model_agreement`) takes every parameter from a block run of its own at the corner it runs at: the sink over codes (benches/model_sink.sp), both comparators in their channel roles (benches/model_comparator.sp) and the bridge with the sink alone at the sequencer's timing (benches/model_bridge.sp). It then compares the model's residual change a period with the whole channel's in each balance state (benches/model_channel.sp). The datasheet's "Model" section lists every parameter at every corner with its block run.
+
+`make trains` runs the model for 10,000 periods at every code from 1 to 31, with each code's current and leg ratios from one sink run, a cathodic or anodic excess of 1% or 2% and each comparator's offset at plus and minus its 3-sigma figure. doc/trains.rst holds the worst residual of every case and the periods that a restart from -528 mV takes, with the run that made it. One model period costs about 1.3 us of CPU against about 25 s for the transistors.
+
+## Test mode
+
+benches/testmode.sp follows the datasheet's tester procedure on the whole channel at code 31: test mode with TEST_LEG high from -20 mV, counting periods until DEC_HI rises, and with TEST_LEG low from +20 mV until DEC_LO rises. celbal/testmode.py turns the count into the threshold that a tester would infer, and the project row `testmode_threshold` holds it within one leg step (15.8 mV) of +25 and -25 mV.
+
+## Sequencer power
+
+The flow bench also estimates the routed sequencer's own power, which the simulated supply current leaves out because the sequencer runs in Icarus. tb/celbal_sequencer_activity_tb.sv runs the routed netlist at gate level in Icarus, driven like the loop bench (code 31, IDLE 39 and IDLE 5, decisions that change), and checks it against the same testbench on the RTL. OpenSTA reads its switching activity and the routed parasitics at the typical Liberty corner (flow/power.tcl). The run has zero delays, so the estimate leaves out glitches.
+
+## Crossings of the ranges
+
+`make crossings` runs each block's shortest bench once at the crossings of the ranges that no corner covers (slow at 70 C and 3.0 V, fast at 0 C and 3.6 V, slow and cold at 3.6 V, fast and hot at 3.0 V) with `signoff sim --at` on the existing corners, and at the resistors and capacitors' worst case against fast transistors and best case against slow ones through crossings/celbal.toml, a configuration outside signoff/ that CI does not run. The loop and the power-up each run once at a crossing. doc/crossings.rst holds every figure with the run that made it. The off-switch charge at slow process, 3.0 V and 70 C was over its limit before the SWP_R shifter's output stage, and is now a project row of its own (`offswitch_slow_hot`).
 
 ## Drawn cells
 
-layout/celbal_dac_array.py and layout/celbal_out_mirror.py draw the two cells from the kit's pmosHV and nmosHV PCells through KLayout's Python and place them with gdstk; `make layout` writes build/gds/. Each has a configuration of kind analog that runs DRC, LVS, extraction and its locked row. layout/README.md gives the placement maps, the centroid error of every group and the wiring.
+layout/celbal_dac_array.py, layout/celbal_out_mirror.py and layout/celbal_comparator.py draw the three cells from the kit's PCells through KLayout's Python and place them with gdstk; `make layout` writes build/gds/. Each has a configuration of kind analog that runs DRC, LVS, extraction and its locked row. The comparator's configuration sits in layout/ and runs with `make comparator`, outside CI, because the CI budget cannot hold its 90 offset samples (about 570 s of CPU), so the channel simulates the schematic comparator. layout/README.md gives the placement maps, the centroid error of every group and the wiring.
 
 | Cell | Array | Area | Wiring capacitance | MOS drawn (dummies) | Row on the extracted cell |
 |---|---|---|---|---|---|
 | celbal_dac_array | 31 units and one dummy in 4 by 8, one ring of 28 dummies | 3087.7 um² | 444.3 fF | 120 (58) | DNL, worst of 20 seeds: 0.050 LSB at tt, 0.050 at slow_cold, 0.049 at fast_hot |
 | celbal_out_mirror | 128 units in 8 by 16, one ring of 52 dummies | 5324.9 um² | 658.8 fF | 180 (52) | full-scale current: 248.3 uA at tt, 248.2 at slow_cold, 248.5 at fast_hot |
+| celbal_comparator | one preamplifier-latch comparator, input pair ABBA BAAB with a dummy at each end, rows mirrored about the axis | 6463.5 um² | 190.2 fF | 31 (4) | offset, mean ± 3 sigma of 30 seeds: -2.54 to +2.14 mV at tt, -2.00 to +2.55 at slow_cold, -2.68 to +2.09 at fast_hot (`make comparator` at commit 2f25f90, SIGNOFF PASS, outside CI) |
 
 Magic's netlist holds every unit as a device of its own, 300 MOS for the two cells against 14 once merged. `make extracted` merges each drawn cell's extraction into one instance a group with m equal to its units, drops the shorted dummies and keeps every wiring capacitor (layout/merge_extracted.py); signoff matches that netlist against the layout before it simulates it, and every configuration uses it. A loop run costs the same on it as on the schematic cells (layout/README.md, two-period runs of 105.8 and 113.7 s against 104.2 and 111.2 s on the schematic mirror, where Magic's unit-by-unit mirror took 163.3 s).
 
@@ -120,9 +148,9 @@ make crossings     # each block's shortest bench at the crossings of the ranges,
 
 ## Open items
 
-signoff/pending lists what is not met or not built yet, and CI prints it with every run: the charge through the off switches at 5 kOhm and the two oxide rows at fast_hot (above), the loop run's CPU time, the comparator's layout, the model's parameters from block runs and its long trains, the test-mode row, the sequencer's power, the datasheet's other curves and the crossings of the ranges.
+signoff/pending lists what is not met or not built yet, and CI prints it with every run: the loop run's CPU time and the CI run's (above), the drawn comparator's configuration, which runs outside CI because the budget cannot hold it, and the run of `make cosim-sweep` that stopped (above). Every row of the specification and of the project is met in CI.
 
-Five planted faults are run by `signoff run` on copies of the project (tests/faults/): a reference diode copied with m=2 in the bias, which the full-scale row catches; a copied shifter input in the channel, which moves the model's agreement; swapped decisions in the sequencer, which its testbench catches; one DAC unit's drain on the wrong bit in the layout script, and a digit swap in the mirror's schematic, which the LVS of the drawn cells catches.
+Five planted faults are run by `signoff run` on copies of the project (tests/faults/): a reference diode copied with m=2 in the bias, which the full-scale row catches; a copied shifter input in the channel, which moves the model's agreement; swapped decisions in the sequencer, which its testbench catches; one DAC unit's drain on the wrong bit in the layout script, and a digit swap in the mirror's schematic, which the LVS of the drawn cells catches. A sixth, one input-pair finger's drain on the wrong track in the comparator's layout script, is caught by its LVS in `make comparator`, outside CI.
 
 ## Layout of the repository
 
@@ -137,6 +165,7 @@ Five planted faults are run by `signoff run` on copies of the project (tests/fau
 | gmid/ | gm/ID sweeps, tables and the sizing rows of every block |
 | flow/ | The stock OpenROAD flow on the sequencer |
 | signoff/ | The sign-off configurations, the locked rows and the pending list |
+| crossings/ | The configuration and script of `make crossings`, outside CI |
 | tests/ | pytest cases, written cases in tests/cases/, planted faults in tests/faults/ |
 | doc/ | Datasheet, design review, design failures, plot scripts with their pictures, and the CPU time sampler |
 
