@@ -147,6 +147,9 @@ DNL transient stopped at a rising bit edge
 Power-up run stopped at the monitor threshold
    The powerup bench with VDD first stopped with a timestep too small as VDDL crossed about 0.77 V, where the VDDL monitor switches. Its sense node had almost no capacitance, so the ratioed inverter switched with a very high gain. The monitor now holds its sense node with a capacitor to VDD and its restoring node with one to VSS, which also sets the power-up state, and the run goes through at every corner.
 
+Loop run at a -0.5% excess stopped under KLU
+   ``make cosim-sweep`` at commit 4d4befd ran the loop at tt and 1 kOhm over bench excesses of 0, ±0.5% and ±1.5% with the loop bench's KLU and 10 us step cap. Four runs went through, and the run at -0.5% stopped with a timestep too small, "cause unrecorded", at 960 us. The same deck with Sparse and a 2 us cap ran through in 327 s of CPU. KLU and the 10 us cap were accepted on the 12 loop cases of CI, the restart and the test mode, so they are kept for now, and the sweep's miss is listed in signoff/pending.
+
 First test-mode periods off by a few mV
    In the testmode bench the first two anodic phases after reset carry more charge than the held leg gives, 0.65% more with KLU and a 10 us step cap (CI run at commit 4cb6de7) and 0.2% more with Sparse and a 2 us cap on the same netlist, so the first residual steps are off by up to 3.6 mV, while the third and fourth phases agree to 0.1 pC. The loop bench, whose legs stay nominal in its first periods, agrees between the two settings to 0.0041 mV. The channel's operating point fails and ngspice's transient fallback leaves some nodes unsettled, so a node of the leg path probably starts from a state that depends on the solver. The cause is not found; the test-mode count and its row are the same with both settings, and the datasheet says to count from the third period where a threshold finer than a step is needed.
 
