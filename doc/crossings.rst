@@ -1,7 +1,7 @@
 Crossings of the ranges
 =======================
 
-Each block's shortest bench runs once at the crossings of the supply, temperature and passive ranges that no sign-off corner covers. The runs are made by ``make crossings`` (crossings/run.sh), outside CI, at commit 79456ac. The DAC array and the output mirror are simulated on their merged extracted netlists and every other block on its schematic, as in the channel's sign-off configuration. The limits and verdicts are signoff's own, and the sampled rows run their usual mismatch samples. This page is generated from the run folders by celbal/crossings.py and is not edited by hand.
+Each block's shortest bench runs once at the crossings of the supply, temperature and passive ranges that no sign-off corner covers. The runs are made by ``make crossings`` (crossings/run.sh), outside CI, at commit ce3cc0d. The DAC array and the output mirror are simulated on their merged extracted netlists and every other block on its schematic, as in the channel's sign-off configuration. The limits and verdicts are signoff's own, and the sampled rows run their usual mismatch samples. This page is generated from the run folders by celbal/crossings.py and is not edited by hand.
 
 The logic supply stays at the corner's own value (1.08 V at ss, 1.32 V at ff). The passive corners come from crossings/celbal.toml, which CI does not run.
 
@@ -45,20 +45,20 @@ Block rows
      - 0.049032 LSB
    * - comparator_offset
      - at least -15, at most 15
-     - 3.0511 mV
-     - 2.9487 mV
-     - 2.9158 mV
-     - 3.0843 mV
-     - 3.088 mV
-     - 2.9093 mV
+     - -2.5974 mV
+     - -2.5603 mV
+     - 2.5859 mV
+     - -2.6737 mV
+     - 2.5822 mV
+     - -2.5183 mV
    * - comparator_offset_stretch
      - at least -8, at most 8
-     - 3.0511 mV
-     - 2.9487 mV
-     - 2.9158 mV
-     - 3.0843 mV
-     - 3.088 mV
-     - 2.9093 mV
+     - -2.5974 mV
+     - -2.5603 mV
+     - 2.5859 mV
+     - -2.6737 mV
+     - 2.5822 mV
+     - -2.5183 mV
    * - sink_stability
      - at least 45
      - 72.982 deg
@@ -94,36 +94,36 @@ The development bench benches/shifter.sp has no row. It drives the up shifters (
      - 1
    * - Delay, IN rising to OUT
      - ns
-     - 4.616
-     - 1.85
-     - 4.894
-     - 1.893
-     - 2.175
-     - 3.895
+     - 4.618
+     - 1.852
+     - 4.898
+     - 1.896
+     - 2.178
+     - 3.898
    * - Delay, IN falling to OUT
      - ns
-     - 18.95
-     - 8.237
-     - 14.35
-     - 11.72
-     - 11.36
-     - 14.06
+     - 20.17
+     - 8.671
+     - 15.73
+     - 12.17
+     - 11.89
+     - 15.2
    * - Delay on a rail 0.8 V above VDD, rising
      - ns
-     - 5.539
-     - 1.993
-     - 5.758
-     - 2.077
-     - 2.375
-     - 4.62
+     - 5.54
+     - 1.995
+     - 5.762
+     - 2.08
+     - 2.378
+     - 4.622
    * - Delay on a rail 0.8 V above VDD, falling
      - ns
-     - 16.19
-     - 7.218
-     - 13.39
-     - 9.498
-     - 9.804
-     - 12.27
+     - 17.39
+     - 7.652
+     - 14.77
+     - 9.952
+     - 10.33
+     - 13.4
    * - VDDL at which the monitor releases SAFE
      - V
      - 0.7863
@@ -138,8 +138,8 @@ The development bench benches/shifter.sp has no row. It drives the up shifters (
      - 0.02937
      - 0.04223
      - 0.02281
-     - 0.02321
-     - 0.042
+     - 0.0232
+     - 0.04199
    * - Highest OUT during a 100 us VDD ramp, VDDL down
      - V
      - 0.0214
@@ -166,32 +166,37 @@ The loop runs once where the sink's headroom is least, at slow process, 3.0 V an
      - ss, 3.0 V, 70 C
      - residual_typical
      - at most 50
-     - 25.441 mV at slow_cold excess=1.0 rs=5000.0 temp=70.0
+     - 28.864 mV at slow_cold excess=1.0 rs=5000.0 temp=70.0
    * - loop
      - ss, 3.0 V, 70 C
      - residual
      - at most 50
-     - 25.441 mV at slow_cold excess=1.0 rs=5000.0 temp=70.0
+     - 28.864 mV at slow_cold excess=1.0 rs=5000.0 temp=70.0
    * - loop
      - ss, 3.0 V, 70 C
      - offswitch
      - at most 0.1
-     - 0.1703 mV (missed on the schematic) at slow_cold excess=1.0 rs=5000.0 temp=70.0
+     - 0.0736 mV at slow_cold excess=1.0 rs=5000.0 temp=70.0
+   * - loop
+     - ss, 3.0 V, 70 C
+     - offswitch_slow_hot
+     - at most 0.1
+     - 0.0736 mV at slow_cold excess=1.0 rs=5000.0 temp=70.0
    * - powerup
      - ss, 3.6 V, 0 C
      - powerup_charge
      - at most 0.25
-     - 0.00053423 nC at slow_cold order=1 vdd=3.6
+     - 0.00052797 nC at slow_cold order=1 vdd=3.6
    * - powerup
      - ss, 3.6 V, 0 C
      - powerup_vmid
      - at most 20
-     - 0.00029625 uA at slow_cold order=0 vdd=3.6
+     - 0.00029606 uA at slow_cold order=0 vdd=3.6
 
 Failures
 --------
 
-- ss, 3.0 V, 70 C: row offswitch at slow_cold excess=1.0 rs=5000.0 temp=70.0: 0.1703 mV (missed on the schematic)
+Every row was met and every run gave its figures.
 
 Runs
 ----
@@ -207,34 +212,34 @@ Runs
    * - ss, 3.0 V, 70 C
      - ``signoff sim crossings/celbal.toml fullscale compliance dnl stability comparator shifter --corner slow_cold --at temp=70 -j 1 --out build/crossings/slow_hot_3v0``
      - 0
-     - 465
+     - 585
    * - ff, 3.6 V, 0 C
      - ``signoff sim crossings/celbal.toml fullscale compliance dnl stability comparator shifter --corner fast_hot --at temp=0 -j 1 --out build/crossings/fast_cold_3v6``
      - 0
-     - 492
+     - 512
    * - ss, 3.6 V, 0 C
      - ``signoff sim crossings/celbal.toml fullscale compliance dnl stability comparator shifter --corner slow_cold --at vdd=3.6 -j 1 --out build/crossings/slow_cold_3v6``
      - 0
-     - 476
+     - 633
    * - ff, 3.0 V, 70 C
      - ``signoff sim crossings/celbal.toml fullscale compliance dnl stability comparator shifter --corner fast_hot --at vdd=3.0 -j 1 --out build/crossings/fast_hot_3v0``
      - 0
-     - 413
+     - 580
    * - ff, 3.6 V, 70 C, R and C wcs
-     - ``signoff sim crossings/celbal.toml fullscale compliance dnl stability comparator shifter --corner fast_hot_rc_worst  -j 1 --out build/crossings/fast_hot_rc_worst``
+     - ``signoff sim crossings/celbal.toml fullscale compliance dnl stability comparator shifter --corner fast_hot_rc_worst -j 1 --out build/crossings/fast_hot_rc_worst``
      - 0
-     - 500
+     - 529
    * - ss, 3.0 V, 0 C, R and C bcs
-     - ``signoff sim crossings/celbal.toml fullscale compliance dnl stability comparator shifter --corner slow_cold_rc_best  -j 1 --out build/crossings/slow_cold_rc_best``
+     - ``signoff sim crossings/celbal.toml fullscale compliance dnl stability comparator shifter --corner slow_cold_rc_best -j 1 --out build/crossings/slow_cold_rc_best``
      - 0
-     - 507
+     - 654
    * - ss, 3.0 V, 70 C
      - ``signoff sim crossings/celbal.toml loop --corner slow_cold --at temp=70 --at excess=1 --at rs=5000 -j 1 --out build/crossings/loop``
-     - 1
-     - 267
+     - 0
+     - 368
    * - ss, 3.6 V, 0 C
      - ``signoff sim crossings/celbal.toml powerup --corner slow_cold --at vdd=3.6 -j 1 --out build/crossings/powerup``
      - 0
-     - 111
+     - 134
 
-The CPU time is user plus system time from /usr/bin/time, children included, 3231 s in all. A status of 1 is a missed row.
+The CPU time is user plus system time from /usr/bin/time, children included, 3995 s in all. A status of 1 is a missed row.

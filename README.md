@@ -116,7 +116,7 @@ The flow bench also estimates the routed sequencer's own power, which the simula
 
 ## Crossings of the ranges
 
-`make crossings` runs each block's shortest bench once at the crossings of the ranges that no corner covers (slow at 70 C and 3.0 V, fast at 0 C and 3.6 V, slow and cold at 3.6 V, fast and hot at 3.0 V) with `signoff sim --at` on the existing corners, and at the resistors and capacitors' worst case against fast transistors and best case against slow ones through crossings/celbal.toml, a configuration outside signoff/ that CI does not run. The loop and the power-up each run once at a crossing. doc/crossings.rst holds every figure with the run that made it. The off-switch charge at slow process, 3.0 V and 70 C was over its limit before the SWP_R shifter's output stage, and is now a project row of its own (`offswitch_slow_hot`).
+`make crossings` runs each block's shortest bench once at the crossings of the ranges that no corner covers (slow at 70 C and 3.0 V, fast at 0 C and 3.6 V, slow and cold at 3.6 V, fast and hot at 3.0 V) with `signoff sim --at` on the existing corners, and at the resistors and capacitors' worst case against fast transistors and best case against slow ones through crossings/celbal.toml, a configuration outside signoff/ that CI does not run. The loop and the power-up each run once at a crossing. doc/crossings.rst holds every figure with the run that made it: at commit ce3cc0d every row was met at every crossing. The off-switch charge at slow process, 3.0 V and 70 C was over its limit before the SWP_R shifter's output stage, and is now a project row of its own (`offswitch_slow_hot`).
 
 ## Drawn cells
 
