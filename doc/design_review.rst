@@ -61,7 +61,7 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - RST_N acts in the gap at code 31 and 1 kOhm and leaves -528 mV on Cdl. The next cathodic phase takes Cdl to -1.056 V, so in the anodic phase RET sits near VDD + 0.76 V. With its gate and well at VDD, SWP_R would conduct and discharge Cdl outside the sink's control.
      - high
      - The well and the off-level gate drive of SWP_R come from VHR, the higher of VDD and RET, and the park switch is an nMOS follower.
-     - restart run (bench ``restart``) from -528 mV at code 31, 1 kOhm, fast_hot. Project row ``restart_offswitch``, 0.030 mV a period. RET still rides up to 0.5 V above the well rail for a moment at each anodic edge.
+     - restart run (bench ``restart``) from -528 mV at code 31, 1 kOhm, fast_hot. Project row ``restart_offswitch``, 0.035 mV a period (CI run at commit 4cb6de7). RET still rides up to 0.5 V above the well rail for a moment at each anodic edge.
 
 Review of the first landing
 ---------------------------
@@ -111,7 +111,7 @@ The first landed channel was read block by block, its CI was run once in a clean
      - The clamp latch that ties VHR to VDD outside the anodic phase had all of VHR across one oxide whenever VHR rose, and its clamp closes while VHR can still be 0.4 V above VDD.
      - high
      - The latch has nMOS cascodes on VDD and pMOS cascodes on a bias VB (VDDL less an nMOS threshold), and the clamp's gate comes from the latch side, whose low level stays above VB. It releases the clamp within 3 ns of SWNR at every corner, before RET passes VDD. The oxide rows find every MOS in the simulated netlist, which also showed edge kicks in the comparator, the park gate and the latch's own pull-down nodes, now held under 3.7 V.
-     - the oxide rows. At fast_hot the clamp latch stays at or under 3.64 V. The restart row ``restart_offswitch`` is 0.069 mV a period.
+     - the oxide rows. At fast_hot the clamp latch stays at or under 3.64 V. The restart row ``restart_offswitch`` is 0.035 mV a period.
    * - DR18
      - The 8,000 s budget left out the drawn cells' own configurations, each of which runs its row at every corner on the extracted netlist.
      - medium
