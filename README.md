@@ -53,7 +53,7 @@ The rows from the charge through the off switches down are the project's own, fr
 
 ## Run time
 
-The first landing's CI took about 11,000 s of CPU and 34 minutes on eight cores ("Cost of a CI run" in the architecture), and the run before this one 10,408 s. The CI run above took 1,536 s of wall time for `make check` on eight cores and 9,249 s of CPU (9,155 s user, 94 s system, children included, from /usr/bin/time), so it still misses the budget of 8,000 s, and on a 2-core machine it would take about 80 minutes. doc/cpu_time.py sampled it by configuration and bench (a process under a quarter of a second is missed, so the sum is 9,079 s):
+The first landing's CI took about 11,000 s of CPU and 34 minutes on eight cores ("Cost of a CI run" in the architecture), and the run before this one 10,408 s. The CI run above took 1,536 s of wall time for `make check` on eight cores and 9,249 s of CPU (9,155 s user, 94 s system, children included, from /usr/bin/time), so it still misses the budget of 8,000 s, and on a 2-core machine it would take about 80 minutes. A second run, in a clean clone of commit fcd059f, whose changes after 4cb6de7 are documents and make targets outside CI, also ended SIGNOFF PASS on all three configurations with exit 0, in 1,662 s of wall time and 9,860 s of CPU, so CPU time moves by about 6% from one run to the next. doc/cpu_time.py sampled the first run by configuration and bench (a process under a quarter of a second is missed, so the sum is 9,079 s):
 
 | Configuration | Bench or check | ngspice runs | CPU s |
 |---|---|---|---|
