@@ -14,6 +14,10 @@ Rclk clk_src clk 1k
 Vrst rst_src 0 pwl(0 0 5u 0 {5u+2n} {vddl})
 Rrst rst_src rst_n 1k
 
+* clock-lost reset low
+Vlost lost_src 0 0
+Rlost lost_src lost 1k
+
 * run, balance on, test mode off
 Vstim stim_src 0 {vddl}
 Rstim stim_src stim_en 1k
@@ -45,7 +49,7 @@ Rcmphi cmphi_src cmp_hi 1k
 Vcmplo cmplo_src 0 pwl(0 {vddl} 100u {vddl} {100u+2n} 0)
 Rcmplo cmplo_src cmp_lo 1k
 
-Xlogic vddl vss clk rst_n stim_en bal_en test_en test_leg
+Xlogic vddl vss clk rst_n lost stim_en bal_en test_en test_leg
 + code0 code1 code2 code3 code4 idle0 idle1 idle2 idle3 idle4 idle5
 + cmp_hi cmp_lo dec_hi dec_lo swp_w swp_r swn_w swn_r swh park dac_on
 + d0 d1 d2 d3 d4 leg_up leg_dn strobe celbal_logic

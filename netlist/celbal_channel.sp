@@ -19,7 +19,8 @@
 + IDLE0 IDLE1 IDLE2 IDLE3 IDLE4 IDLE5 DEC_HI DEC_LO
 
 * sequencer
-Xlogic VDDL VSS CLK RST_N STIM_EN BAL_EN TEST_EN TEST_LEG CODE0 CODE1 CODE2 CODE3 CODE4
+* clock-lost reset, tied off until the phase timer is placed
+Xlogic VDDL VSS CLK RST_N VSS STIM_EN BAL_EN TEST_EN TEST_LEG CODE0 CODE1 CODE2 CODE3 CODE4
 + IDLE0 IDLE1 IDLE2 IDLE3 IDLE4 IDLE5 cmp_hi cmp_lo DEC_HI DEC_LO
 + swp_w swp_r swn_w swn_r swh park dac_on d0 d1 d2 d3 d4 leg_up leg_dn strobe celbal_logic
 

@@ -1,19 +1,19 @@
 * Celbal sequencer in d_cosim
 
-.subckt celbal_logic VDDL VSS CLK RST_N STIM_EN BAL_EN TEST_EN TEST_LEG
+.subckt celbal_logic VDDL VSS CLK RST_N LOST STIM_EN BAL_EN TEST_EN TEST_LEG
 + CODE0 CODE1 CODE2 CODE3 CODE4 IDLE0 IDLE1 IDLE2 IDLE3 IDLE4 IDLE5
 + CMP_HI CMP_LO DEC_HI DEC_LO SWP_W SWP_R SWN_W SWN_R SWH PARK DAC_ON
 + D0 D1 D2 D3 D4 LEG_UP LEG_DN STROBE
 
 * inputs to digital, threshold at half VDDL
-ain [CLK RST_N STIM_EN BAL_EN TEST_EN TEST_LEG CODE0 CODE1 CODE2 CODE3 CODE4
+ain [CLK RST_N LOST STIM_EN BAL_EN TEST_EN TEST_LEG CODE0 CODE1 CODE2 CODE3 CODE4
 + IDLE0 IDLE1 IDLE2 IDLE3 IDLE4 IDLE5 CMP_HI CMP_LO]
-+ [clk_d rst_n_d stim_en_d bal_en_d test_en_d test_leg_d code0_d code1_d code2_d code3_d code4_d
++ [clk_d rst_n_d lost_d stim_en_d bal_en_d test_en_d test_leg_d code0_d code1_d code2_d code3_d code4_d
 + idle0_d idle1_d idle2_d idle3_d idle4_d idle5_d cmp_hi_d cmp_lo_d] logic_in
 .model logic_in adc_bridge in_low={vddl/2} in_high={vddl/2}
 
 * sequencer in Icarus
-aseq [clk_d rst_n_d stim_en_d bal_en_d test_en_d test_leg_d code0_d code1_d code2_d code3_d code4_d
+aseq [clk_d rst_n_d lost_d stim_en_d bal_en_d test_en_d test_leg_d code0_d code1_d code2_d code3_d code4_d
 + idle0_d idle1_d idle2_d idle3_d idle4_d idle5_d cmp_hi_d cmp_lo_d]
 + [dec_hi_d dec_lo_d swp_w_d swp_r_d swn_w_d swn_r_d swh_d park_d dac_on_d
 + d0_d d1_d d2_d d3_d d4_d leg_up_d leg_dn_d strobe_d] sequencer

@@ -5,6 +5,7 @@
 module celbal_sequencer (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       clk_lost,
     input  logic       stim_en,
     input  logic       bal_en,
     input  logic       test_en,
@@ -43,6 +44,11 @@ module celbal_sequencer (
 
   phase_t     phase;
   logic [5:0] count;
+
+  // Asynchronous reset from RST_N or a lost clock
+  logic reset_n;
+
+  assign reset_n = rst_n && !clk_lost;
 
   // Pulse settings, held for one period
   logic [4:0] code_q;
@@ -126,8 +132,8 @@ module celbal_sequencer (
   end
 
   // Phase and settings registers
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       phase      <= START;
       count      <= '0;
       code_q     <= '0;
@@ -150,8 +156,8 @@ module celbal_sequencer (
     end
 
   // Switch registers, set from the phase being entered so that no output glitches
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       swp_w  <= 1'b0;
       swp_r  <= 1'b0;
       swn_w  <= 1'b0;
@@ -175,8 +181,8 @@ module celbal_sequencer (
     end
 
   // Hold switch and decision, on the falling edge
-  always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n) begin
       swh    <= 1'b0;
       dec_hi <= 1'b0;
       dec_lo <= 1'b0;

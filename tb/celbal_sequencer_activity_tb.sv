@@ -17,6 +17,7 @@ module celbal_sequencer_activity_tb;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
+  logic       clk_lost = 1'b0;
   logic       stim_en = 1'b1;
   logic       bal_en = 1'b1;
   logic       test_en = 1'b0;
@@ -31,8 +32,8 @@ module celbal_sequencer_activity_tb;
   logic leg_up, leg_dn, strobe;
 
   celbal_sequencer dut (
-      .clk, .rst_n, .stim_en, .bal_en, .test_en, .test_leg, .code, .idle, .cmp_hi, .cmp_lo,
-      .dec_hi, .dec_lo, .swp_w, .swp_r, .swn_w, .swn_r, .swh, .park, .dac_on, .dac_code,
+      .clk, .rst_n, .clk_lost, .stim_en, .bal_en, .test_en, .test_leg, .code, .idle, .cmp_hi,
+      .cmp_lo, .dec_hi, .dec_lo, .swp_w, .swp_r, .swn_w, .swn_r, .swh, .park, .dac_on, .dac_code,
       .leg_up, .leg_dn, .strobe
   );
 

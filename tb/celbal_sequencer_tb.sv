@@ -20,8 +20,12 @@ module celbal_sequencer_tb;
   // idle[5:0], cmp_hi, cmp_lo
   localparam int INPUTS = 17;
 
+  // Outputs in reset: every switch open, leg_dn on
+  localparam logic [16:0] RESET_OUTPUTS = 17'b00_0000_000_00000_01_0;
+
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
+  logic       clk_lost = 1'b0;
   logic       stim_en = 1'b0;
   logic       bal_en = 1'b0;
   logic       test_en = 1'b0;
@@ -36,8 +40,8 @@ module celbal_sequencer_tb;
   logic leg_up, leg_dn, strobe;
 
   celbal_sequencer dut (
-      .clk, .rst_n, .stim_en, .bal_en, .test_en, .test_leg, .code, .idle, .cmp_hi, .cmp_lo,
-      .dec_hi, .dec_lo, .swp_w, .swp_r, .swn_w, .swn_r, .swh, .park, .dac_on, .dac_code,
+      .clk, .rst_n, .clk_lost, .stim_en, .bal_en, .test_en, .test_leg, .code, .idle, .cmp_hi,
+      .cmp_lo, .dec_hi, .dec_lo, .swp_w, .swp_r, .swn_w, .swn_r, .swh, .park, .dac_on, .dac_code,
       .leg_up, .leg_dn, .strobe
   );
 
@@ -112,6 +116,7 @@ module celbal_sequencer_tb;
   endtask
 
   always @(negedge rst_n) model_reset();
+  always @(posedge clk_lost) model_reset();
 
   // Leg choices seen at the gap: balance with none, raise, lower, both;
   // balance off with a decision; test mode with each leg
@@ -125,7 +130,7 @@ module celbal_sequencer_tb;
   endtask
 
   always @(posedge clk)
-    if (rst_n) begin
+    if (rst_n && !clk_lost) begin
       if (!model_running) begin
         model_running = 1;
         slot = 12;
@@ -150,7 +155,7 @@ module celbal_sequencer_tb;
     end
 
   always @(negedge clk)
-    if (rst_n) begin
+    if (rst_n && !clk_lost) begin
       if (model_running) expect_swh = (slot >= 12) || (slot == 0 && !model_stim);
       if (model_running && slot == 13) begin
         model_dec_hi = cmp_hi;
@@ -216,10 +221,11 @@ module celbal_sequencer_tb;
   int         pulses_seen = 0;
 
   always @(negedge rst_n) pulse_open = 0;
+  always @(posedge clk_lost) pulse_open = 0;
 
   always @(posedge clk) begin
     #SETTLE;
-    if (rst_n) begin
+    if (rst_n && !clk_lost) begin
       if ((swp_w || swn_r) && (swp_r || swn_w)) fail("both bridge diagonals on");
       if ((swp_w || swp_r || swn_w || swn_r) && (swh || park)) fail("hold or park on with the bridge");
 
@@ -318,7 +324,7 @@ module celbal_sequencer_tb;
     #SETTLE;
     open_state = observed();
     checks++;
-    if (open_state !== 17'b00_0000_000_00000_01_0)
+    if (open_state !== RESET_OUTPUTS)
       fail($sformatf("reset in the %s, clock %0d: outputs %b", interval_name(where), clock_level,
                      open_state));
     reset_covered[clock_level][where] = 1;
@@ -330,6 +336,90 @@ module celbal_sequencer_tb;
     #(HALF_PERIOD * 3);
     compare("reset released");
     start_clock();
+  endtask
+
+  // Assert the clock-lost reset in an interval
+  localparam int STOPPED_LOW = 0;
+  localparam int STOPPED_HIGH = 1;
+  localparam int RUNNING = 2;
+  localparam int LOST_MODES = 3;
+  localparam realtime TRIP = 30_000;
+
+  bit [INTERVALS-1:0] lost_covered[LOST_MODES];
+  bit                 lost_hold = 0;
+
+  function automatic string mode_name(int mode);
+    case (mode)
+      STOPPED_LOW: return "clock stopped low";
+      STOPPED_HIGH: return "clock stopped high";
+      default: return "clock running";
+    endcase
+  endfunction
+
+  // Fail on any output change while the clock-lost reset holds
+  logic [16:0] outputs;
+
+  assign outputs = {dec_hi, dec_lo, swp_w, swp_r, swn_w, swn_r, swh, park, dac_on, dac_code,
+                    leg_up, leg_dn, strobe};
+
+  always @(outputs)
+    if (lost_hold) fail($sformatf("outputs moved to %b under the clock-lost reset", outputs));
+
+  task automatic lost_in(int target, int offset_periods, int mode);
+    logic [16:0] open_state;
+    int where;
+    int pulses_before;
+    do begin
+      @(posedge clk);
+      #SETTLE;
+    end while (model_interval() != target || !model_stim);
+    repeat (offset_periods) @(posedge clk);
+    if (mode == STOPPED_LOW) @(negedge clk);
+    #(HALF_PERIOD / 2);
+    where = model_interval();
+
+    // Stop the clock until the timer trips
+    if (mode != RUNNING) begin
+      clock_run = 0;
+      #TRIP;
+      compare("clock stopped");
+    end
+
+    // Every switch must open at once
+    clk_lost = 1;
+    #SETTLE;
+    open_state = observed();
+    checks++;
+    if (open_state !== RESET_OUTPUTS)
+      fail($sformatf("clock-lost reset in the %s, %s: outputs %b", interval_name(where),
+                     mode_name(mode), open_state));
+    lost_covered[mode][where] = 1;
+    lost_hold = 1;
+
+    // Hold with the clock stopped, then with the clock back
+    if (mode != RUNNING) begin
+      #(HALF_PERIOD * 20);
+      compare("clock-lost reset held");
+      start_clock();
+    end
+    wait_rising(40);
+
+    // Clear it with an RST_N pulse between clock edges
+    @(negedge clk);
+    #(HALF_PERIOD / 2);
+    rst_n = 0;
+    #(HALF_PERIOD / 4);
+    clk_lost = 0;
+    #(HALF_PERIOD / 8);
+    compare("clock-lost reset cleared under RST_N");
+    rst_n = 1;
+    #SETTLE;
+    lost_hold = 0;
+    compare("reset released after the clock-lost reset");
+
+    // A whole pulse must follow from reset
+    pulses_before = pulses_seen;
+    wait (pulses_seen > pulses_before);
   endtask
 
   function automatic int random_below(int limit);
@@ -353,6 +443,7 @@ module celbal_sequencer_tb;
   // Reset test from unknown state
   logic       unknown_clk = 1'b0;
   logic       unknown_rst_n = 1'b1;
+  logic       unknown_lost = 1'b0;
   logic       unknown_clock_run = 1'b0;
   logic [16:0] unknown_inputs = 'x;
   logic [16:0] unknown_out;
@@ -360,7 +451,7 @@ module celbal_sequencer_tb;
   bit          reset_test_done = 0;
 
   celbal_sequencer reset_dut (
-      .clk(unknown_clk), .rst_n(unknown_rst_n),
+      .clk(unknown_clk), .rst_n(unknown_rst_n), .clk_lost(unknown_lost),
       .stim_en(unknown_inputs[0]), .bal_en(unknown_inputs[1]), .test_en(unknown_inputs[2]),
       .test_leg(unknown_inputs[3]), .code(unknown_inputs[8:4]), .idle(unknown_inputs[14:9]),
       .cmp_hi(unknown_inputs[15]), .cmp_lo(unknown_inputs[16]),
@@ -371,21 +462,46 @@ module celbal_sequencer_tb;
       .strobe(unknown_out[0])
   );
 
+  // Second copy held by the clock-lost reset from power-up, with RST_N high.
+  // Icarus runs no edge-triggered process for a level already present at time
+  // zero, so clk_lost starts unknown and rises 1 ns in.
+  logic        lost_rst_n = 1'b1;
+  logic        lost_flag;
+  logic [16:0] lost_out;
+  logic [16:0] lost_ever_unknown = '0;
+
+  celbal_sequencer lost_dut (
+      .clk(unknown_clk), .rst_n(lost_rst_n), .clk_lost(lost_flag),
+      .stim_en(unknown_inputs[0]), .bal_en(unknown_inputs[1]), .test_en(unknown_inputs[2]),
+      .test_leg(unknown_inputs[3]), .code(unknown_inputs[8:4]), .idle(unknown_inputs[14:9]),
+      .cmp_hi(unknown_inputs[15]), .cmp_lo(unknown_inputs[16]),
+      .dec_hi(lost_out[16]), .dec_lo(lost_out[15]), .swp_w(lost_out[14]),
+      .swp_r(lost_out[13]), .swn_w(lost_out[12]), .swn_r(lost_out[11]),
+      .swh(lost_out[10]), .park(lost_out[9]), .dac_on(lost_out[8]),
+      .dac_code(lost_out[7:3]), .leg_up(lost_out[2]), .leg_dn(lost_out[1]),
+      .strobe(lost_out[0])
+  );
+
   always begin
     #HALF_PERIOD;
     if (unknown_clock_run) unknown_clk = !unknown_clk;
   end
 
   task automatic check_known();
-    for (int i = 0; i < 17; i++)
+    for (int i = 0; i < 17; i++) begin
       if (unknown_out[i] === 1'bx || unknown_out[i] === 1'bz) ever_unknown[i] = 1;
+      if (lost_out[i] === 1'bx || lost_out[i] === 1'bz) lost_ever_unknown[i] = 1;
+    end
   endtask
 
   always @(unknown_clk) if (!reset_test_done && unknown_clock_run) #SETTLE check_known();
 
   initial begin : reset_test
-    #(HALF_PERIOD);
+    #SETTLE;
+    lost_flag = 1;
+    #(HALF_PERIOD - SETTLE);
     $display("reset test: outputs before reset %b", unknown_out);
+    $display("reset test: outputs under the clock-lost reset %b", lost_out);
 
     // Assert reset with every input unknown and the clock stopped
     unknown_rst_n = 0;
@@ -398,9 +514,17 @@ module celbal_sequencer_tb;
     unknown_clock_run = 1;
     #(HALF_PERIOD * 6);
     unknown_inputs = 17'b0_0_000101_10011_0_0_1_1;
-    #(HALF_PERIOD * 3 + 2500);
+    #(HALF_PERIOD * 3 + 1000);
+    check_known();
+
+    // Clear the clock-lost reset with an RST_N pulse, then release both
+    lost_rst_n = 0;
+    #500;
+    lost_flag = 0;
+    #1000;
     check_known();
     unknown_rst_n = 1;
+    lost_rst_n = 1;
     #SETTLE;
     check_known();
     #(HALF_PERIOD * 2 * 40);
@@ -472,6 +596,11 @@ module celbal_sequencer_tb;
       for (int target = 0; target < INTERVALS; target++)
         reset_in(target, (target == CATH || target == ANOD) ? 2 : 0, level[0]);
 
+    $display("clock-lost reset in every interval, clock stopped low, stopped high and running");
+    for (int mode = 0; mode < LOST_MODES; mode++)
+      for (int target = 0; target < INTERVALS; target++)
+        lost_in(target, (target == CATH || target == ANOD) ? 2 : 0, mode);
+
     $display("random inputs");
     random_periods(150, 7);
     random_periods(30, 63);
@@ -498,10 +627,13 @@ module celbal_sequencer_tb;
       for (int level = 0; level < 2; level++)
         if (!reset_covered[level][where])
           fail($sformatf("no reset in the %s with the clock at %0d", interval_name(where), level));
+      for (int mode = 0; mode < LOST_MODES; mode++)
+        if (!lost_covered[mode][where])
+          fail($sformatf("no clock-lost reset in the %s, %s", interval_name(where), mode_name(mode)));
     end
     for (int i = 0; i < 7; i++) if (!leg_cases[i]) fail($sformatf("leg case %0d not run", i));
     if (pulses_seen < 100) fail($sformatf("only %0d pulses", pulses_seen));
-    for (int i = 0; i < 17; i++) unknown += ever_unknown[i];
+    for (int i = 0; i < 17; i++) unknown += ever_unknown[i] + lost_ever_unknown[i];
     $display("bench: %0d checks over %0d pulses, %0d input cases not toggled", checks, pulses_seen, missing);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown);
