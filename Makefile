@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 BUILD := build
 CORNERS := tt ss ff
 
-.PHONY: all gmid sizes rtl logic-bench flow layout extracted test signoff check loop cosim-sweep trains crossings comparator clean
+.PHONY: all gmid sizes rtl logic-bench flow layout extracted test signoff check loop cosim-sweep sink-codes trains capture crossings comparator clean
 
 all: rtl
 
@@ -86,12 +86,46 @@ TRAINS_CORNER ?= tt
 TRAINS_OFFSET_MV ?= 3.09
 TRAINS_OFFSET_SOURCE ?= the comparator_offset row's worst at 3 sigma, at fast_hot, in the CI run of commit 03053ee
 
-trains: extracted
+SINK_TABLE = $(BUILD)/trains/spec/sink_codes/$(TRAINS_CORNER)/sink_codes.csv
+
+sink-codes: extracted
 	signoff sim benches/trains.toml sink_codes --corner $(TRAINS_CORNER) --out $(BUILD)/trains
-	$(PYTHON) -m celbal.trains $(BUILD)/trains/spec/sink_codes/$(TRAINS_CORNER)/sink_codes.csv \
+
+trains: sink-codes
+	$(PYTHON) -m celbal.trains $(SINK_TABLE) \
 		--offset-mv $(TRAINS_OFFSET_MV) --offset-source "$(TRAINS_OFFSET_SOURCE)" \
 		--corner $(TRAINS_CORNER) --commit $$(git rev-parse --short HEAD) --out doc/trains.rst
 	$(PYTHON) doc/plot_trains.py doc/trains.rst --out doc/trains.png
+
+# capture range of the model over phase mismatch and code, outside CI: the
+# trains' sink run, one loop run beyond the range at tt (kept once made, with
+# the commit it ran at), then the page doc/capture.rst and its plot
+CAPTURE_OFFSET_MV ?= 2.68
+CAPTURE_OFFSET_SOURCE ?= the comparator_offset row's worst at 3 sigma in the CI run of commit aa399f9
+# the model bench at tt: bridge charge error a period and both comparators' own offsets
+CAPTURE_BRIDGE_PC ?= 8.25
+CAPTURE_CHECK_OFFSET_MV ?= 0.005 0.005
+CAPTURE_BRIDGE_SOURCE ?= the model bench at tt in the CI run of commit 4cb6de7, whose netlists and benches are unchanged since
+# the anodic side walks out faster at code 31, because the bridge's charge error adds to it
+CAPTURE_EXCESS ?= -4
+CAPTURE_LOOP = signoff sim signoff/celbal.toml loop --corner tt --at temp=27 --at excess=$(CAPTURE_EXCESS) --at rs=1000 -j 1 --out $(BUILD)/capture_loop
+CAPTURE_LOOP_LOG = $(BUILD)/capture_loop/spec/loop/tt_excess_$(CAPTURE_EXCESS).0_rs_1000.0_temp_27.0/post.log
+
+# the run misses the residual rows by design, so signoff's exit status is not
+# the test: celbal/capture.py reads every period from the log or fails
+$(CAPTURE_LOOP_LOG): | rtl extracted
+	$(CAPTURE_LOOP) || test -f $@
+	git rev-parse --short HEAD > $(BUILD)/capture_loop/commit
+
+capture: sink-codes $(CAPTURE_LOOP_LOG)
+	$(PYTHON) -m celbal.capture $(SINK_TABLE) \
+		--offset-mv $(CAPTURE_OFFSET_MV) --offset-source "$(CAPTURE_OFFSET_SOURCE)" \
+		--corner $(TRAINS_CORNER) --commit $$(git rev-parse --short HEAD) \
+		--bridge-pc $(CAPTURE_BRIDGE_PC) --check-offset-mv $(CAPTURE_CHECK_OFFSET_MV) \
+		--bridge-source "$(CAPTURE_BRIDGE_SOURCE)" \
+		--loop-log $(CAPTURE_LOOP_LOG) --loop-excess $(CAPTURE_EXCESS) \
+		--loop-commit $$(cat $(BUILD)/capture_loop/commit) --loop-command "$(CAPTURE_LOOP)" \
+		--out doc/capture.rst --plot doc/capture.png
 
 # the drawn comparator's own sign-off, outside CI: its configuration lives in
 # layout/ because the CI budget cannot hold its offset samples

@@ -315,6 +315,21 @@ The tt column comes from the CI run at commit 4cb6de7, and the other two from ``
 
 ``make trains`` runs the model for 10,000 periods at every code from 1 to 31, with each code's current and leg ratios from one sink run at tt, a cathodic or anodic excess of 1% or 2%, and each comparator's offset at plus and minus 3.09 mV (the comparator row's worst 3 sigma). The worst residual over the last 9,000 periods rises from 28.2 mV at code 1 to 33.4 mV with 1% and 38.6 mV with 2% at code 31, and no case exceeds 50 mV (doc/trains.rst, commit 0372688, 45 s of CPU in all). The trains leave out the bridge's charge error, which is measured at code 31 only and moves the residual by about 0.1 mV a period.
 
+Capture range
+-------------
+
+A leg moves the anodic charge by 3% of the stimulation current, so the loop can correct a phase mismatch of up to about 3% and no more. A phase mismatch is any charge difference between the two phases that repeats every period, such as a leakage path at a terminal, and it counts as a share of the current that CODE sets. A fixed excess current is therefore a larger share at a low code.
+
+Within ±50 mV the model holds a mismatch of 3.00% of the code's own current at every code from 1 to 31, cathodic or anodic, and none holds 3.25%. As a fixed current that is 0.24 uA times CODE (1.92 uA at code 8, 7.45 uA at code 31), so you must keep a repeating excess current below that figure at the lowest code you use. A 2.48 uA excess, 1% of the code-31 current, is 3.9% of the code-8 current and is not held there. The model ran 10,000 periods at each code with each comparator's offset at plus and minus 2.68 mV (the comparator_offset row's worst 3 sigma in the CI run at commit aa399f9) and with mismatches of 1% to 4% in steps of 0.25%, so the true limit lies between 3.00% and 3.25% (``make capture``, doc/capture.rst, sink run at tt, commit aa399f9).
+
+Beyond the range the leg is on in every period and the residual walks out by the part of the mismatch that the leg leaves, less the pull of Rf. At 3.25% that is 0.01 mV a period at code 1, 0.31 mV at code 8 and 1.30 mV at code 31, and at 4% it is 0.14, 1.33 and 5.25 mV a period. The table leaves out the bridge's charge error, which is measured at code 31 only. At code 31 its +8.25 pC a period (model bench at tt) adds 0.18 mV a period to the anodic side, so there the largest held anodic step is 2.75%, and 4% walks out at 5.43 mV a period anodic against 5.08 mV cathodic.
+
+The loop bench checks the walk on transistors at code 31, tt, 27 C, 1 kOhm, with a bench excess of -4 (9.92 uA drawn from RET in the anodic phase, 3.995% of the code-31 current), the side that the bridge's charge error makes worse. The residual passed 50 mV after period 4 and then rose by 5.386 mV a period to 112.61 mV at period 15. The model with the model bench's parameters at tt predicts 5.397 mV a period, 0.2% more, and each period's residual within 0.16 mV (``signoff sim signoff/celbal.toml loop --corner tt --at temp=27 --at excess=-4 --at rs=1000 -j 1`` at commit aa399f9, doc/capture.rst).
+
+.. figure:: capture.png
+
+   Largest phase mismatch held within ±50 mV against CODE, as a share of the code's current and as a fixed current, and the walk-out rate with a 4% mismatch, model with parameters from block runs at tt and each comparator offset at ±3 sigma (``make capture``, doc/capture.rst).
+
 Layout
 ------
 
