@@ -50,14 +50,3 @@ Xbridge vdd 0 vmid work ret snk swpw_b swpr_b swnw swnr swh park_b vhr vddl celb
 
 * place the load, RET above WORK
 Vload ret work {vload}
-
-* 1 TOhm from every node to ground, under 4 pA, so that no high-impedance node
-* of the bridge leaves an operating point unconverged or on a false state
-.option rshunt=1e12
-
-* start the reference pin and the well rail where they settle
-* and the bridge's clamp latch and cascodes in their state outside the anodic
-* phase, without which some operating points at slow_cold failed to converge
-.nodeset v(iref)={vdd-1} v(vhr)={vdd} v(xbridge.latch)=0.4 v(xbridge.latch_b)={vdd}
-+ v(xbridge.hold)=0 v(xbridge.hold_b)={vdd} v(xbridge.hold_low)=0 v(xbridge.hold_b_low)={vdd-0.55}
-+ v(xbridge.vb)=0.43 v(xbridge.swnr_drain)={vdd-0.5} v(xbridge.swh_drain)={vdd-0.5}

@@ -73,16 +73,30 @@ XHOLDP2 latch_b latch VHR VHR sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 * power-up bias: LATCH_B follows the rail, so the clamp is on while VDD ramps
 XCLB latch_b VHR cap_cmim w=5u l=5u
 
-* cascode bias VB, VDDL less an nMOS threshold in weak inversion
-* VB must stay above VHR - 3.7 V (0.69 V at fast_hot) and low enough at
-* slow_cold (0.43 V) for the latch loads to switch fast with VHR at 3.0 V.
-* VDDL itself leaves them too little drive there.
-XVBD VDDL VDDL VB VSS sg13_hv_nmos w=20u l=0.45u ng=1 m=1
-* wide, so that it runs deep in weak inversion and drops little at fast_hot
+* cascode bias VB, three pMOS diodes below VDD
+* VB must follow VDD, because VHR peaks a fixed 0.92 V above VDD after a
+* stopped clock. Three diodes put VB 2.24 V (fast_hot) to 2.41 V (slow_cold)
+* below VDD, so no cascode sees more than about 3.3 V, and the low latch node
+* still leaves the loads 1.6 V of gate drive at VDD 3.0 V.
+XVB1 vt1 vt1 VDD VDD sg13_hv_pmos w=2u l=4u ng=1 m=1
+* L 4u, near threshold at 0.1 to 0.3 uA; wells on their own sources
+XVB2 vt2 vt2 vt1 vt1 sg13_hv_pmos w=2u l=4u ng=1 m=1
+XVB3 VB VB vt2 vt2 sg13_hv_pmos w=2u l=4u ng=1 m=1
 XVBS VB VDDL VSS VSS sg13_hv_nmos w=0.45u l=40u ng=1 m=1
-* long, 0.08 to 0.28 uA over the corners
+* long, 0.09 to 0.3 uA over the corners
 XCVB VB VSS cap_cmim w=10u l=10u
 * holds VB through the latch's switching
+
+* leakers into the low latch nodes
+* Each low node would otherwise hang between its pMOS cascode and an off load,
+* with no DC level. A few nA from a copy of the first VB diode runs down
+* through the cascode, so the node rests at VB plus one pMOS threshold, and
+* an nMOS on VDD blocks the path while the node rides on VHR.
+XLKP1 leak_a vt1 VDD VDD sg13_hv_pmos w=0.45u l=8u ng=1 m=1
+* 1/12 of the VB diode, 11 to 35 nA over the corners
+XLKN1 latch VDD leak_a VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
+XLKP2 leak_b vt1 VDD VDD sg13_hv_pmos w=0.45u l=8u ng=1 m=1
+XLKN2 latch_b VDD leak_b VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
 
 * rail decoupling, 0.6 pF, small so that the rail can follow RET
 XCHR VHR VSS cap_cmim w=20u l=20u

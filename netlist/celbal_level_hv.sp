@@ -63,15 +63,24 @@ XMONC OUTB VDD NO VSS sg13_hv_nmos w=8u l=0.45u ng=1 m=1
 XMON NO B VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 m=1
 * wide, it pulls OUTB down against XMOP until LA has risen; SWP_R closes ahead of SWN_W except at slow_cold (16 against 13 ns)
 
-* cascode bias VB, VDDL less an nMOS threshold in weak inversion, as in the
-* bridge's clamp latch. It is the shifter's own, because the latch's edges kick
-* it by 0.1 V and the clamp latch's floating low node would follow.
-XVBD VDDL VDDL VB VSS sg13_hv_nmos w=20u l=0.45u ng=1 m=1
-* wide, so that it runs deep in weak inversion and drops little at fast_hot
+* cascode bias VB, three pMOS diodes below VDD, as in the bridge's clamp
+* latch. It is the shifter's own, because the latch's edges kick it by 0.1 V
+* and the clamp latch's low node would follow.
+XVB1 vt1 vt1 VDD VDD sg13_hv_pmos w=2u l=4u ng=1 m=1
+* L 4u, near threshold at 0.1 to 0.3 uA; wells on their own sources
+XVB2 vt2 vt2 vt1 vt1 sg13_hv_pmos w=2u l=4u ng=1 m=1
+XVB3 VB VB vt2 vt2 sg13_hv_pmos w=2u l=4u ng=1 m=1
 XVBS VB VDDL VSS VSS sg13_hv_nmos w=0.45u l=40u ng=1 m=1
-* long, 0.08 to 0.28 uA over the corners
+* long, 0.09 to 0.3 uA over the corners
 XCVB VB VSS cap_cmim w=10u l=10u
 * holds VB through the latch's switching
+
+* leakers into the low latch nodes, as in the clamp latch
+XLKPA leak_a vt1 VDD VDD sg13_hv_pmos w=0.45u l=8u ng=1 m=1
+* 1/12 of the VB diode, 11 to 35 nA over the corners
+XLKNA LA VDD leak_a VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
+XLKPB leak_b vt1 VDD VDD sg13_hv_pmos w=0.45u l=8u ng=1 m=1
+XLKNB LB VDD leak_b VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
 
 * power-up bias: HB follows the rail and HA stays low while SAFE is still too weak to act
 * HA's capacitor is small, because XMOP stays on until HA has risen
