@@ -1,0 +1,105 @@
+* Celbal phase timer
+
+.subckt celbal_phase_timer VDD VSS VDDL VBP VCP CLK RST_N LOST LOST_L
+
+* clock complement on VDDL
+XMclkn clk_b CLK VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
+* minimum, drives one reset gate
+XMclkp clk_b CLK VDDL VDDL sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+* minimum, drives one reset gate
+
+* ramp A, runs while CLK is low
+XMsrca src_a VBP VDD VDD sg13_hv_pmos w=0.45u l=16u ng=1 m=1
+* W/L 1/36 of a bias unit, about 64 nA
+XMcasa ramp_a VCP src_a VDD sg13_hv_pmos w=0.45u l=2u ng=1 m=1
+* cascode on VCP, holds the source's drain while the ramp rises
+XMrsta ramp_a CLK VSS VSS sg13_hv_nmos w=0.45u l=4u ng=1 m=1
+* L 4u, empties the ramp from VDD in about 4 us at slow_cold. A minimum switch
+* kicked the comparator output 0.18 V below VSS.
+XCa ramp_a VSS cap_cmim w=29u l=29u
+
+* ramp B, runs while CLK is high
+XMsrcb src_b VBP VDD VDD sg13_hv_pmos w=0.45u l=16u ng=1 m=1
+* W/L 1/36 of a bias unit, about 64 nA
+XMcasb ramp_b VCP src_b VDD sg13_hv_pmos w=0.45u l=2u ng=1 m=1
+* cascode on VCP, holds the source's drain while the ramp rises
+XMrstb ramp_b clk_b VSS VSS sg13_hv_nmos w=0.45u l=4u ng=1 m=1
+* L 4u, empties the ramp from VDD in about 4 us at slow_cold. A minimum switch
+* kicked the comparator output 0.18 V below VSS.
+XCb ramp_b VSS cap_cmim w=29u l=29u
+
+* ramp comparators
+* Each is an inverter whose switching point, near 0.41 VDD, is the threshold.
+* The ramp passes it slowly only once, at a trip.
+XMcmpan below_a ramp_a VSS VSS sg13_hv_nmos w=0.45u l=20u ng=1 m=1
+* L 20u, a few nA while the running ramp stays under 0.6 V
+XMcmpap below_a ramp_a VDD VDD sg13_hv_pmos w=0.45u l=20u ng=1 m=1
+* same size as the nMOS, switching point 0.41 VDD
+XMcmpbn below_b ramp_b VSS VSS sg13_hv_nmos w=0.45u l=20u ng=1 m=1
+* L 20u, a few nA while the running ramp stays under 0.6 V
+XMcmpbp below_b ramp_b VDD VDD sg13_hv_pmos w=0.45u l=20u ng=1 m=1
+* same size as the nMOS, switching point 0.41 VDD
+
+* threshold replica
+* The comparator inverter with its input on its output sits at its switching
+* point, the voltage at which either ramp trips. L 80u keeps its standing
+* current near 0.14 uA and raises the switching point by 0.4%. A ramp sets the
+* latch within 1% above v(threshold) at every corner.
+XMthrn threshold threshold VSS VSS sg13_hv_nmos w=0.45u l=80u ng=1 m=1
+* comparator nMOS at four times its L
+XMthrp threshold threshold VDD VDD sg13_hv_pmos w=0.45u l=80u ng=1 m=1
+* comparator pMOS at four times its L
+
+* either ramp past its threshold
+* The gate switches near mid-supply, where the comparators' gain is highest,
+* so the set follows the ramp crossing the threshold within a few mV.
+XMtripan trip below_a trip_stack VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
+* minimum, and one ramp is always in reset, so the stack node never floats
+XMtripbn trip_stack below_b VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
+* minimum
+XMtripap trip below_a VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+* minimum
+XMtripbp trip below_b VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+* minimum
+XMsetn set_b trip VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
+* minimum
+XMsetp set_b trip VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+* minimum
+
+* trip latch, set through a bias copy and cleared by RST_N
+* Every pull-up of the cleared node draws on one limited current, so RST_N low
+* holds it down against a ramp still past its threshold, and a set ramp sets
+* it again as soon as RST_N rises.
+XMsetsrc set_supply VBP VDD VDD sg13_hv_pmos w=1u l=4u ng=1 m=1
+* a quarter of a bias unit, about 0.5 uA, over twice the sink at every corner
+XMset tripped set_b set_supply VDD sg13_hv_pmos w=0.45u l=0.45u ng=1 m=1
+* minimum, switch
+XMsink tripped threshold VSS VSS sg13_hv_nmos w=0.45u l=80u ng=1 m=1
+* copy of the replica nMOS, about 0.14 uA, holds the latch low until a set
+XMkeep tripped tripped_b set_supply VDD sg13_hv_pmos w=0.45u l=0.45u ng=1 m=1
+* minimum, holds the set latch from the same bias copy
+XMlatchn tripped_b tripped VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
+* minimum
+XMlatchp tripped_b tripped VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+* minimum
+
+* reset
+XMresetn reset RST_N VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
+* minimum, drives one gate
+XMresetp reset RST_N VDDL VDDL sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+* minimum, drives one gate
+XMclear tripped reset VSS VSS sg13_hv_nmos w=0.45u l=2u ng=1 m=1
+* L 2u, at VDDL 1.08 V several times the bias copy. A faster edge kicked
+* tripped_b 0.1 V below VSS.
+
+* outputs
+XMlostn LOST tripped_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+* drives the SAFE gates of every up shifter
+XMlostp LOST tripped_b VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+* drives the SAFE gates of every up shifter
+XMdownn LOST_L tripped_b VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
+* down shifter on VDDL, thick oxide takes its input up to VDD
+XMdownp LOST_L tripped_b VDDL VDDL sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+* minimum, drives the CLK_LOST pin and one standard-cell input
+
+.ends celbal_phase_timer
