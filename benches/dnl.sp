@@ -8,57 +8,93 @@ Celbal DAC DNL into a 1.0 V load
 
 Xsink vdd 0 vcasn iamp dacout snk legup legdn celbal_sink
 
+* Gear, because trapezoidal integration rings from point to point in the long
+* holds and leaves up to 3e-3 of error in the sampled current.
+.option method=gear
 
 .control
 set num_threads=1
 
-* read the supply from the first operating point
-let supply = vector(2)
-op
-let supply[0] = v(vdd)
-destroy all
-
-* Step every code in one run, so the run is one mismatch sample. Each point
-* starts as 1 A, which no code can reach, so an operating point that fails
-* leaves a mark instead of the previous code's current.
+* Every point starts as 1 A, which no code can reach, so a code that is not
+* sampled leaves a mark instead of a current.
+setplot const
 let current = vector(32)*0 + 1
-let code = 0
-while code < 32
-  let rest = code
-  let level4 = 0
-  let level3 = 0
-  let level2 = 0
-  let level1 = 0
-  let level0 = 0
-  if rest >= 16
-    let level4 = supply[0]
-    let rest = rest - 16
+let supply = @vsupply[dc]
+
+* Step through the codes in Gray order in one transient, so that each step
+* switches one bit: 31 bit edges in place of 57 counting in binary, a fifth
+* less time. Bit k toggles at holds 2^k, 3*2^k, 5*2^k and so on, rising
+* first. Each code is held 10 us, which settles the current under 1e-5 of its
+* value at every corner.
+let hold = 10e-6
+let edge = 10e-9
+let bit = 0
+let weight = 1
+while bit < 5
+  let toggles = 16/weight
+  let rises = floor((toggles + 1)/2)
+  let wave = vector(2 + 6*rises + 4*(toggles - rises))*0
+  let point = 2
+  let level = 0
+  let step = weight
+  while step < 32
+    let at = step*hold
+    * A rising edge gets a breakpoint at its middle as well. Without it the
+    * time step grew past the bit switch turning on, where the DAC output
+    * node falls from VDD to the sink input within a nanosecond, and Newton
+    * failed there and ran into NaN on some samples.
+    if level = 0
+      let wave[point] = at
+      let wave[point + 2] = at + edge/2
+      let wave[point + 3] = supply/2
+      let wave[point + 4] = at + edge
+      let wave[point + 5] = supply
+      let point = point + 6
+      let level = 1
+    else
+      let wave[point] = at
+      let wave[point + 1] = supply
+      let wave[point + 2] = at + edge
+      let point = point + 4
+      let level = 0
+    end
+    let step = step + 2*weight
   end
-  if rest >= 8
-    let level3 = supply[0]
-    let rest = rest - 8
-  end
-  if rest >= 4
-    let level2 = supply[0]
-    let rest = rest - 4
-  end
-  if rest >= 2
-    let level1 = supply[0]
-    let rest = rest - 2
-  end
-  if rest >= 1
-    let level0 = supply[0]
-  end
-  alter vd4 dc = $&level4
-  alter vd3 dc = $&level3
-  alter vd2 dc = $&level2
-  alter vd1 dc = $&level1
-  alter vd0 dc = $&level0
-  op
-  let current[code] = i(vload)
-  destroy all
-  let code = code + 1
+  alter vd$&bit pwl = wave
+  let bit = bit + 1
+  let weight = 2*weight
 end
+let span = 32*hold
+let largest = hold/5
+save i(vload)
+tran $&largest $&span 0 $&largest
+
+* sample each step at the end of its hold, where a breakpoint leaves a point
+let step = 0
+while step < 32
+  let code = 0
+  let weight = 1
+  while weight < 32
+    let level = floor((step + weight)/(2*weight))
+    let code = code + weight*(level - 2*floor(level/2))
+    let weight = 2*weight
+  end
+  let at = (step + 1)*hold
+  let hit = (time ge (at - 1e-12)) and (time le (at + 1e-12))
+  let count = mean(hit)*length(hit)
+  if count > 0.5
+    let index = mean(hit*vector(length(hit)))*length(hit)/count
+    let last = i(vload)[index]
+    let before = i(vload)[index - 1]
+    * a code still moving by 0.001 LSB over its last step is not taken
+    if abs(last - before) < 8e-9
+      let current[code] = last
+    end
+  end
+  let step = step + 1
+end
+setplot const
+destroy all
 
 * check every point
 let failed = 0
@@ -72,7 +108,7 @@ end
 
 * take the endpoint LSB and the worst step
 if failed > 0
-  echo "$&failed operating points failed, so no figure"
+  echo "$&failed codes not sampled or not settled, so no figure"
 else
   let lsb = (current[31] - current[0])/31
   let worst = 0
