@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 BUILD := build
 CORNERS := tt ss ff
 
-.PHONY: all gmid sizes rtl logic-bench flow layout extracted test signoff check loop cosim-sweep sink-codes trains capture crossings comparator clean
+.PHONY: all gmid sizes rtl logic-bench flow layout extracted test signoff check loop cosim-sweep sink-codes trains capture crossings clean
 
 all: rtl
 
@@ -71,12 +71,19 @@ loop: rtl extracted
 	signoff sim signoff/celbal.toml loop --corner tt --at temp=27
 	for log in $(BUILD)/signoff/celbal.sim.loop/spec/loop/*/post.log; do echo "== $$log"; cat $$log; done
 
-# loop at typical over five bench excesses, failing on any co-simulation message
+# loop over five bench excesses at each corner of COSIM_CORNERS, failing on
+# any co-simulation message; temp is the corner's own
 COSIM_EXCESS := 0,0.5,-0.5,1.5,-1.5
+COSIM_CORNERS ?= tt slow_cold
+COSIM_TEMP_tt := 27
+COSIM_TEMP_slow_cold := 0
+COSIM_TEMP_fast_hot := 70
 
 cosim-sweep: rtl extracted
-	signoff sim signoff/celbal.toml loop --corner tt --at temp=27 --at excess=$(COSIM_EXCESS) --at rs=1000 --out $(BUILD)/cosim-sweep
-	bash benches/cosim_check.sh $(BUILD)/cosim-sweep/spec/loop 5
+	rm -rf $(BUILD)/cosim-sweep
+	$(foreach corner,$(COSIM_CORNERS),signoff sim signoff/celbal.toml loop --corner $(corner) --at temp=$(COSIM_TEMP_$(corner)) \
+		--at excess=$(COSIM_EXCESS) --at rs=1000 --out $(BUILD)/cosim-sweep/$(corner) || true;)
+	bash benches/cosim_check.sh $(BUILD)/cosim-sweep $$(( $(words $(COSIM_CORNERS)) * 5 ))
 
 # long pulse trains of the model at every code, outside CI: one sink run over
 # every code at TRAINS_CORNER, then the model, the page doc/trains.rst and its plot
@@ -126,13 +133,6 @@ capture: sink-codes $(CAPTURE_LOOP_LOG)
 		--loop-log $(CAPTURE_LOOP_LOG) --loop-excess $(CAPTURE_EXCESS) \
 		--loop-commit $$(cat $(BUILD)/capture_loop/commit) --loop-command "$(CAPTURE_LOOP)" \
 		--out doc/capture.rst --plot doc/capture.png
-
-# the drawn comparator's own sign-off, outside CI: its configuration lives in
-# layout/ because the CI budget cannot hold its offset samples
-comparator: rtl $(BUILD)/gds/celbal_comparator.gds
-	signoff extract -D merged= layout/celbal_comparator.toml celbal_comparator
-	$(PYTHON) layout/merge_extracted.py $(BUILD)/extracted/celbal_comparator.spice $(BUILD)/extracted/celbal_comparator.merged.spice
-	signoff run layout/celbal_comparator.toml
 
 # block benches at the crossings of the ranges that no corner covers, outside
 # CI, and the table of their figures in doc/crossings.rst

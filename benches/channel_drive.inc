@@ -1,5 +1,8 @@
 * Celbal channel bench drive
 
+* The including deck drives CLK and RST_N, with clock_drive.inc where the
+* clock runs throughout.
+
 * references, from ref_init of their value ramped to the full value at ref_start
 Iref iref 0 PWL(0 {ref_init*2u} {ref_start} {ref_init*2u} {ref_start+ref_ramp} 2u)
 Vmid vmid_src 0 PWL(0 {ref_init*(vdd/2)} {ref_start} {ref_init*(vdd/2)} {ref_start+ref_ramp} {vdd/2})
@@ -8,14 +11,6 @@ Vthh vthh_src 0 PWL(0 {ref_init*(vdd/2+25m)} {ref_start} {ref_init*(vdd/2+25m)} 
 Rthh vthh_src vth_hi 1k
 Vthl vthl_src 0 PWL(0 {ref_init*(vdd/2-25m)} {ref_start} {ref_init*(vdd/2-25m)} {ref_start+ref_ramp} {vdd/2-25m})
 Rthl vthl_src vth_lo 1k
-
-* clock, first rising edge at 10 us
-Vclk clk_src 0 PULSE(0 {vddl} 10u 5n 5n {clock/2-5n} {clock})
-Rclk clk_src clk 1k
-
-* reset released between clock edges
-Vrst rst_src 0 PWL(0 0 {release} 0 {release+5n} {vddl})
-Rrst rst_src rst_n 1k
 
 * settings from the deck's parameters
 Vstim stim_src 0 {vddl*stim}
@@ -51,7 +46,7 @@ Ridle5 idle5_src idle5 1k
 
 * channel
 X1 vdd 0 vddl iref vmid vth_hi vth_lo work ret clk rst_n stim_en bal_en test_en test_leg
-+ code0 code1 code2 code3 code4 idle0 idle1 idle2 idle3 idle4 idle5 dec_hi dec_lo celbal_channel
++ code0 code1 code2 code3 code4 idle0 idle1 idle2 idle3 idle4 idle5 dec_hi dec_lo clk_lost celbal_channel
 
 * electrode: Rs, then Cdl parallel to Rf
 Vsense work welec 0

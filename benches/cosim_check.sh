@@ -1,9 +1,9 @@
 #!/usr/bin/env bash
-# Co-simulation messages in a set of loop runs
+# Co-simulation messages in a set of loop runs, one signoff sim folder a corner
 set -u
 folder=$1
 expected=$2
-runs=("$folder"/*/)
+runs=("$folder"/*/spec/loop/*/)
 echo "cosim_check: ${#runs[@]} runs in $folder, $expected expected"
 status=0
 [[ ${#runs[@]} -eq $expected && -d ${runs[0]} ]] || { echo "cosim_check: wrong number of runs"; status=1; }

@@ -17,6 +17,7 @@ Rddl vddl_src vddl 0.5
 * pins, channel and electrode
 .param idle=5 stim=1 release=15u
 .param ref_init=1 ref_start=1n ref_ramp=1n
+.include benches/clock_drive.inc
 .include benches/channel_drive.inc
 
 * 1% excess, cathodic from WORK or anodic from RET
@@ -25,9 +26,3 @@ Iexc_a ret 0 PULSE(0 {unit_excess*max(-excess,0)} {first_anodic} 10n 10n {5*cloc
 
 * electrode at VMID, with the restart case's residual on Cdl
 .ic v(mid)={vdd/2+start} v(ret)={vdd/2} v(work)={vdd/2+start}
-
-* start the low, floating nodes of the clamp latch and the SWP_R shifter at
-* VDDL, from where their cascodes take them down to the level they hold after
-* power-up. The channel's operating point fails and the transient one left
-* them anywhere down to 0.46 V below VSS at slow_cold.
-.ic v(x1.xbridge.latch)={vddl} v(x1.xup_swpr.la)={vddl}

@@ -121,9 +121,6 @@ Rs welec mid {rs}
 Cdl mid ret 47n
 Rf mid ret 10meg
 .ic v(mid)={vdd/2} v(ret)={vdd/2} v(work)={vdd/2}
-* start the clamp latch's and the SWP_R shifter's floating low nodes at VDDL,
-* as in the loop bench
-.ic v(xbridge.latch)={vddl} v(xup_swpr.la)={vddl}
 
 * Gear at reltol 5e-4, as in the loop bench
 .option method=gear reltol=5e-4

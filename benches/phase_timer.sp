@@ -33,18 +33,17 @@ Vrst rst_src 0 PWL(0 0 15u 0 {15u+5n} {vddl} {reset_start} {vddl} {reset_start+5
 Rrst rst_src rst_n 1k
 
 * timer
-Xtimer vdd_timer 0 vddl_timer vbp vcp clk rst_n lost lost_l celbal_phase_timer
+Xtimer vdd_timer 0 vddl_timer vbp vcp clk rst_n lost_l celbal_phase_timer
 
-* SAFE gates of 16 up shifters on LOST, one standard-cell input on LOST_L
-XMsafe 0 lost 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=16
+* one standard-cell input on LOST_L
 Xreset_load reset_load lost_l vddl 0 sg13g2_inv_1
 
 .option method=gear reltol=1e-4
-.tran 10n {reset_end+25u} 0 100n
+.tran 10n {reset_end+45u} 0 100n
 
 .control
 set num_threads=1
-save time v(clk) v(rst_n) v(lost) v(lost_l) v(vddl) i(vtimer_vdd) i(vtimer_vddl)
+save time v(clk) v(rst_n) v(lost_l) v(vddl) i(vtimer_vdd) i(vtimer_vddl)
 + v(xtimer.ramp_a) v(xtimer.ramp_b) v(xtimer.threshold)
 run
 
@@ -93,7 +92,8 @@ if t_trip > 0
   echo "trip_share = $&trip_share"
 end
 
-* RST_N low clears LOST_L with the clock still stopped, and its release sets it again
+* RST_N low clears LOST_L with the clock still stopped and holds both ramps
+* at zero, and after its release the timer trips again one trip time later
 let cleared_at = reset_end - 0.5u
 meas tran cleared_v find v(lost_l) at=$&cleared_at
 echo "cleared_v = $&cleared_v"

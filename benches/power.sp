@@ -13,6 +13,7 @@ Rddl vddl_src vddl 0.5
 * pins, channel and electrode
 .param code=31 idle=39 stim=1 balance=1 test=0 test_leg=0 release=15u
 .param ref_init=1 ref_start=1n ref_ramp=1n rs=1000
+.include benches/clock_drive.inc
 .include benches/channel_drive.inc
 
 * Gear at reltol 5e-4: coarser settings, trapezoidal integration or KLU stopped
@@ -20,9 +21,6 @@ Rddl vddl_src vddl 0.5
 * cascodes were in
 .option method=gear reltol=5e-4
 .ic v(mid)={vdd/2} v(ret)={vdd/2} v(work)={vdd/2}
-* start the clamp latch's and the SWP_R shifter's floating low nodes at VDDL,
-* as in the loop bench
-.ic v(x1.xbridge.latch)={vddl} v(x1.xup_swpr.la)={vddl}
 
 .control
 set num_threads=1

@@ -18,6 +18,7 @@ Rddl vddl_src vddl 0.5
 * pins, channel and electrode; the reset follows the logic supply until release
 .param code=31 idle=5 stim=0 balance=1 test=0 test_leg=0 release=615u rs=1000
 .param ref_init=0 ref_start={vdd_start} ref_ramp={ramp}
+.include benches/clock_drive.inc
 .include benches/channel_drive.inc
 
 * Gear at reltol 1e-4 with the step capped at 200 ns, because the supplies pass

@@ -17,14 +17,12 @@ Rddl vddl_src vddl 0.5
 * pins as the tester sets them, channel and electrode
 .param code=31 idle=5 stim=1 balance=0 test=1 release=15u
 .param ref_init=1 ref_start=1n ref_ramp=1n
+.include benches/clock_drive.inc
 .include benches/channel_drive.inc
 
 * Gear at reltol 5e-4 with KLU, as in the loop bench
 .option method=gear reltol=5e-4 klu
 .ic v(mid)={vdd/2+start} v(ret)={vdd/2} v(work)={vdd/2+start}
-* start the clamp latch's and the SWP_R shifter's floating low nodes at VDDL,
-* as in the loop bench
-.ic v(x1.xbridge.latch)={vddl} v(x1.xup_swpr.la)={vddl}
 
 .control
 set num_threads=1

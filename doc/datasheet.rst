@@ -37,7 +37,7 @@ Pins
      - Window comparator thresholds
    * - WORK, RET
      - analog
-     - 0 to VDD + 0.8 V
+     - 0 to VDD + 1.0 V
      - Working and return electrode terminals. RET rises above VDD at the start of each anodic phase at low Rs (see "Terminal range")
    * - CLK
      - input
@@ -67,6 +67,10 @@ Pins
      - output
      - VDDL
      - Decision of the last period
+   * - CLK_LOST
+     - output
+     - VDDL
+     - High once the clock has stopped for 20 to 40 us, until RST_N is pulsed (see "Reset, clock and power-up")
 
 Connecting the channel
 ----------------------
@@ -251,7 +255,7 @@ The testmode bench follows this procedure on the whole channel at tt, code 31, 1
 Reset, clock and power-up
 -------------------------
 
-RST_N opens every bridge switch, the RET hold, the park switch and the DAC at once, without the clock. A stopped clock would hold a phase on, and Cdl would charge until the sink runs out of headroom, so the chip's clock monitor must assert RST_N when the clock stops. RST_N asserted in the middle of a pulse leaves that pulse unbalanced by up to one phase (528 mV at code 31), which the loop then removes at 15.8 mV a period, or 10.5 mV against a 1% excess. In the model, the residual is back inside ±50 mV 46 periods after a reset that left -528 mV, with a 1% cathodic excess, and 24 periods with a 1% anodic one (91 and 19 with 2%, doc/trains.rst).
+RST_N opens every bridge switch, the RET hold and the DAC at once, without the clock, and closes the park switch, which holds the sink output near VDD - 1.1 V so that it never collapses while the electrode floats. RST_N asserted in the middle of a pulse leaves that pulse unbalanced by up to one phase (528 mV at code 31), which the loop then removes at 15.8 mV a period, or 10.5 mV against a 1% excess. In the model, the residual is back inside ±50 mV 46 periods after a reset that left -528 mV, with a 1% cathodic excess, and 24 periods with a 1% anodic one (91 and 19 with 2%, doc/trains.rst).
 
 At power-up, in either supply order, the VDDL monitor holds every switch, the DAC and the strobe off until VDDL passes about 0.8 V, and RST_N must be held low until VDDL is up. Less than 1 pC passes through the electrode (powerup bench, every corner).
 

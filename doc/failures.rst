@@ -54,6 +54,30 @@ Well rail of the return switch left floating below VDD
 Reverse leakage of SWP_R at fast_hot
    At fast_hot and 1 kOhm the charge through the off switches reached 0.116 mV of residual a period against the 0.1 mV of design review DR5. RET rides about 0.3 V above VDD in the anodic phase, inside the selector's dead zone, so SWP_R leaks in subthreshold. SWP_R went from W 80u L 0.45u to W 60u L 0.6u, which keeps it at 150 Ohm at slow_cold and brings the figure to 0.061 mV.
 
+Timer latch fought its set during reset
+   With the phase timer's set pMOS fed straight from VDD (W 0.45u L 8u), RST_N low against a tripped ramp drew 5.5 uA in the operating point. Every pull-up of the cleared node now draws on one bias copy of about 0.5 uA, and that state draws 0.74 uA in all at tt.
+
+Timer latch set before the threshold
+   With a bias-limited set pMOS driven straight from the ramp comparator's inverter, the latch set once the comparator output fell one threshold below VDD, at 0.957 of the replica voltage at fast_hot, a trip of 27.1 us. A NAND that switches near mid-supply, where the comparators' gain is highest, followed by an inverter, now sets it within 1% above the replica voltage at every corner.
+
+Ramp reset kicked the comparator output below VSS
+   A minimum reset switch emptied ramp A from VDD in about 20 ns at the first clock edge and kicked the comparator output 0.18 V below VSS, so the next stage's pMOS saw 3.78 V at fast_hot. With the switch at L 4u the kick is 0.012 V, and a ramp takes about 4 us to empty from VDD at slow_cold.
+
+Timer latch nodes kicked below VSS
+   With nMOS sets on the latch's complement, the latch's snap kicked its node 0.11 V below VSS at slow_cold, and a W 1u clear nMOS kicked the complement 0.10 V below VSS, which put 3.70 V on pMOS gates at fast_hot. The sets and the keeper now pull the cleared node up from the bias copy, so nothing snaps it, and the clear nMOS is L 2u. Every node of the cell stays between -0.035 V and VDD + 0.023 V.
+
+Timer cleared from VDDL at power-up
+   The first timer cleared its latch through an inverter on VDDL. At power-up with VDD first the clock's complement, also on VDDL, stayed low, so ramp B ran on and set the latch, and as VDDL rose the clear came in slowly against the set. The powerup bench then stopped at tt with a timestep too small at 461.8 us, VDDL near 0.74 V, with reltol 1e-4 or 5e-4 and a 100 or 200 ns cap alike. A capacitor on the latch node let that run through but moved a stop in the clock-stop run. The clear is now driven from a ratioed inverter on VDD whose pull-up is a bias copy, so RST_N low, or a logic supply not yet up, holds the latch cleared with all of VDD on its gate and the latch is never set during power-up.
+
+Leaker of L 24u in the clamp latch
+   The first leakers into the clamp latch's low nodes were pMOS of L 24u, about 4 to 12 nA. With them the loop run at tt stopped with a timestep too small, "trouble with node iref", at 30.02 us, where the park shifter switches for the first time, while either leaker alone, or both at L 8u, ran through. The leakers are L 8u, 11 to 35 nA over the corners.
+
+Phase timer on SAFE stopped the clock-stop run
+   The phase timer first drove the VDDL monitor's output gate as well as the sequencer's reset, so that a lost clock asserted SAFE on every up shifter. The clock-stop run then stopped with a timestep too small, "cause unrecorded", on the step that holds the trip, at 207.281 us at tt, slow_cold and fast_hot and at 3.6 V alike, and ``set ngdebug`` showed every node NaN ("non-convergence, node vdd is nan"). None of these ran through: reltol 1e-4 or 3e-4, itl4 40, gmin 1e-11, abstol 1e-11, maxord 2, pivtol 1e-25 or pivrel 0.1, step caps of 4 us, 1 us, 500 ns and 10 ns, xtrtol 1 (which stopped at a clock edge at 70 us instead), a filtered bias line to the timer, capacitors on the timer's comparator, latch and supply nodes, the timer's output to the monitor slowed by 0.2 us or by a current-starved edge of about 10 us, and SAFE taken to one shifter alone. KLU ran for over 15 minutes of CPU and was stopped. An ideal source in place of the timer's output, with a 10 ns edge between two breakpoints, ran through, while the same source with a 100 ns or 1 us edge stopped, and the timer with its output left off the monitor ran through. A Newton step that holds a self-timed regenerative event (the shifters' latches forced by SAFE against their inputs) runs into NaN, PSP 103 has no voltage limiting, and ngspice's OSDI interface restarts from the last iterate, so every shorter retry fails. The timer now holds the sequencer in reset alone, which opens every switch in its usual order through the shifters, and SAFE from the timer is listed in signoff/pending.
+
+Output cascode gate kicked past VDD after a stopped clock
+   In the first clock-stop runs the sequencer's reset opened the park switch with the bridge, as the power-up state does. The sink still carried 248 uA when the switches opened, so its output node SNK fell to 0 V while the regulation amplifier drove the output cascode's gate to the rail. When the park follower closed again after RST_N, SNK rose by 2.2 V in a few ns, and the cascode, fully on and 200 um wide, coupled about 0.84 V of it into its own gate: 4.14 V from gate to bulk at tt and 4.53 V at 3.6 V. The sequencer's reset state now closes the park switch, so SNK stays near VDD - 1.1 V through a stopped clock and a reset, as it does between pulses. SAFE still holds the park switch open while VDDL is low.
+
 Bench errors
 ------------
 
@@ -144,6 +168,15 @@ Trapezoidal ringing in the DNL holds
 DNL transient stopped at a rising bit edge
    At tt sample 1 the transient stopped with a timestep too small, "trouble with node iref", on the first step after a rising bit edge, with edges of 3, 30, 50 and 100 ns, and ran through with 5, 10, 15 and 20 ns. The stop stayed with KLU, with ``pivrel`` 0.1 or 1, ``itl4`` 100, reltol 1e-4, vntol 1e-5, trapezoidal integration, 1 pF on IREF, and with the reference resistor replaced by an ideal one. The 3 ns case ran through without rshunt, without the bridge, and with rshunt at 1e10 or 1e14, so the stop is not tied to one element and its cause is not found. The bench kept 10 ns edges, which ran through on all 60 samples above, and fell back to operating points if the transient stopped. ``make crossings`` then stopped the transient in sample 18 at ff, 3.0 V, 70 C and in one sample at ff, 3.6 V, 70 C with R and C at their worst case, again at the first rising edge with "trouble with node iref". The fallback printed a figure (0.013 LSB), but signoff counts a run whose log holds an ngspice error as failed, which is right, so a fallback inside the deck cannot serve. The DNL bench is back at one operating point a code, and the transient is kept here for a later attempt once the stop is understood.
 
+DNL transient stopped at a rising bit edge, found again
+   On the bridge with its leakers (commit 828f939) the binary transient through the codes stopped at fast_hot, 3.0 V, sample 14 at 160.003 us, and at tt sample 7 at 10.003 us, each on the third step into a rising bit edge. With ``set ngdebug`` every node reads NaN ("non-convergence, node iref is nan"), and IREF is named only because it is the first node in the list. At code 0 and tt the DAC output node of bit 0 falls from 3.3 V to 0.04 V between 2.0 and 3.5 ns into the edge, the steps were 1, 2 and then about 4 ns, and Newton failed on the last one and ran into NaN. PSP 103 has no voltage limiting, and ngspice's OSDI interface takes device voltages from the last iterate, so after a NaN every shorter retry fails down to 2.5e-18 s. With a plain 350 Ohm resistor in place of the rppd gate resistor a 5 ns edge still stopped.
+
+DNL transient in Gray order alone
+   Counting the codes in Gray order switches one bit a step, but the transient still stopped at the first rising edge (code 0 to 1, 10.003 us) in 10 of about 170 runs. The order is kept for cost, about 4,100 Newton iterations a run against 5,000.
+
+Breakpoint in the middle of each rising bit edge
+   Splitting each rising bit edge into two pieces with a breakpoint between them ran through all 11 failing cases and then 240 runs at every corner and crossing of the ranges in both configurations, and 160 more on two other seed draws. The DNL bench is one transient through the codes again, at about 4.4 s of CPU a run against 17.8 s, and its worst DNL agrees with the operating-point bench within 4.1e-5 LSB on 36 samples. Every operating point of the channel needs dynamic gmin stepping, about 720 iterations, even for the cascaded reference diode alone; ``noopiter`` saved about 90, and source stepping alone or spice3 gmin stepping fell back to a transient operating point, so cheaper operating points would have saved at most about 15%.
+
 Power-up run stopped at the monitor threshold
    The powerup bench with VDD first stopped with a timestep too small as VDDL crossed about 0.77 V, where the VDDL monitor switches. Its sense node had almost no capacitance, so the ratioed inverter switched with a very high gain. The monitor now holds its sense node with a capacitor to VDD and its restoring node with one to VSS, which also sets the power-up state, and the run goes through at every corner.
 
@@ -151,7 +184,10 @@ Loop run at a -0.5% excess stopped under KLU
    ``make cosim-sweep`` at commit 4d4befd ran the loop at tt and 1 kOhm over bench excesses of 0, ±0.5% and ±1.5% with the loop bench's KLU and 10 us step cap. Four runs went through, and the run at -0.5% stopped with a timestep too small, "cause unrecorded", at 960 us. The same deck with Sparse and a 2 us cap ran through in 327 s of CPU. KLU and the 10 us cap were accepted on the 12 loop cases of CI, the restart and the test mode, so they are kept for now, and the sweep's miss is listed in signoff/pending.
 
 First test-mode periods off by a few mV
-   In the testmode bench the first two anodic phases after reset carry more charge than the held leg gives, 0.65% more with KLU and a 10 us step cap (CI run at commit 4cb6de7) and 0.2% more with Sparse and a 2 us cap on the same netlist, so the first residual steps are off by up to 3.6 mV, while the third and fourth phases agree to 0.1 pC. The loop bench, whose legs stay nominal in its first periods, agrees between the two settings to 0.0041 mV. The channel's operating point fails and ngspice's transient fallback leaves some nodes unsettled, so a node of the leg path probably starts from a state that depends on the solver. The cause is not found; the test-mode count and its row are the same with both settings, and the datasheet says to count from the third period where a threshold finer than a step is needed.
+   In the testmode bench the first two anodic phases after reset carry more charge than the held leg gives, 0.65% more with KLU and a 10 us step cap (CI run at commit 4cb6de7) and 0.2% more with Sparse and a 2 us cap on the same netlist, so the first residual steps are off by up to 3.6 mV, while the third and fourth phases agree to 0.1 pC. The loop bench, whose legs stay nominal in its first periods, agrees between the two settings to 0.0041 mV. The channel's operating point fails and ngspice's transient fallback leaves some nodes unsettled, so a node of the leg path probably starts from a state that depends on the solver. The cause is not found; the test-mode count and its row are the same with both settings, and the datasheet says to count from the third period where a threshold finer than a step is needed. With a DC level at every latch node and no .ic on inner nodes, the operating point converges by gmin stepping, and the first steps at tt came out at +16.15 and -15.54 mV against a held leg of 15.83 mV, both counts three periods (``signoff sim signoff/celbal.toml testmode --corner tt`` at this change).
+
+Capture range with too short a train
+   A 200-period model train showed codes 1 to 3 holding a 3.25% mismatch or more. Past the leg ratio the walk at low codes is slow (0.009 mV a period at code 1 and 3.25%), and Rf times Cdl is about 1,470 periods, so the residual had not yet passed 50 mV. ``make capture`` judges the last 9,000 of 10,000 periods, which gives the same table as 20,000.
 
 Sequencer
 ---------
@@ -173,6 +209,9 @@ Gate-level run with the routed delays
 
 Activity bench reset at time 0
    The first activity bench declared ``rst_n`` with an initial 0, as the logic bench once did, so the reset had no edge: the RTL's outputs stayed unknown until the first clock edges and the gate-level run took another course (-22.1 mV against -27.4 mV after 32 periods). The bench now starts with ``rst_n`` high and asserts it at 1 us.
+
+Reset level present at time zero
+   With the clock-lost input initialised high at time 0, the sequencer's outputs stayed unknown in Icarus, and after the first rising edge the falling-edge registers were still unknown, because an edge-triggered process never sees a level that is already there when the run starts. The reset test starts the input unknown and raises it 1 ns in, as it does for RST_N.
 
 Layout
 ------

@@ -41,10 +41,10 @@ XSELR VHR VDD RET VHR sg13_hv_pmos w=8u l=0.45u ng=1 m=1
 XSELV VHR RET VDD VHR sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 * The clamp ties VHR to VDD outside the anodic phase, so the SWP_R shifter's
 * switching charge never leaves the rail floating below VDD. Its gate is taken
-* from the latch side of the hold cascodes, whose low level stays a threshold
+* from the latch side of the hold cascodes, whose low level rests about 0.5 V
 * above VB, because VHR can still be 0.4 V above VDD when the clamp closes.
 XCLAMP VHR latch VDD VHR sg13_hv_pmos w=8u l=0.45u ng=1 m=1
-* wide, its gate drive is only VDD - VB - |Vtp|
+* wide, its gate drive is only about 1.9 V
 
 * clamp latch, VHR in the anodic phase and low otherwise
 * It must release the clamp within a few ns of SWNR rising, before RET climbs
@@ -56,7 +56,9 @@ XHOLDN1 hold_b_low SWNR VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 XCHOLD1 hold_b_low VDD cap_cmim w=6u l=6u
 * The other side pulls down through a pMOS on SWNR, so that turning it off
 * kicks its drain upwards, away from the cascode's gate at VDD. It stops a
-* threshold above VSS, which still takes the latch down to VB + |Vtp|.
+* threshold above VSS, which still takes the latch down to the level that its
+* leaker sets, about 0.5 V above VB (1.1 V at VDD 3.0 V, slow and cold, and
+* 1.6 to 1.7 V at VDD 3.6 V), and to 0.1 to 0.2 V above that in the anodic phase.
 XHOLDP3 VSS SWNR hold_low hold_low sg13_hv_pmos w=16u l=0.45u ng=1 m=1
 * wide, its drive fades as its source nears a threshold above VSS; well on the
 * source, because body effect from a well on VDD left the latch released at power-up

@@ -36,10 +36,11 @@ XMCB HB VDD NB VSS sg13_hv_nmos w=6u l=0.45u ng=1 m=1
 XMCA HA VDD NA VSS sg13_hv_nmos w=6u l=0.45u ng=1 m=1
 * as wide as the pull-down
 
-* pMOS cascodes on VB: the low latch node stops near VB + |Vtp|, so the loads
-* and the output pMOS see at most VHR - VB and still get the gate drive that
-* VDDL left them at VDD 3.0 V, slow and cold. Wells on their own sources avoid
-* the body effect that would hold the low latch node higher.
+* pMOS cascodes on VB: the low latch node rests where its leaker sets it,
+* about 0.5 V above VB (1.1 V at VDD 3.0 V, slow and cold, and 1.3 to 1.9 V at
+* VDD 3.6 V), so the loads and the output pMOS see at most VHR - VB and still
+* get the gate drive that VDDL left them at VDD 3.0 V, slow and cold. Wells on
+* their own sources avoid the body effect that would hold the low node higher.
 XMCPB HB VB LB LB sg13_hv_pmos w=4u l=0.45u ng=1 m=1
 * switch
 XMCPA HA VB LA LA sg13_hv_pmos w=4u l=0.45u ng=1 m=1

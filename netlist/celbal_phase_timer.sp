@@ -1,6 +1,6 @@
 * Celbal phase timer
 
-.subckt celbal_phase_timer VDD VSS VDDL VBP VCP CLK RST_N LOST LOST_L
+.subckt celbal_phase_timer VDD VSS VDDL VBP VCP CLK RST_N LOST_L
 
 * clock complement on VDDL
 XMclkn clk_b CLK VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
@@ -17,6 +17,10 @@ XMrsta ramp_a CLK VSS VSS sg13_hv_nmos w=0.45u l=4u ng=1 m=1
 * L 4u, empties the ramp from VDD in about 4 us at slow_cold. A minimum switch
 * kicked the comparator output 0.18 V below VSS.
 XCa ramp_a VSS cap_cmim w=29u l=29u
+* RST_N low holds the ramp at 0 V, so the operating point under reset has no
+* ramp past its threshold and the timer starts from zero at the release
+XMholda ramp_a reset VSS VSS sg13_hv_nmos w=0.45u l=4u ng=1 m=1
+* as the reset switch
 
 * ramp B, runs while CLK is high
 XMsrcb src_b VBP VDD VDD sg13_hv_pmos w=0.45u l=16u ng=1 m=1
@@ -27,6 +31,8 @@ XMrstb ramp_b clk_b VSS VSS sg13_hv_nmos w=0.45u l=4u ng=1 m=1
 * L 4u, empties the ramp from VDD in about 4 us at slow_cold. A minimum switch
 * kicked the comparator output 0.18 V below VSS.
 XCb ramp_b VSS cap_cmim w=29u l=29u
+XMholdb ramp_b reset VSS VSS sg13_hv_nmos w=0.45u l=4u ng=1 m=1
+* held at 0 V under RST_N, as ramp A
 
 * ramp comparators
 * Each is an inverter whose switching point, near 0.41 VDD, is the threshold.
@@ -83,20 +89,20 @@ XMlatchn tripped_b tripped VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
 XMlatchp tripped_b tripped VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 * minimum
 
-* reset
+* reset on VDD, a ratioed inverter whose pull-up is a bias copy
+* RST_N low, or VDDL not yet up, clears the latch with all of VDD on its
+* gate. An inverter on VDDL cleared it only as VDDL rose through a threshold
+* at power-up, against a latch set meanwhile, and that slow fight stopped the
+* power-up run with a timestep too small.
+XMresetp reset VBP VDD VDD sg13_hv_pmos w=0.45u l=16u ng=1 m=1
+* as a ramp source, about 64 nA, which RST_N at VDDL 1.08 V overcomes many times
 XMresetn reset RST_N VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
-* minimum, drives one gate
-XMresetp reset RST_N VDDL VDDL sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-* minimum, drives one gate
+* minimum
 XMclear tripped reset VSS VSS sg13_hv_nmos w=0.45u l=2u ng=1 m=1
-* L 2u, at VDDL 1.08 V several times the bias copy. A faster edge kicked
-* tripped_b 0.1 V below VSS.
+* L 2u, several times the bias copy. A faster edge kicked tripped_b 0.1 V
+* below VSS.
 
-* outputs
-XMlostn LOST tripped_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-* drives the SAFE gates of every up shifter
-XMlostp LOST tripped_b VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-* drives the SAFE gates of every up shifter
+* output
 XMdownn LOST_L tripped_b VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
 * down shifter on VDDL, thick oxide takes its input up to VDD
 XMdownp LOST_L tripped_b VDDL VDDL sg13_hv_pmos w=1u l=0.45u ng=1 m=1

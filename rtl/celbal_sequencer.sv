@@ -162,7 +162,7 @@ module celbal_sequencer (
       swp_r  <= 1'b0;
       swn_w  <= 1'b0;
       swn_r  <= 1'b0;
-      park   <= 1'b0;
+      park   <= 1'b1;  // holds SNK up, so the sink's output node never collapses
       dac_on <= 1'b0;
       leg_up <= 1'b0;
       leg_dn <= 1'b1;

@@ -21,7 +21,7 @@ module celbal_sequencer_tb;
   localparam int INPUTS = 17;
 
   // Outputs in reset: every switch open, leg_dn on
-  localparam logic [16:0] RESET_OUTPUTS = 17'b00_0000_000_00000_01_0;
+  localparam logic [16:0] RESET_OUTPUTS = 17'b00_0000_010_00000_01_0;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
@@ -184,7 +184,7 @@ module celbal_sequencer_tb;
       lower = model_dec_hi && !model_dec_lo;
     end
     return {model_dec_hi, model_dec_lo, anodic, cathodic, cathodic, anodic, expect_swh,
-            model_running && !cathodic && !anodic, dac, model_code,
+            !cathodic && !anodic, dac, model_code,
             legs_set && raise, !(legs_set && lower), model_running && slot == 13};
   endfunction
 

@@ -1,0 +1,82 @@
+* Celbal clock stopped in a cathodic phase, then RST_N and two periods
+
+.include netlist/celbal_channel.sp
+
+* code 31 at 1 kOhm, no bench excess
+.param code=31 rs=1000
+.param balance=1 test=0 test_leg=0
+.param clock=20u
+
+* The clock stops low after the falling edge 90 us into the first cathodic
+* phase (180 us), runs again from 250 us, and RST_N is pulsed low from 262 to
+* 275 us, between edges, so the sequencer starts its next period from reset.
+.param stop_edge=180u
+.param restart=250u
+.param pulse_start=262u
+.param release=15u
+.param rearm=275u
+
+* supplies
+Vdd vdd_src 0 {vdd}
+Rdd vdd_src vdd 0.5
+Vddl vddl_src 0 {vddl}
+Rddl vddl_src vddl 0.5
+
+* clock, nine periods from 10 us and again from the restart, in series
+Vclk clk_run 0 PULSE(0 {vddl} 10u 5n 5n {clock/2-5n} {clock} {(stop_edge-10u)/clock+0.5})
+Vclk_again clk_src clk_run PULSE(0 {vddl} {restart} 5n 5n {clock/2-5n} {clock})
+Rclk clk_src clk 1k
+
+* reset released at 15 us, pulsed once the clock runs again
+Vrst rst_src 0 PWL(0 0 {release} 0 {release+5n} {vddl} {pulse_start} {vddl} {pulse_start+5n} 0
++ {rearm} 0 {rearm+5n} {vddl})
+Rrst rst_src rst_n 1k
+
+* pins, channel and electrode
+.param idle=5 stim=1
+.param ref_init=1 ref_start=1n ref_ramp=1n
+.include benches/channel_drive.inc
+.ic v(mid)={vdd/2} v(ret)={vdd/2} v(work)={vdd/2}
+
+* Gear at reltol 5e-4 with Sparse and a 2 us cap, as in the oxide bench
+.option method=gear reltol=5e-4
+
+.control
+set num_threads=1
+set xtrtol=7
+
+* keep every node voltage for the oxide script, and the off switches' currents
+save all @n.x1.xbridge.xswpr.nsg13_hv_pmos[ide] @n.x1.xbridge.xswpw.nsg13_hv_pmos[ide]
++ @n.x1.xbridge.xpark.nsg13_hv_nmos[ide] @n.x1.xbridge.xswh.nsg13_hv_nmos[ide]
+tran 100n 1.05m 0 2u
+rusage all
+write oxide.raw
+
+* electrode current 50 us after the last clock edge
+meas tran ielec_stopped find i(vsense) at=230u
+let electrode_ua = abs(ielec_stopped) * 1e6
+echo "electrode_ua = $&electrode_ua"
+
+* RET after the restart, above VDD
+meas tran ret_peak max v(ret) from=275u to=1.05m
+meas tran vdd_level find v(vdd) at=275u
+let ret_over_vdd_v = ret_peak - vdd_level
+echo "ret_over_vdd_v = $&ret_over_vdd_v"
+
+* waves for the residual script
+let work = v(work)
+let ret = v(ret)
+let ielec = i(vsense)
+let strobe = v(x1.strobe)
+let cathodic = v(x1.swn_w)
+let anodic = v(x1.swn_r)
+let i_swpr = @n.x1.xbridge.xswpr.nsg13_hv_pmos[ide]
+let i_swpw = @n.x1.xbridge.xswpw.nsg13_hv_pmos[ide]
+let i_park = @n.x1.xbridge.xpark.nsg13_hv_nmos[ide]
+let i_swh = @n.x1.xbridge.xswh.nsg13_hv_nmos[ide]
+set wr_singlescale
+set wr_vecnames
+wrdata clock_stop.dat work ret ielec strobe cathodic anodic i_swpr i_swpw i_park i_swh
+.endc
+
+.end
