@@ -7,7 +7,7 @@ import sys
 import time
 
 from celbal.model import change_per_period
-from celbal.trains import BOUND, OFFSET_SIGNS, TableError, read_sink_table, with_offsets
+from celbal.trains import BOUND, OFFSET_SIGNS, TableError, add_train_arguments, read_sink_table, with_offsets
 
 MISMATCHES = tuple(round(0.01 + 0.0025 * step, 4) for step in range(13))
 SIDES = ("cathodic", "anodic")
@@ -273,13 +273,7 @@ def plot(rows, high, path, source):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("table", help="sink table of every code, from benches/sink_codes.py")
-    parser.add_argument("--offset-mv", type=float, required=True, help="comparator offset at 3 sigma, mV")
-    parser.add_argument("--offset-source", required=True, help="the run that gave the offset, for the page")
-    parser.add_argument("--corner", required=True)
-    parser.add_argument("--commit", required=True)
-    parser.add_argument("--periods", type=int, default=10000)
-    parser.add_argument("--last", type=int, default=9000)
+    add_train_arguments(parser)
     parser.add_argument("--bridge-pc", type=float, help="bridge charge error a period at code 31, pC")
     parser.add_argument("--check-offset-mv", type=float, nargs=2, metavar=("HI", "LO"),
                         help="the comparators' own offsets for the transistor check, mV")

@@ -207,8 +207,8 @@ def render(rows, restart, settings):
     return "\n".join(lines)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def add_train_arguments(parser):
+    """The sink table, offset, run and length arguments that every train command takes."""
     parser.add_argument("table", help="sink table of every code, from benches/sink_codes.py")
     parser.add_argument("--offset-mv", type=float, required=True, help="comparator offset at 3 sigma, mV")
     parser.add_argument("--offset-source", required=True, help="the run that gave the offset, for the page")
@@ -216,6 +216,11 @@ def main(argv=None):
     parser.add_argument("--commit", required=True)
     parser.add_argument("--periods", type=int, default=10000)
     parser.add_argument("--last", type=int, default=9000)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    add_train_arguments(parser)
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     if not 0 < args.last <= args.periods:
