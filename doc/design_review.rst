@@ -127,3 +127,53 @@ The first landed channel was read block by block, its CI was run once in a clean
      - medium
      - Each bit's source-to-cascode node is strapped in Metal3 across its units, every dummy has all its terminals on the rail, its inner node included, and the layout notes state each group's centroid error.
      - LVS of the array and the mirror (signoff/celbal_dac_array.toml, signoff/celbal_out_mirror.toml), and the planted fault ``dac_unit_on_wrong_bit`` that LVS catches.
+
+Review of the stopped clock, the operating point and the array plan
+-------------------------------------------------------------------
+
+The channel as landed at commit aa399f9 was read again, with the logs of its CI run, a run beyond its capture range and its oxide waveforms, and the plan's new sections (operating point, stopped clock, four-channel array) were read against it by a reviewer who had no part in them. DR22 and DR23 belong to the four-channel array, which is not built yet, and are listed as planned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR21
+     - The clock stops low just after the falling edge 90 us into a cathodic phase. A timer that trips as late as 100 us lets the phase run 190 us (-1.00 V on Cdl), and after RST_N the next anodic phase lifts RET to about VDD + 1.23 V.
+     - high
+     - ``celbal_phase_timer``: two ramps on MIM capacitors, each charged from a bias copy while CLK is at one level and reset at the other, trip 20 to 40 us after the last edge and hold the sequencer in reset until RST_N, which opens every bridge switch, the RET hold and the DAC; CLK_LOST shows it. RET reaches about VDD + 0.88 V after such a stop, and the pin range is 0 to VDD + 1.0 V. SAFE from the timer is not in, because every run in which it forced the shifters stopped in ngspice (doc/failures.rst), and it is listed in signoff/pending.
+     - timer bench (rows ``timer_trip`` at every corner, both levels, and ``timer_supply`` at tt) and its planted fault ``ramp_reset_on_clock``; clock-stop bench (rows ``clock_stop_current``, ``oxide_clock_stop``, ``oxide_clock_stop_vdd_high``, ``clock_stop_offswitch``); ramp share in the loop runs (row ``timer_ramp_share``). Figures in the README with the CI run.
+   * - DR22
+     - The array's residual and crosstalk rows are two 10-period runs of four slices, about 700 s each, and the timer adds runs and devices, so CI would pass 10,000 s of CPU.
+     - high
+     - Planned with the array: CI runs the array's routing row alone, and the residual and crosstalk rows run in ``make array`` outside CI. 10,000 s of CPU is the ceiling for every landing.
+     - CPU table of ``.ci/run`` by bench, in the README with the run.
+   * - DR23
+     - The array's routing row as first planned gives three distinct decisions for four channels, so swapped selects of channels 2 and 3 would pass.
+     - medium
+     - Planned with the array: two successive decisions a channel from starts of +40, -40 and 0 mV (test mode on channels 2 and 3), and a planted fault that swaps SEL[2] and SEL[3].
+     - array routing bench and its planted fault, with the array.
+   * - DR24
+     - The channel had no DC operating point: the low nodes of the clamp latch and of the SWP_R shifter hung between a cascode and an off device, the loop's operating point fell back to a transient one, benches started those nodes by .ic, and the DC benches needed nodesets and rshunt.
+     - high
+     - A few tens of nA from a copy of the VB diode into each low latch node through an nMOS on VDD, so each rests about 0.5 V above VB. No bench sets .ic, nodeset or rshunt on an inner node. Every operating point still goes through dynamic gmin stepping, because a plain Newton start fails on PSP's unlimited voltages even for the reference diode alone.
+     - every bench's log at every corner in the CI run (no transient fallback); ``make cosim-sweep`` at tt and slow_cold.
+   * - DR25
+     - The drawn comparator was signed off outside CI, and the channel simulated the schematic comparator.
+     - medium
+     - Its configuration is in signoff/, and the channel's configuration simulates its merged extraction.
+     - CI, ``signoff run`` on every configuration in signoff/.
+   * - DR26
+     - A phase mismatch larger than the leg walks the residual out of the window, and a fixed excess current is a larger share at a low code; neither the datasheet nor the model stated the range.
+     - medium
+     - The datasheet states the capture range from the model and the walk-out rate beyond it.
+     - ``make capture`` (doc/capture.rst): 3.00% held at every code and 3.25% at none; the loop at a 4% anodic excess at tt walked out at 5.386 mV a period against the model's 5.397 mV.
+   * - DR27
+     - The cascode bias VB of the SWP_R shifter and the clamp latch followed VDDL, while VHR peaks a fixed amount above VDD, so at VDD 3.6 V with a low VDDL their pMOS cascodes would see 3.8 to 3.95 V.
+     - high
+     - VB is three pMOS diodes below VDD, 2.24 V (fast_hot) to 2.41 V (slow_cold), so no cascode sees more than about 3.3 V. Every stress row also runs at VDD 3.6 V at tt and slow_cold, each with its own process, temperature and VDDL.
+     - rows ``oxide_restart_vdd_high``, ``oxide_loop_vdd_high`` and ``oxide_clock_stop_vdd_high``.

@@ -17,6 +17,23 @@ The analog blocks are hand-written SPICE subcircuits on sg13_hv MOS (VDD 3.0 to 
  sequencer (VDDL) ──> kit inverters ──> up shifters (SWP_R's on VHR, cascoded) ──> bridge, hold, park, legs, dac_on, code, strobe
 ```
 
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V | Analog supply and ground |
+| VDDL | supply | 1.08 to 1.32 V | Logic supply |
+| IREF | current output | near VDD - 1 V | Draw 2 uA out of this pin to set every current |
+| VMID | input | VDD/2 | Holds RET between pulses |
+| VTH_HI, VTH_LO | input | VMID ± 25 mV | Window comparator thresholds |
+| WORK, RET | analog | 0 to VDD + 1.0 V | Electrode terminals; RET rises above VDD in the anodic phase at low Rs, to about VDD + 0.88 V after a stopped clock |
+| CLK, RST_N | input | VDDL | 50 kHz clock; asynchronous reset, active low |
+| STIM_EN, BAL_EN, TEST_EN, TEST_LEG, CODE[4:0], IDLE[5:0] | input | VDDL | Pulse trains, balance, test mode, current (8 uA a step), idle length |
+| DEC_HI, DEC_LO | output | VDDL | Decision of the last period |
+| CLK_LOST | output | VDDL | High once the clock has stopped for 20 to 40 us, until RST_N is pulsed |
+
+doc/datasheet.rst gives the timing, the procedures and every characteristic.
+
 ## Results
 
 Every figure below marked CI comes from one run of `.ci/run` (which runs `make check`, the test command) in a clean clone of commit 4cb6de7 with an empty HOME and nothing beside the clone, on 2026-12-21: pytest 100 passed; `signoff run` ended SIGNOFF PASS on signoff/celbal_dac_array.toml, signoff/celbal_out_mirror.toml and signoff/celbal.toml (22 of 22 rows met, 3 of 3 planted faults caught in the channel, the layout faults caught in the drawn cells), so `make check` returned 0. Later commits change only documents, the layout notes and signoff/pending. In the channel's configuration the DAC array and the output mirror are simulated on their merged extracted netlists and every other block on its schematic, so signoff marks those rows "on the schematic"; the drawn cells' own configurations judge their rows on the extracted cell alone. Figures marked model come from celbal/model.py with parameters from block runs, and those marked routed from the sequencer's routed netlist.
@@ -83,7 +100,7 @@ On the drawn cells (DR19), a two-period loop run cost 105.8 and 113.7 s of user 
 
 The sequencer runs in Icarus inside ngspice through d_cosim, which cannot step Icarus back when ngspice rejects a time point. The first landing handed the sequencer's outputs over 1 ns after the input event that caused them. When the analog step that held the event was longer, d_cosim cut that step back to 0.33 ns after the event, and when the shortened step was rejected as well, ngspice fell behind the time that Icarus had reached ("XSPICE time is behind vtime", "time reversal in Icarus Shim VPI"), which a loop run at a bench excess of 1.5% showed 4 ns after the first cathodic clock edge. The outputs now leave 10 ns after their input event (netlist/celbal_logic.sp), longer than the analog step across any clock or comparator edge, so d_cosim hands them over within the step and never cuts it back.
 
-`make cosim-sweep` runs the loop at tt, 1 kOhm, over bench excesses of 0, ±0.5% and ±1.5%, and fails on any co-simulation message or ngspice error (benches/cosim_check.sh). At commit 4d4befd, on the final netlists, four of its runs went through with no co-simulation message (residual 2.6 to 29.3 mV), and the run at -0.5% stopped with a timestep too small, "cause unrecorded", at 960 us under the loop bench's KLU and 10 us step cap. That miss is listed in signoff/pending. The CI's loop, restart and test-mode runs go through with the same settings.
+`make cosim-sweep` runs the loop at 1 kOhm over bench excesses of 0, ±0.5% and ±1.5% at each corner of COSIM_CORNERS (tt and slow_cold unless you set it), and fails on any co-simulation message or ngspice error (benches/cosim_check.sh). At commit 4d4befd the run at -0.5% stopped with a timestep too small, "cause unrecorded", at 960 us, the falling clock edge where SWH closes after the third anodic phase. Stops of this kind were traced this time with `set ngdebug`: on the step that holds a fast internal transition Newton runs into NaN at every node, PSP 103 has no voltage limiting, and ngspice's OSDI interface restarts each shorter retry from the last iterate, so every retry fails down to 1e-18 s (doc/failures.rst). The sweep has not been run on the channel with the leakers and the phase timer, so it stays in signoff/pending.
 
 ## Device stress
 
@@ -98,7 +115,7 @@ No gate oxide may see more than 3.7 V. celbal/oxide.py reads the simulated netli
 | oxide_loop | slow_cold | not run | 3.08 V |
 | oxide_loop | fast_hot | 3.98 V (comparator latch) | 3.69 V (the same load pMOS) |
 
-The first cut put all of VHR across the SWP_R shifter's and the well clamp's oxide and all of RET across SWH and SWN_R. SWP_R now has a shifter of its own on VHR (celbal_level_hv) with nMOS cascodes on VDD and pMOS cascodes on a bias of its own (VDDL less an nMOS threshold), and SWP_R's gate hangs on an output stage driven from the latch's low node, so SWP_R opens within a few ns of the cathodic phase's end. SWN_W has a shifter of its own (celbal_level_up_sink) whose output follows the latch's fast edge. The clamp latch is cascoded on VDD and on its bias VB, and SWH and SWN_R have nMOS cascodes with their gates on VDD, which also keep SNK below VDD. Small capacitors on the shifters' input inverters and pull-down drains and a resistor that slows the comparators' strobe hold every edge kick under 0.1 V. The worst device is now an up shifter's load pMOS, whose gate is kicked 0.087 V below VSS, 13 mV inside the limit at fast_hot. The compliance droop at slow_cold is 0.00206% with the cascodes, as before them, so the sink's margin against the 2% limit is unchanged.
+The first cut put all of VHR across the SWP_R shifter's and the well clamp's oxide and all of RET across SWH and SWN_R. SWP_R now has a shifter of its own on VHR (celbal_level_hv) with nMOS cascodes on VDD and pMOS cascodes on a bias of its own, VB, three pMOS diodes below VDD (2.24 to 2.41 V below it over the corners), so that VB follows VDD while VHR peaks a fixed amount above it, and SWP_R's gate hangs on an output stage driven from the latch's low node, so SWP_R opens within a few ns of the cathodic phase's end. SWN_W has a shifter of its own (celbal_level_up_sink) whose output follows the latch's fast edge. The clamp latch is cascoded on VDD and on a VB of the same kind, each low latch node gets a few tens of nA from a copy of the first VB diode, so it rests about 0.5 V above VB and has a DC level, and SWH and SWN_R have nMOS cascodes with their gates on VDD, which also keep SNK below VDD. Small capacitors on the shifters' input inverters and pull-down drains and a resistor that slows the comparators' strobe hold every edge kick under 0.1 V. The worst device is now an up shifter's load pMOS, whose gate is kicked 0.087 V below VSS, 13 mV inside the limit at fast_hot. The compliance droop at slow_cold is 0.00206% with the cascodes, as before them, so the sink's margin against the 2% limit is unchanged.
 
 ## Model and long trains
 
