@@ -137,7 +137,7 @@ The flow bench also estimates the routed sequencer's own power, which the simula
 
 ## Drawn cells
 
-layout/celbal_dac_array.py, layout/celbal_out_mirror.py and layout/celbal_comparator.py draw the three cells from the kit's PCells through KLayout's Python and place them with gdstk; `make layout` writes build/gds/. Each has a configuration of kind analog that runs DRC, LVS, extraction and its locked row. The comparator's configuration sits in layout/ and runs with `make comparator`, outside CI, because the CI budget cannot hold its 90 offset samples (about 570 s of CPU), so the channel simulates the schematic comparator. layout/README.md gives the placement maps, the centroid error of every group and the wiring.
+layout/celbal_dac_array.py, layout/celbal_out_mirror.py and layout/celbal_comparator.py draw the three cells from the kit's PCells through KLayout's Python and place them with gdstk; `make layout` writes build/gds/. Each has a configuration of kind analog in signoff/ that runs DRC, LVS, extraction and its locked row, and the channel's configuration simulates all three on their merged extractions. layout/README.md gives the placement maps, the centroid error of every group and the wiring.
 
 | Cell | Array | Area | Wiring capacitance | MOS drawn (dummies) | Row on the extracted cell |
 |---|---|---|---|---|---|

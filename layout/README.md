@@ -182,11 +182,12 @@ The window comparator is one preamplifier-latch comparator, drawn once and insta
 
 ```
 make build/gds/celbal_comparator.gds
-signoff extract -D merged= layout/celbal_comparator.toml celbal_comparator   # LVS match in seconds
-make comparator   # extraction, merge and the whole signoff run
+signoff extract -D merged= signoff/celbal_comparator.toml celbal_comparator   # LVS match in seconds
+make extracted    # extraction and merge of every drawn cell
+signoff run signoff/celbal_comparator.toml
 ```
 
-Its configuration is layout/celbal_comparator.toml, outside signoff/, so CI does not run it: the offset row's 90 samples on the extracted cell cost about 570 s of CPU, which the CI budget of 8,000 s cannot hold (README, "Run time"). For the same reason the channel's configuration has no layout key for it and simulates the schematic comparator.
+Its configuration is signoff/celbal_comparator.toml, which CI runs, and the channel's configuration has a layout key for it, so the channel simulates its merged extraction as well.
 
 The script prints the centroid error of the input pair and each row's height as it runs.
 
