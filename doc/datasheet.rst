@@ -67,10 +67,6 @@ Pins
      - output
      - VDDL
      - Decision of the last period
-   * - CLK_LOST
-     - output
-     - VDDL
-     - High once the clock has stopped for 20 to 40 us, until RST_N is pulsed (see "Reset, clock and power-up")
 
 Connecting the channel
 ----------------------
@@ -257,16 +253,14 @@ Reset, clock and power-up
 
 RST_N opens every bridge switch, the RET hold and the DAC at once, without the clock, and closes the park switch, which holds the sink output near VDD - 1.1 V so that it never collapses while the electrode floats. RST_N asserted in the middle of a pulse leaves that pulse unbalanced by up to one phase (528 mV at code 31), which the loop then removes at 15.8 mV a period, or 10.5 mV against a 1% excess. In the model, the residual is back inside ±50 mV 46 periods after a reset that left -528 mV, with a 1% cathodic excess, and 24 periods with a 1% anodic one (91 and 19 with 2%, doc/trains.rst).
 
-The channel has its own phase timer, so a clock that stops inside a phase cannot hold the bridge on. Two ramps on MIM capacitors are charged from copies of the IREF bias, one while CLK is low and one while it is high, and each is reset in the other half period, so while the clock runs neither passes about 0.36 of its threshold. If CLK stops at either level, one ramp runs on and trips the timer 20 to 40 us after the last edge (28.5 to 28.6 us at the three corners, timer bench). The timer then holds the sequencer in reset, which opens every bridge switch, the RET hold and the DAC, and raises CLK_LOST. CLK_LOST stays high until RST_N is pulsed low, and while RST_N is low both ramps are held at zero.
-
-When CLK_LOST rises, your system controller should restore the clock first and then pulse RST_N low for at least one clock period. A pulse given while the clock is still stopped clears CLK_LOST only until the timer trips again, one trip time after the release. The sequencer then starts from reset, as after power-up. A phase cut by a stopped clock leaves Cdl charged by up to 1.3 phases (about -0.69 V at code 31 when the clock stops 90 us into a cathodic phase), which the loop removes over the following periods as after a reset, and the first anodic phase after the restart lifts RET to about VDD + 0.88 V at 1 kOhm (clock-stop bench). The timer draws about 0.3 uA at tt.
+A stopped clock would hold a phase on, and Cdl would charge until the sink runs out of headroom, so the chip's clock monitor must assert RST_N when the clock stops. A phase timer for the channel, ``celbal_phase_timer``, is built and characterised on its own but not yet placed in the channel. Two ramps on MIM capacitors are charged from copies of the IREF bias, one while CLK is low and one while it is high, and each is reset in the other half period, so while the clock runs neither passes about 0.36 of its threshold. If CLK stops at either level, one ramp runs on and the timer trips 28.5 to 28.6 us after the last edge at the three corners, and 24.3 to 33.3 us at the crossings of the ranges (timer bench, ``signoff sim signoff/celbal.toml phase_timer`` at commit 57f7962 for the crossings and 28f28de for the corners). Its output, CLK_LOST, then stays high until RST_N is pulsed low, and while RST_N is low both ramps are held at zero. It draws about 0.33 uA at tt.
 
 At power-up, in either supply order, the VDDL monitor holds every switch, the DAC and the strobe off until VDDL passes about 0.8 V, and RST_N must be held low until VDDL is up. Less than 1 pC passes through the electrode (powerup bench, every corner).
 
 Terminal range
 --------------
 
-RET rises above VDD at the start of each anodic phase at low Rs, because Cdl still holds the cathodic charge: about VDD + 0.28 V at 1 kOhm and code 31 in steady operation, and VDD + 0.79 V at fast_hot in the first anodic phase after a reset that left -528 mV on Cdl (restart bench). After a stopped clock, RST_N and the restart, the first anodic phase takes RET to about VDD + 0.88 V at 1 kOhm (clock-stop bench at tt), so the terminal range is 0 to VDD + 1.0 V. WORK stays within 15 mV of the supply range. The return switch sits in a well that follows RET above VDD, its gate driver and the well clamp are cascoded on a bias three pMOS thresholds below VDD, so their oxide follows VDD and not VDDL, and the switches from RET to VMID and to the sink have cascodes with their gates on VDD, so no gate oxide sees all of RET. The charge through the off switches stays under 0.1 mV a period in this case (row ``restart_offswitch``).
+RET rises above VDD at the start of each anodic phase at low Rs, because Cdl still holds the cathodic charge: about VDD + 0.28 V at 1 kOhm and code 31 in steady operation, and VDD + 0.79 V at fast_hot in the first anodic phase after a reset that left -528 mV on Cdl (restart bench). A clock that stops inside a cathodic phase for about 30 us, followed by RST_N and a restart, takes RET to about VDD + 0.88 V in the first anodic phase at 1 kOhm, so the terminal range is given as 0 to VDD + 1.0 V. WORK stays within 15 mV of the supply range. The return switch sits in a well that follows RET above VDD, its gate driver and the well clamp are cascoded on a bias three pMOS thresholds below VDD, so their oxide follows VDD and not VDDL, and the switches from RET to VMID and to the sink have cascodes with their gates on VDD, so no gate oxide sees all of RET. The charge through the off switches stays under 0.1 mV a period in this case (row ``restart_offswitch``).
 
 No gate oxide may see more than 3.7 V, the highest VDD plus 0.1 V for switching edges. The oxide rows check every MOS of the channel at every time point of two periods, in the restart case and with a 1% excess.
 

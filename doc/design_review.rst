@@ -145,8 +145,8 @@ The channel as landed at commit aa399f9 was read again, with the logs of its CI 
    * - DR21
      - The clock stops low just after the falling edge 90 us into a cathodic phase. A timer that trips as late as 100 us lets the phase run 190 us (-1.00 V on Cdl), and after RST_N the next anodic phase lifts RET to about VDD + 1.23 V.
      - high
-     - ``celbal_phase_timer``: two ramps on MIM capacitors, each charged from a bias copy while CLK is at one level and reset at the other, trip 20 to 40 us after the last edge and hold the sequencer in reset until RST_N, which opens every bridge switch, the RET hold and the DAC; CLK_LOST shows it. RET reaches about VDD + 0.88 V after such a stop, and the pin range is 0 to VDD + 1.0 V. SAFE from the timer is not in, because every run in which it forced the shifters stopped in ngspice (doc/failures.rst), and it is listed in signoff/pending.
-     - timer bench (rows ``timer_trip`` at every corner, both levels, and ``timer_supply`` at tt) and its planted fault ``ramp_reset_on_clock``; clock-stop bench (rows ``clock_stop_current``, ``oxide_clock_stop``, ``oxide_clock_stop_vdd_high``, ``clock_stop_offswitch``); ramp share in the loop runs (row ``timer_ramp_share``). Figures in the README with the CI run.
+     - ``celbal_phase_timer``: two ramps on MIM capacitors, each charged from a bias copy while CLK is at one level and reset at the other, trip 20 to 40 us after the last edge and raise CLK_LOST, a VDDL output held until RST_N that holds the sequencer in reset through its clock-lost input. The cell, the sequencer's input and the clock-stop bench are built, but with the timer in the channel the co-simulation lost runs at the clock edges where a ramp resets, and the runs took about three times their CPU, so the timer is not yet placed in the channel and SAFE from it is not built (doc/failures.rst).
+     - timer bench (rows ``timer_trip`` at every corner, both levels, and ``timer_supply`` at tt) and its planted fault ``ramp_reset_on_clock``; the logic bench asserts the clock-lost input in every interval. The clock-stop bench (benches/clock_stop.sp) and the ramp-share row wait for the timer in the channel and are listed in signoff/pending.
    * - DR22
      - The array's residual and crosstalk rows are two 10-period runs of four slices, about 700 s each, and the timer adds runs and devices, so CI would pass 10,000 s of CPU.
      - high
@@ -176,4 +176,4 @@ The channel as landed at commit aa399f9 was read again, with the logs of its CI 
      - The cascode bias VB of the SWP_R shifter and the clamp latch followed VDDL, while VHR peaks a fixed amount above VDD, so at VDD 3.6 V with a low VDDL their pMOS cascodes would see 3.8 to 3.95 V.
      - high
      - VB is three pMOS diodes below VDD, 2.24 V (fast_hot) to 2.41 V (slow_cold), so no cascode sees more than about 3.3 V. Every stress row also runs at VDD 3.6 V at tt and slow_cold, each with its own process, temperature and VDDL.
-     - rows ``oxide_restart_vdd_high``, ``oxide_loop_vdd_high`` and ``oxide_clock_stop_vdd_high``.
+     - rows ``oxide_restart_vdd_high`` and ``oxide_loop_vdd_high``; the clock-stop bench's oxide row at 3.6 V waits for the timer in the channel.

@@ -156,6 +156,9 @@ Loop run with KLU and a 10 us cap
 Phase timer's share of every channel run
    The phase timer was expected to add about 5% to each whole-channel run. On the first millisecond of the loop run at tt, 1 kOhm and a 1% anodic excess it added 43% to the accepted time points (6,733 against 4,717), 91% to the rejected ones and 54% to the Newton iterations (30,244 against 19,656), about 13 accepted and 9 rejected points at every clock edge, where one ramp is reset. None of these brought it down by more than a few per cent: a reset switch of W 2u L 0.45u (29,094 iterations), W 1u (28,678) or L 1u (29,080), a reset through a current sink of about 250 nA so that the ramp falls linearly (29,962), the same with comparators of L 5u and a replica of L 20u (28,658), a ramp capacitor without the kit's series resistor (30,097), and the ramps alone without comparators or latch (30,076). A reset switch of W 40u, which empties the ramp within the clock edge, took 33,622. Taking ramp B and its clock inverter out halved the increase, so the cost is the reset event itself. The timer is kept as it is, and its share is in the CPU table of the README.
 
+Phase timer in the channel
+   With the timer placed in the channel (commit 28f28de) one ``signoff run signoff/celbal.toml`` lost runs to the co-simulation: the loop at fast_hot, 1 kOhm and a 1% anodic excess ("XSPICE time is behind vtime", 350.0205 us), the oxide runs at slow_cold, and the clock-stop runs at slow_cold and fast_hot (790.0145 us), each about 15 to 20 ns after a clock edge, where the sequencer's outputs have just changed. The power run stopped with a timestep too small at 70 us. Each ramp reset at a clock edge adds about 9 rejected time points right after the edge (see "Phase timer's share of every channel run"), and a time point rejected after d_cosim has advanced past it is what the co-simulation cannot undo. A d_cosim delay of 20 ns in place of 10 ns and KLU with a 2 us cap did not help the clock-stop runs, and the loop runs took 850 to 1,100 s of CPU each on a loaded machine, about three times the figure before. The timer stays out of the channel until its resets move away from the clock edges, and the rows that need it are in signoff/pending.
+
 DNL sweep in one DC analysis
    Each code of the DNL bench is an operating point that needs dynamic gmin stepping (32 a run, about 12 s). A DC sweep of the code through behavioural bit sources did no better, because every point still fell back to gmin stepping (18 s a run), and a transient through the codes stopped with a timestep too small where a behavioural bit switched without a breakpoint. ``.option noopiter``, which goes to gmin stepping without the plain Newton attempt, gave the same DNL in about 20% less time at first. With the device-stress bridge in, one slow_cold sample then lost three codes' operating points and read 0.29 LSB, so noopiter was dropped, and the sink path benches set the bridge's clamp latch, its bias and its cascodes to their state outside the anodic phase with .nodeset, which brings every code back (0.031 and 0.033 LSB for the two slow_cold samples that had failed). Without the nodesets one sample read 0.63 LSB and another lost an operating point altogether. In the CI run that followed, other slow_cold samples still settled on false operating points (0.27 to 0.57 LSB) or lost one, so the sink path benches also put 1 TOhm from every node to ground (``.option rshunt=1e12``, under 4 pA a node), after which the two worst samples converged at every code with no fallback and read 0.023 and 0.022 LSB.
 

@@ -26,11 +26,10 @@ The analog blocks are hand-written SPICE subcircuits on sg13_hv MOS (VDD 3.0 to 
 | IREF | current output | near VDD - 1 V | Draw 2 uA out of this pin to set every current |
 | VMID | input | VDD/2 | Holds RET between pulses |
 | VTH_HI, VTH_LO | input | VMID ± 25 mV | Window comparator thresholds |
-| WORK, RET | analog | 0 to VDD + 1.0 V | Electrode terminals; RET rises above VDD in the anodic phase at low Rs, to about VDD + 0.88 V after a stopped clock |
+| WORK, RET | analog | 0 to VDD + 1.0 V | Electrode terminals; RET rises above VDD in the anodic phase at low Rs |
 | CLK, RST_N | input | VDDL | 50 kHz clock; asynchronous reset, active low |
 | STIM_EN, BAL_EN, TEST_EN, TEST_LEG, CODE[4:0], IDLE[5:0] | input | VDDL | Pulse trains, balance, test mode, current (8 uA a step), idle length |
 | DEC_HI, DEC_LO | output | VDDL | Decision of the last period |
-| CLK_LOST | output | VDDL | High once the clock has stopped for 20 to 40 us, until RST_N is pulsed |
 
 doc/datasheet.rst gives the timing, the procedures and every characteristic.
 
