@@ -35,65 +35,80 @@ doc/datasheet.rst gives the timing, the procedures and every characteristic.
 
 ## Results
 
-Every figure below marked CI comes from one run of `.ci/run` (which runs `make check`, the test command) in a clean clone of commit 4cb6de7 with an empty HOME and nothing beside the clone, on 2026-12-21: pytest 100 passed; `signoff run` ended SIGNOFF PASS on signoff/celbal_dac_array.toml, signoff/celbal_out_mirror.toml and signoff/celbal.toml (22 of 22 rows met, 3 of 3 planted faults caught in the channel, the layout faults caught in the drawn cells), so `make check` returned 0. Later commits change only documents, the layout notes and signoff/pending. In the channel's configuration the DAC array and the output mirror are simulated on their merged extracted netlists and every other block on its schematic, so signoff marks those rows "on the schematic"; the drawn cells' own configurations judge their rows on the extracted cell alone. Figures marked model come from celbal/model.py with parameters from block runs, and those marked routed from the sequencer's routed netlist.
+Every figure below marked CI comes from one run of `.ci/run` (which runs `make check`, the test command) in a clean clone of commit 8d3cb10 with an empty HOME and nothing beside the clone, on 2026-12-21: pytest 113 passed; `signoff run` ended SIGNOFF PASS on signoff/celbal_comparator.toml, signoff/celbal_dac_array.toml and signoff/celbal_out_mirror.toml, and SIGNOFF OPEN on signoff/celbal.toml, where 25 of 26 row groups were met and the one open row, the gate oxide with a 1% excess at VDD 3.6 V and tt, is listed in signoff/pending; `.ci/run` returned 0. Later commits change only documents and signoff/pending's wording. In the channel's configuration the DAC array, the output mirror and the comparator are simulated on their merged extracted netlists and every other block on its schematic, so signoff marks those rows "on the schematic"; the drawn cells' own configurations judge their rows on the extracted cell alone. Figures marked model come from celbal/model.py with parameters from block runs, and those marked routed from the sequencer's routed netlist.
 
-| Row | Limit | tt | slow_cold | fast_hot | Source |
-|---|---|---|---|---|---|
-| Full-scale current at code 31 | 223.2 to 272.8 uA | 248.31 uA | 248.22 uA | 248.48 uA | CI, extracted DAC array and mirror, rest schematic |
-| Same, on the drawn mirror's own configuration | 223.2 to 272.8 uA | 248.31 uA | 248.22 uA | 248.48 uA | CI, extracted mirror |
-| Current droop, load 0 to 2.0 V at code 31 | at most 2% | | 0.00206% | | CI, extracted DAC array and mirror, rest schematic |
-| DAC DNL, worst of 20 seeds | at most 0.5 LSB | 0.049 | 0.066 | 0.048 | CI, extracted DAC array and mirror, rest schematic |
-| Same, on the drawn array's own configuration | at most 0.5 LSB | 0.050 | 0.050 | 0.049 | CI, extracted array |
-| Comparator offset, mean ± 3 sigma of 30 seeds | at most 15 mV (stretch 8) | -2.59 / +2.39 mV | -2.51 / +2.34 mV | -2.68 / +2.46 mV | CI, schematic |
-| Same, on the drawn comparator's own configuration | at most 15 mV | -2.54 / +2.14 mV | -2.00 / +2.55 mV | -2.68 / +2.09 mV | `make comparator` at 2f25f90, extracted comparator, outside CI |
-| Residual, last 5 of 15 periods, worst of excess ±1% and Rs 1 and 5 kOhm | at most 50 mV | 29.38 mV | 29.27 mV | 30.13 mV | CI, whole channel, drawn array and mirror extracted |
-| Supply current, 1 ms period at code 31, load excluded | at most 140 uA | 48.83 uA | | | CI, whole channel |
-| Same with the sequencer's own cells (estimate) | | 49.0 uA | | | CI, with 0.17 uA from the routed flow's power estimate |
-| Sink loop phase margin, worst of codes 1 and 31 | at least 45 deg | 70.7 deg | 72.1 deg | 70.6 deg | CI, extracted mirror, rest schematic |
-| Model against transistors, worst of three balance states | at most 10% | 0.063% | 0.046% | 0.060% | tt: CI; slow_cold and fast_hot: `signoff sim signoff/celbal.toml model --corner C` at ce3cc0d, outside CI |
-| Worst residual over the last 9,000 of 10,000 periods, codes 1 to 31, excess ±1% and ±2%, offsets ±3.09 mV | | 38.62 mV | | | model, `make trains` at 0372688 (doc/trains.rst) |
-| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | CI, Icarus |
-| Sequencer setup and hold slack, slow and fast corners, 5% derate | at least 0 | 5998.8 ns, 0.111 ns | | | CI, routed, OpenSTA |
-| Route violations of the sequencer | 0 | 0 | | | CI, routed |
-| Sequencer power, 1 ms period at code 31 | | 0.21 uW | | | CI flow bench, routed, typical Liberty corner, estimate |
-| Charge through the off switches a period (design review DR5) | at most 0.1 mV | 0.044 mV | 0.074 mV | 0.034 mV | CI, whole channel |
-| Same at slow process, 3.0 V and 70 C, 1% cathodic excess, 5 kOhm | at most 0.1 mV | | 0.074 mV | | CI, whole channel |
-| Same after a reset left -528 mV on Cdl, 1 kOhm (DR10) | at most 0.1 mV | | | 0.035 mV | CI, whole channel |
-| Test-mode threshold, distance from ±25 mV in leg steps | at most 1 | 0.34 (up), 0.66 (down) | | | CI, whole channel |
-| Largest gate-oxide voltage, restart case (DR11, DR16, DR17) | at most 3.7 V | 3.49 V | 3.35 V | 3.69 V | CI, whole channel |
-| Largest gate-oxide voltage, 1% excess at 1 kOhm | at most 3.7 V | 3.40 V | 3.08 V | 3.69 V | CI, whole channel |
-| Electrode charge at power-up, either supply order (DR1) | at most 0.25 nC | 0.46 pC | 0.52 pC | 0.34 pC | CI, whole channel |
-| VMID current at power-up with RST_N low (DR1) | at most 20 uA | 0.24 nA | 0.24 nA | 3.7 nA | CI, whole channel |
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Full-scale current at code 31 | 223.2 to 272.8 uA | 248.21 to 248.47 uA | fast_hot | CI, extracted DAC array and mirror, rest schematic |
+| Current droop, load 0 to 2.0 V at code 31 | at most 2% | 0.00206% | slow_cold | CI, as above |
+| DAC DNL, worst of 20 seeds | at most 0.5 LSB | 0.051 LSB | slow_cold, seed 19 | CI, as above, one transient through the codes |
+| Comparator offset, 3 sigma of 30 seeds | at most 15 mV (stretch 8) | -2.68 / +2.55 mV | fast_hot | CI, extracted comparator inside the channel |
+| Same, on the drawn comparator's own configuration | at most 15 mV | -2.68 / +2.55 mV, SIGNOFF PASS | fast_hot | CI, extracted comparator |
+| Residual, last 5 of 15 periods, excess ±1%, Rs 1 and 5 kOhm | at most 50 mV | 30.07 mV (29.44 mV at tt) | fast_hot, -1%, 5 kOhm | CI, whole channel |
+| Supply current, 1 ms period at code 31, load excluded | at most 140 uA | 48.87 uA | tt | CI, whole channel |
+| Sink loop phase margin, codes 1 and 31 | at least 45 deg | 70.6 deg | fast_hot, code 1 | CI |
+| Model against transistors, worst of three balance states | at most 10% | 0.055% | tt | CI |
+| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | CI, Icarus |
+| Sequencer setup and hold slack, slow and fast corners, 5% derate | at least 0 | 5998.4 ns, 0.104 ns | | CI, routed, OpenSTA |
+| Route violations of the sequencer | 0 | 0 | | CI, routed |
+| Charge through the off switches a period (DR5) | at most 0.1 mV | 0.075 mV | slow_cold, +1%, 5 kOhm | CI, whole channel |
+| Same at slow process, 3.0 V and 70 C | at most 0.1 mV | 0.078 mV | | CI, whole channel |
+| Same after a reset left -528 mV on Cdl (DR10) | at most 0.1 mV | 0.036 mV | fast_hot | CI, whole channel |
+| Test-mode threshold, distance from ±25 mV in leg steps | at most 1 | 0.343 (up), 0.657 (down) | tt | CI, whole channel |
+| Gate oxide, restart case | at most 3.7 V | 3.69 V | fast_hot | CI, whole channel |
+| Gate oxide, 1% excess at 1 kOhm | at most 3.7 V | 3.69 V | fast_hot | CI, whole channel |
+| Gate oxide, restart case at VDD 3.6 V (DR27) | at most 3.7 V | 3.665 V | tt | CI, whole channel |
+| Gate oxide, 1% excess at VDD 3.6 V (DR27) | at most 3.7 V | 3.7056 V, missed (slow_cold 3.669 V) | tt | CI, whole channel, open in signoff/pending |
+| Electrode charge at power-up, either supply order (DR1) | at most 0.25 nC | 0.42 pC | fast_hot | CI, whole channel |
+| VMID current at power-up with RST_N low (DR1) | at most 20 uA | 7.4 nA | fast_hot | CI, whole channel |
+| Phase timer trip after the last clock edge, stopped low or high (DR21) | 20 to 40 us | 28.48 to 28.63 us | every corner | CI, timer cell |
+| Phase timer supply current | at most 1 uA | 0.33 uA | tt | CI, timer cell |
+| Worst residual over the last 9,000 of 10,000 periods, codes 1 to 31, excess ±1% and ±2% | | 38.62 mV | tt | model, `make trains` at 0372688 (doc/trains.rst) |
+| Largest phase mismatch held within ±50 mV | | 3.00% at every code | tt | model, `make capture` (doc/capture.rst) |
 
-The rows from the charge through the off switches down are the project's own, from its design review and the crossings of the ranges. The loop bench prints the residual of every period; with a 1% cathodic excess at tt and 1 kOhm the residual walks down by 5.1 mV a period, the LO comparator fires below -25 mV, and the raised anodic phase steps it up by 10.7 mV. The DNL of 0.066 LSB at slow_cold comes from seed 16, where one operating point of the DNL bench settles on a false point 1.2e-3 high at code 27; a transient through the codes read 0.036 LSB for that seed and 0.049 LSB for the worst of the 20 (doc/failures.rst).
+The phase timer is characterised as a cell of its own and is not yet placed in the channel (signoff/pending). The rows from the charge through the off switches down are the project's own, from its design review and the crossings of the ranges.
 
 ## Run time
 
-The first landing's CI took about 11,000 s of CPU and 34 minutes on eight cores ("Cost of a CI run" in the architecture), and the run before this one 10,408 s. The CI run above took 1,536 s of wall time for `make check` on eight cores and 9,249 s of CPU (9,155 s user, 94 s system, children included, from /usr/bin/time), so it still misses the budget of 8,000 s, and on a 2-core machine it would take about 80 minutes. A second run, in a clean clone of commit fcd059f, whose changes after 4cb6de7 are documents and make targets outside CI, also ended SIGNOFF PASS on all three configurations with exit 0, in 1,662 s of wall time and 9,860 s of CPU, so CPU time moves by about 6% from one run to the next. doc/cpu_time.py sampled the first run by configuration and bench (a process under a quarter of a second is missed, so the sum is 9,079 s):
+The CI run above took 1,700.6 s of wall time for `make check` on eight cores and 10,404 s of CPU (10,292 s user, 111 s system, children included, from /usr/bin/time), which is 4% over the ceiling of 10,000 s for a landing and over the goal of 8,000 s; both stay open in signoff/pending. The run at commit aa399f9 took 9,743 s. The DNL bench, now one Gear transient through the codes in Gray order with a breakpoint inside each rising bit edge, took both configurations' 120 runs from about 2,027 s to 546 s. The drawn comparator's own configuration (816 s for its 90 samples), the oxide rows at VDD 3.6 V (four more runs), the timer bench and its fault came in, and the loop runs took 5,279 s against 4,130 s, with the same time points as before (about 23,000 accepted and 5,000 rejected a run) but more devices: the latch leakers and VB diodes and the comparator's extracted netlist. A loop run at tt took 409 to 442 s with eight runs side by side. doc/cpu_time.py sampled the run by configuration and bench (a process under a quarter of a second is missed):
 
 | Configuration | Bench or check | ngspice runs | CPU s |
 |---|---|---|---|
-| celbal | loop (12 runs and the crossing row) | 13 | 4130 |
-| celbal_dac_array | dnl | 60 | 1059 |
-| celbal | dnl | 60 | 961 |
-| celbal | comparator | 90 | 720 |
-| celbal | powerup | 6 | 444 |
-| celbal | restart | 1 | 313 |
-| celbal | faults (three) | 9 | 310 |
-| celbal | model | 6 | 256 |
-| celbal | oxide_restart | 3 | 224 |
-| celbal | oxide_loop | 3 | 209 |
-| celbal | testmode | 2 | 169 |
-| flow | sequencer to GDS, timing and power | 0 | 102 |
-| celbal | power | 1 | 93 |
-| both drawn cells | drc, lvs, pex, their rows and faults | 6 | 73 |
-| celbal | stability, fullscale, compliance, cells | 10 | 16 |
+| celbal | loop | 13 | 5279 |
+| celbal_comparator | comparator | 90 | 816 |
+| celbal | comparator | 90 | 790 |
+| celbal | oxide_loop | 5 | 409 |
+| celbal | model | 6 | 377 |
+| celbal | oxide_restart | 5 | 372 |
+| celbal | restart | 1 | 336 |
+| celbal | powerup | 6 | 322 |
+| celbal | faults | 15 | 308 |
+| celbal | dnl | 60 | 274 |
+| celbal_dac_array | dnl | 60 | 272 |
+| celbal | testmode | 2 | 221 |
+| other | flow | 0 | 152 |
+| celbal | power | 1 | 115 |
+| celbal_out_mirror | drc | 0 | 35 |
+| celbal_dac_array | drc | 0 | 33 |
+| celbal_comparator | drc | 0 | 33 |
+| celbal | phase_timer | 7 | 25 |
+| celbal | stability | 6 | 9 |
+| celbal_out_mirror | fullscale | 3 | 4 |
+| celbal | fullscale | 3 | 3 |
+| celbal | cells | 0 | 3 |
+| celbal_out_mirror.extract.celbal_out_mirror | cells | 0 | 2 |
+| celbal_out_mirror | cells | 0 | 2 |
+| celbal_comparator | cells | 0 | 1 |
+| celbal_out_mirror | faults | 0 | 1 |
+| celbal | compliance | 1 | 1 |
+| celbal_dac_array | cells | 0 | 1 |
+| celbal_dac_array | faults | 0 | 1 |
+| celbal_comparator.extract.celbal_comparator | cells | 0 | 1 |
+| celbal_dac_array.extract.celbal_dac_array | cells | 0 | 1 |
+| celbal_comparator | faults | 0 | 1 |
+| all | sampled | 374 | 10199 |
 
-The loop and test-mode benches now run Gear at reltol 5e-4 and xtrtol 7 with KLU and a 10 us step cap, which took a loop run (1% excess, 5 kOhm) from 268 to 247 s of CPU at tt, from 529 to 339 s at slow_cold and from 257 to 226 s at fast_hot (commit 3bcfe78), every period of all 12 cases within 0.0041 mV of runs with Sparse and a 2 us cap. With the device-stress circuits, trapezoidal integration rings on the transistor models' internal nodes and looser truncation tolerances move the slow_cold residual a little further each period, and about 21 time points follow every clock edge whatever the tolerances, so a loop run stays over its 200 s at tt (doc/failures.rst, "Loop run over its CPU budget" and the entries after it). The oxide and power benches keep Sparse and a 2 us cap, because the oxide peak of the restart case at slow_cold depends on them.
-
-A transient through the codes took the DNL bench from 12 to 15 s a run to about 4 s, which would have saved about 1,400 s of this run, but it stopped at two crossings of the ranges with a timestep too small at a code edge, and signoff voids a run whose log holds an ngspice error, so the DNL bench is back at one operating point a code (doc/failures.rst). The drawn comparator's own configuration would add about 570 s, so it runs outside CI with `make comparator`.
-
-On the drawn cells (DR19), a two-period loop run cost 105.8 and 113.7 s of user CPU on the merged mirror against 104.2 and 111.2 s on the schematic one, and 163.3 s on Magic's unit-by-unit netlist (layout/README.md).
+With the phase timer in the channel, one `signoff run signoff/celbal.toml` on a loaded machine took about 9,500 s in its 13 loop runs alone, because every ramp reset at a clock edge adds about 13 accepted and 9 rejected time points (doc/failures.rst), so the timer stays out of the channel until that cost is cut.
 
 ## Co-simulation
 
@@ -105,16 +120,18 @@ The sequencer runs in Icarus inside ngspice through d_cosim, which cannot step I
 
 No gate oxide may see more than 3.7 V. celbal/oxide.py reads the simulated netlist of a run, finds every MOS of the channel itself, and takes the largest of its gate-to-source, gate-to-drain and gate-to-bulk voltages at every saved time point; benches/oxide.sp runs two periods of the whole channel for it, after a reset that left -528 mV on Cdl (row `oxide_restart`) and with a 1% excess (row `oxide_loop`), both at 1 kOhm and every corner.
 
-| Run | Corner | First cut | Now (CI) |
+| Run | Corner | First cut | Now (CI at 8d3cb10) |
 |---|---|---|---|
-| oxide_restart | tt | 4.08 V (SWP_R shifter) | 3.49 V |
-| oxide_restart | slow_cold | 3.78 V (SWP_R shifter) | 3.35 V (the SWP_R shifter's pMOS cascode XMCPB as the first anodic phase ends) |
-| oxide_restart | fast_hot | 4.39 V (SWP_R shifter) | 3.69 V (the load pMOS XMLY of the SWN_W shifter's latch, its gate kicked 0.087 V below VSS) |
+| oxide_restart | tt | 4.08 V (SWP_R shifter) | 3.37 V |
+| oxide_restart | slow_cold | 3.78 V (SWP_R shifter) | 3.18 V |
+| oxide_restart | fast_hot | 4.39 V (SWP_R shifter) | 3.69 V |
 | oxide_loop | tt | not run | 3.40 V |
-| oxide_loop | slow_cold | not run | 3.08 V |
-| oxide_loop | fast_hot | 3.98 V (comparator latch) | 3.69 V (the same load pMOS) |
+| oxide_loop | slow_cold | not run | 3.09 V |
+| oxide_loop | fast_hot | 3.98 V (comparator latch) | 3.69 V |
+| oxide_restart at VDD 3.6 V | tt, slow_cold | not run | 3.665 V, 3.659 V |
+| oxide_loop at VDD 3.6 V | tt, slow_cold | not run | 3.7056 V (missed, SWN_W's gate), 3.669 V |
 
-The first cut put all of VHR across the SWP_R shifter's and the well clamp's oxide and all of RET across SWH and SWN_R. SWP_R now has a shifter of its own on VHR (celbal_level_hv) with nMOS cascodes on VDD and pMOS cascodes on a bias of its own, VB, three pMOS diodes below VDD (2.24 to 2.41 V below it over the corners), so that VB follows VDD while VHR peaks a fixed amount above it, and SWP_R's gate hangs on an output stage driven from the latch's low node, so SWP_R opens within a few ns of the cathodic phase's end. SWN_W has a shifter of its own (celbal_level_up_sink) whose output follows the latch's fast edge. The clamp latch is cascoded on VDD and on a VB of the same kind, each low latch node gets a few tens of nA from a copy of the first VB diode, so it rests about 0.5 V above VB and has a DC level, and SWH and SWN_R have nMOS cascodes with their gates on VDD, which also keep SNK below VDD. Small capacitors on the shifters' input inverters and pull-down drains and a resistor that slows the comparators' strobe hold every edge kick under 0.1 V. The worst device is now an up shifter's load pMOS, whose gate is kicked 0.087 V below VSS, 13 mV inside the limit at fast_hot. The compliance droop at slow_cold is 0.00206% with the cascodes, as before them, so the sink's margin against the 2% limit is unchanged.
+The first cut put all of VHR across the SWP_R shifter's and the well clamp's oxide and all of RET across SWH and SWN_R. SWP_R now has a shifter of its own on VHR (celbal_level_hv) with nMOS cascodes on VDD and pMOS cascodes on a bias of its own, VB, three pMOS diodes below VDD (2.24 to 2.41 V below it over the corners), so that VB follows VDD while VHR peaks a fixed amount above it, and SWP_R's gate hangs on an output stage driven from the latch's low node, so SWP_R opens within a few ns of the cathodic phase's end. SWN_W has a shifter of its own (celbal_level_up_sink) whose output follows the latch's fast edge. The clamp latch is cascoded on VDD and on a VB of the same kind, each low latch node gets a few tens of nA from a copy of the first VB diode, so it rests about 0.5 V above VB and has a DC level, and SWH and SWN_R have nMOS cascodes with their gates on VDD, which also keep SNK below VDD. Small capacitors on the shifters' input inverters and pull-down drains and a resistor that slows the comparators' strobe hold every edge kick under 0.1 V. At VDD 3.6 V and tt the gate of SWN_W is lifted 0.1 V above VDD at the start of a cathodic phase, when SWP_R pulls RET to VDD and Cdl carries WORK up with it, which puts 3.7056 V from its gate to bulk with a 1% excess; that row is open. The compliance droop at slow_cold is 0.00206% with the cascodes, as before them, so the sink's margin against the 2% limit is unchanged.
 
 ## Model and long trains
 
@@ -155,8 +172,9 @@ These commands set up and run on a fresh machine, from the project's root:
 ```
 bash .ci/run       # install packages, build from source, pass the tests: pytest, then signoff run on every configuration
 make loop          # the main job: the loop bench at tt, printing the residual of every period
-make cosim-sweep   # the loop at tt over five bench excesses, failing on any co-simulation message
+make cosim-sweep   # the loop over five bench excesses at tt and slow_cold (COSIM_CORNERS), failing on any co-simulation message
 make trains        # the model's 10,000-period trains at every code, writes doc/trains.rst and doc/trains.png (TRAINS_CORNER=tt)
+make capture       # the model over phase mismatches of 1% to 4% at every code, writes doc/capture.rst and doc/capture.png
 make crossings     # each block's shortest bench at the crossings of the ranges, outside CI, writes doc/crossings.rst
 ```
 
@@ -164,9 +182,9 @@ make crossings     # each block's shortest bench at the crossings of the ranges,
 
 ## Open items
 
-signoff/pending lists what is not met or not built yet, and CI prints it with every run: the loop run's CPU time and the CI run's (above), the drawn comparator's configuration, which runs outside CI because the budget cannot hold it, and the run of `make cosim-sweep` that stopped (above). Every row of the specification and of the project is met in CI.
+signoff/pending lists what is not met or not built yet, and CI prints it with every run: the CPU of the CI run and of a loop run (above), `make cosim-sweep`, which has not been run on this channel, the phase timer's place in the channel and SAFE from it, the four-channel array, and the gate oxide at VDD 3.6 V with a 1% excess at tt (3.7056 V against 3.7 V). Every other row of the specification and of the project is met in CI. In the CI run one operating point of the oxide_loop bench still fell back to ngspice's transient operating point, which signoff notes.
 
-Five planted faults are run by `signoff run` on copies of the project (tests/faults/): a reference diode copied with m=2 in the bias, which the full-scale row catches; a copied shifter input in the channel, which moves the model's agreement; swapped decisions in the sequencer, which its testbench catches; one DAC unit's drain on the wrong bit in the layout script, and a digit swap in the mirror's schematic, which the LVS of the drawn cells catches. A sixth, one input-pair finger's drain on the wrong track in the comparator's layout script, is caught by its LVS in `make comparator`, outside CI.
+Seven planted faults are run by `signoff run` on copies of the project (tests/faults/): a reference diode copied with m=2 in the bias, which the full-scale row catches; a copied shifter input in the channel, which moves the model's agreement; swapped decisions in the sequencer, which its testbench catches; ramp B's reset driven from CLK in the phase timer, which the timer's trip row catches; one DAC unit's drain on the wrong bit and one comparator input finger's drain on the wrong track in the layout scripts, and a digit swap in the mirror's schematic, which the LVS of the drawn cells catches.
 
 ## Layout of the repository
 
