@@ -16,8 +16,15 @@ gmid:
 sizes:
 	$(PYTHON) -m gmid.sizing
 
-# sequencer for d_cosim and the logic bench
-rtl: $(BUILD)/celbal_sequencer.vvp
+# sequencer in XSPICE gates for the analog benches
+rtl: $(BUILD)/celbal_sequencer_gates.sp
+
+$(BUILD)/celbal_sequencer_gates.sp: rtl/celbal_sequencer.sv rtl/gates.py
+	mkdir -p $(BUILD)
+	$(PYTHON) rtl/gates.py rtl/celbal_sequencer.sv --top celbal_sequencer --out $@
+
+# sequencer for d_cosim, for the runs that compare it with the gates
+cosim-rtl: $(BUILD)/celbal_sequencer.vvp
 
 $(BUILD)/celbal_sequencer.vvp: rtl/celbal_sequencer.sv rtl/celbal_sequencer_cosim.sv
 	mkdir -p $(BUILD)

@@ -21,7 +21,7 @@ set num_threads=1
 * runs about 1.5 times faster. Looser values move the slow_cold residual a little
 * further each period, 0.0004 mV at 12 and 0.0027 mV at 30.
 set xtrtol=7
-save time v(work) v(ret) v(x1.vhr) i(vsense) v(x1.strobe) v(x1.swn_w) v(x1.swn_r)
+save time v(clk) v(work) v(ret) v(x1.vhr) i(vsense) v(x1.strobe) v(x1.swn_w) v(x1.swn_r)
 + @n.x1.xbridge.xswpr.nsg13_hv_pmos[ide] @n.x1.xbridge.xswpw.nsg13_hv_pmos[ide]
 + @n.x1.xbridge.xpark.nsg13_hv_nmos[ide] @n.x1.xbridge.xswh.nsg13_hv_nmos[ide]
 tran 100n 4.83m 0 10u
@@ -29,6 +29,7 @@ rusage all
 
 let well_forward_mv = vecmax(v(ret) - v(x1.vhr)) * 1e3
 echo "well_forward_mv = $&well_forward_mv"
+let clock = v(clk)
 let work = v(work)
 let ret = v(ret)
 let ielec = i(vsense)
@@ -41,7 +42,7 @@ let i_park = @n.x1.xbridge.xpark.nsg13_hv_nmos[ide]
 let i_swh = @n.x1.xbridge.xswh.nsg13_hv_nmos[ide]
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat work ret ielec strobe cathodic anodic i_swpr i_swpw i_park i_swh
+wrdata loop.dat clock work ret ielec strobe cathodic anodic i_swpr i_swpw i_park i_swh
 .endc
 
 .end

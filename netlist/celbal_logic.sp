@@ -1,4 +1,6 @@
-* Celbal sequencer in d_cosim
+* Celbal sequencer and its bridges
+
+.include ../build/celbal_sequencer_gates.sp
 
 .subckt celbal_logic VDDL VSS CLK RST_N LOST STIM_EN BAL_EN TEST_EN TEST_LEG
 + CODE0 CODE1 CODE2 CODE3 CODE4 IDLE0 IDLE1 IDLE2 IDLE3 IDLE4 IDLE5
@@ -12,16 +14,11 @@ ain [CLK RST_N LOST STIM_EN BAL_EN TEST_EN TEST_LEG CODE0 CODE1 CODE2 CODE3 CODE
 + idle0_d idle1_d idle2_d idle3_d idle4_d idle5_d cmp_hi_d cmp_lo_d] logic_in
 .model logic_in adc_bridge in_low={vddl/2} in_high={vddl/2}
 
-* sequencer in Icarus
-aseq [clk_d rst_n_d lost_d stim_en_d bal_en_d test_en_d test_leg_d code0_d code1_d code2_d code3_d code4_d
-+ idle0_d idle1_d idle2_d idle3_d idle4_d idle5_d cmp_hi_d cmp_lo_d]
-+ [dec_hi_d dec_lo_d swp_w_d swp_r_d swn_w_d swn_r_d swh_d park_d dac_on_d
-+ d0_d d1_d d2_d d3_d d4_d leg_up_d leg_dn_d strobe_d] sequencer
-* The sequencer cannot step back when ngspice rejects a time point. Its
-* outputs leave 10 ns after the input event that caused them, longer than the
-* analog step across any clock or comparator edge, so the step is never cut
-* back behind a time the sequencer has already reached.
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/celbal_sequencer.vvp"] delay=10n
+* sequencer in XSPICE gates, written by make from the RTL
+Xsequencer clk_d rst_n_d lost_d stim_en_d bal_en_d test_en_d test_leg_d code0_d code1_d code2_d code3_d code4_d
++ idle0_d idle1_d idle2_d idle3_d idle4_d idle5_d cmp_hi_d cmp_lo_d
++ dec_hi_d dec_lo_d swp_w_d swp_r_d swn_w_d swn_r_d swh_d park_d dac_on_d
++ d0_d d1_d d2_d d3_d d4_d leg_up_d leg_dn_d strobe_d celbal_sequencer
 
 * digital to VDDL levels, inverted for the output inverters
 aout [dec_hi_d dec_lo_d swp_w_d swp_r_d swn_w_d swn_r_d swh_d park_d dac_on_d

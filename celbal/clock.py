@@ -1,0 +1,71 @@
+"""Clock edges that a run stepped over.
+
+A bench clock edge is resolved when the run holds a time point at both of
+its corners, so that the sampled clock passes from its low to its high level
+within the edge's own rise time. An edge whose corners are not time points
+is stretched over the whole step that crosses it, and every flip-flop then
+acts late by up to that step.
+"""
+
+import argparse
+import sys
+
+from celbal.residual import WaveError, read_waves
+
+LOW, HIGH = 0.1, 0.9
+
+
+def edges(time, clock):
+    """Every edge as (direction, last time at the old level, first time at the new level).
+
+    The levels are 10% and 90% of the clock's swing in the run.
+    """
+    bottom, top = min(clock), max(clock)
+    if top - bottom <= 0:
+        raise WaveError("the clock never switches")
+    low, high = bottom + LOW * (top - bottom), bottom + HIGH * (top - bottom)
+
+    found, level, left = [], None, None
+    for when, value in zip(time, clock):
+        if value <= low:
+            if level == "high":
+                found.append(("fall", left, when))
+            level, left = "low", when
+        elif value >= high:
+            if level == "low":
+                found.append(("rise", left, when))
+            level, left = "high", when
+    return found
+
+
+def missed(time, clock, rise_time, tolerance=1e-3):
+    """Edges whose sampled transition takes longer than the clock's own rise time."""
+    if rise_time <= 0:
+        raise WaveError("the clock's rise time must be positive")
+    return [edge for edge in edges(time, clock) if edge[2] - edge[1] > rise_time * (1 + tolerance)]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("waves", help="wrdata table with the columns time and clock")
+    parser.add_argument("--rise", type=float, default=5e-9, help="the bench clock's edge time, s")
+    args = parser.parse_args()
+
+    try:
+        waves = read_waves(args.waves, ("time", "clock"))
+        found = edges(waves["time"], waves["clock"])
+        late = missed(waves["time"], waves["clock"], args.rise)
+    except WaveError as error:
+        sys.exit("clock: {}".format(error))
+    if not found:
+        sys.exit("clock: {} holds no clock edge".format(args.waves))
+
+    print("clock: {} edges, {} without a time point at both corners".format(len(found), len(late)))
+    for direction, left, right in late[:20]:
+        print("clock: {} edge between {:.9g} and {:.9g} s".format(direction, left, right))
+    print("clock_edges = {}".format(len(found)))
+    print("clock_edges_missed = {}".format(len(late)))
+
+
+if __name__ == "__main__":
+    main()
