@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 BUILD := build
 CORNERS := tt ss ff
 
-.PHONY: all gmid sizes rtl logic-bench flow layout extracted test signoff check loop cosim-sweep sink-codes trains capture crossings clean
+.PHONY: all gmid sizes rtl logic-bench flow layout extracted test signoff check loop loop-sweep sink-codes trains capture crossings clean
 
 all: rtl
 
@@ -22,13 +22,6 @@ rtl: $(BUILD)/celbal_sequencer_gates.sp
 $(BUILD)/celbal_sequencer_gates.sp: rtl/celbal_sequencer.sv rtl/gates.py
 	mkdir -p $(BUILD)
 	$(PYTHON) rtl/gates.py rtl/celbal_sequencer.sv --top celbal_sequencer --out $@
-
-# sequencer for d_cosim, for the runs that compare it with the gates
-cosim-rtl: $(BUILD)/celbal_sequencer.vvp
-
-$(BUILD)/celbal_sequencer.vvp: rtl/celbal_sequencer.sv rtl/celbal_sequencer_cosim.sv
-	mkdir -p $(BUILD)
-	$(IVERILOG) -g2012 -o $@ rtl/celbal_sequencer.sv rtl/celbal_sequencer_cosim.sv
 
 logic-bench:
 	mkdir -p $(BUILD)/logic
@@ -78,19 +71,19 @@ loop: rtl extracted
 	signoff sim signoff/celbal.toml loop --corner tt --at temp=27
 	for log in $(BUILD)/signoff/celbal.sim.loop/spec/loop/*/post.log; do echo "== $$log"; cat $$log; done
 
-# loop over five bench excesses at each corner of COSIM_CORNERS, failing on
-# any co-simulation message; temp is the corner's own
-COSIM_EXCESS := 0,0.5,-0.5,1.5,-1.5
-COSIM_CORNERS ?= tt slow_cold
-COSIM_TEMP_tt := 27
-COSIM_TEMP_slow_cold := 0
-COSIM_TEMP_fast_hot := 70
+# loop at 1 kOhm over five bench excesses at each corner of SWEEP_CORNERS,
+# failing on any ngspice error or stopped run; temp is the corner's own
+SWEEP_EXCESS := 0,0.5,-0.5,1.5,-1.5
+SWEEP_CORNERS ?= tt slow_cold
+SWEEP_TEMP_tt := 27
+SWEEP_TEMP_slow_cold := 0
+SWEEP_TEMP_fast_hot := 70
 
-cosim-sweep: rtl extracted
-	rm -rf $(BUILD)/cosim-sweep
-	$(foreach corner,$(COSIM_CORNERS),signoff sim signoff/celbal.toml loop --corner $(corner) --at temp=$(COSIM_TEMP_$(corner)) \
-		--at excess=$(COSIM_EXCESS) --at rs=1000 --out $(BUILD)/cosim-sweep/$(corner) || true;)
-	bash benches/cosim_check.sh $(BUILD)/cosim-sweep $$(( $(words $(COSIM_CORNERS)) * 5 ))
+loop-sweep: rtl extracted
+	rm -rf $(BUILD)/loop-sweep
+	$(foreach corner,$(SWEEP_CORNERS),signoff sim signoff/celbal.toml loop --corner $(corner) --at temp=$(SWEEP_TEMP_$(corner)) \
+		--at excess=$(SWEEP_EXCESS) --at rs=1000 --out $(BUILD)/loop-sweep/$(corner) || true;)
+	bash benches/loop_sweep_check.sh $(BUILD)/loop-sweep $$(( $(words $(SWEEP_CORNERS)) * 5 ))
 
 # long pulse trains of the model at every code, outside CI: one sink run over
 # every code at TRAINS_CORNER, then the model, the page doc/trains.rst and its plot

@@ -22,10 +22,8 @@ Rdd vdd_src vdd 0.5
 Vddl vddl_src 0 {vddl}
 Rddl vddl_src vddl 0.5
 
-* clock, nine periods from 10 us and again from the restart, in series
-Vclk clk_run 0 PULSE(0 {vddl} 10u 5n 5n {clock/2-5n} {clock} {(stop_edge-10u)/clock+0.5})
-Vclk_again clk_src clk_run PULSE(0 {vddl} {restart} 5n 5n {clock/2-5n} {clock})
-Rclk clk_src clk 1k
+* clock, nine periods from 10 us and again from the restart
+.include benches/clock_stop_drive.inc
 
 * reset released at 15 us, pulsed once the clock runs again
 Vrst rst_src 0 PWL(0 0 {release} 0 {release+5n} {vddl} {pulse_start} {vddl} {pulse_start+5n} 0
@@ -64,6 +62,7 @@ let ret_over_vdd_v = ret_peak - vdd_level
 echo "ret_over_vdd_v = $&ret_over_vdd_v"
 
 * waves for the residual script
+let clock = v(clk)
 let work = v(work)
 let ret = v(ret)
 let ielec = i(vsense)
@@ -76,7 +75,7 @@ let i_park = @n.x1.xbridge.xpark.nsg13_hv_nmos[ide]
 let i_swh = @n.x1.xbridge.xswh.nsg13_hv_nmos[ide]
 set wr_singlescale
 set wr_vecnames
-wrdata clock_stop.dat work ret ielec strobe cathodic anodic i_swpr i_swpw i_park i_swh
+wrdata clock_stop.dat clock work ret ielec strobe cathodic anodic i_swpr i_swpw i_park i_swh
 .endc
 
 .end

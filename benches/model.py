@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
-from celbal import residual  # noqa: E402
+from celbal import clock, residual  # noqa: E402
 from celbal.blocks import BlockError, figure, prepare, simulate, sink_currents  # noqa: E402
 from celbal.model import LOWER, NOMINAL, RAISE, bridge_charge, change_per_period  # noqa: E402
 
@@ -14,16 +14,20 @@ CODE = 31
 # the drive's unit_excess, 1% of the code-31 current
 EXCESS = 2.48e-6
 PERIODS = 3
+# the bench clock's edge time
+CLOCK_RISE = 5e-9
 RS = 1000
 
 
 def records(name, deck, params, waves):
-    """Residual at every strobe of a run of a few periods."""
+    """Residual at every strobe of a run of a few periods, and its clock edges stepped over if it has a clock."""
     simulate(name, deck, dict(params, periods=PERIODS))
-    found = residual.measure(residual.read_waves(os.path.join(os.environ["SIGNOFF_DIR"], waves)), 0.5)
+    columns = residual.read_waves(os.path.join(os.environ["SIGNOFF_DIR"], waves))
+    found = residual.measure(columns, 0.5)
     if len(found) != PERIODS:
         raise BlockError("{}: {} periods measured where the run has {}".format(name, len(found), PERIODS))
-    return [record["residual"] for record in found]
+    late = len(clock.missed(columns["time"], columns["clock"], CLOCK_RISE)) if "clock" in columns else 0
+    return [record["residual"] for record in found], late
 
 
 def main():
@@ -45,7 +49,7 @@ def main():
 
     # bridge and sink alone, nominal legs and no excess
     print("model: bridge run, {} periods with no excess".format(PERIODS), flush=True)
-    settled = records("bridge", "benches/model_bridge.sp", {"code": CODE, "rs": RS}, "bridge.dat")
+    settled, _ = records("bridge", "benches/model_bridge.sp", {"code": CODE, "rs": RS}, "bridge.dat")
     channel.bridge_charge = bridge_charge(channel, settled)
 
     print("sink_ua = {:.4f}".format(channel.current * 1e6))
@@ -63,16 +67,18 @@ def main():
         (RAISE, {"balance": 1, "test": 1, "test_leg": 1}),
         (LOWER, {"balance": 1, "test": 1, "test_leg": 0}),
     )
-    errors = []
+    errors, missed = [], 0
     for state, values in states:
         print("model: channel run, {} state".format(state), flush=True)
-        transistors = change_per_period(records(state, "benches/model_channel.sp", dict(base, **values),
-                                                "channel.dat"))
+        found, late = records(state, "benches/model_channel.sp", dict(base, **values), "channel.dat")
+        transistors = change_per_period(found)
+        missed += late
         predicted = change_per_period(channel.run(PERIODS, cathodic_excess=EXCESS / channel.current, forced=state))
         error = abs(predicted - transistors) / abs(transistors) * 100.0
         errors.append(error)
         print("{}: transistors {:+.3f} mV, model {:+.3f} mV a period, error {:.3f}%".format(
             state, transistors * 1e3, predicted * 1e3, error), flush=True)
+    print("clock_edges_missed = {}".format(missed))
     print("agreement_pct = {:.3f}".format(max(errors)))
 
 

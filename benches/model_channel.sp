@@ -13,8 +13,9 @@
 set num_threads=1
 * XSPICE drops trtol to 1 when A devices are present; the analog default of 7 runs about 1.5 times faster
 set xtrtol=7
-save time v(work) v(ret) i(vsense) v(x1.strobe) v(x1.swn_w) v(x1.swn_r)
+save time v(clk) v(work) v(ret) i(vsense) v(x1.strobe) v(x1.swn_w) v(x1.swn_r)
 tran 100n $&stop_time 0 2u
+let clock = v(clk)
 let work = v(work)
 let ret = v(ret)
 let ielec = i(vsense)
@@ -23,5 +24,5 @@ let cathodic = v(x1.swn_w)
 let anodic = v(x1.swn_r)
 set wr_singlescale
 set wr_vecnames
-wrdata channel.dat work ret ielec strobe cathodic anodic
+wrdata channel.dat clock work ret ielec strobe cathodic anodic
 .endc

@@ -20,6 +20,10 @@ set xtrtol=7
 save all
 tran 100n 0.67m 0 2u
 write oxide.raw
+let clock = v(clk)
+set wr_singlescale
+set wr_vecnames
+wrdata oxide_clock.dat clock
 .endc
 
 .end

@@ -2,7 +2,9 @@
 
 * level 0 stops the clock low after its last falling edge, level 1 high after one more rising edge
 .param level=0
-.param clock=20u periods=5
+.param clock=20u
+* the clock below lists five periods
+.param periods=5
 .param last_edge={10u+periods*clock-clock/2+level*clock/2}
 .param reset_start={last_edge+60u}
 .param reset_end={reset_start+5u}
@@ -22,8 +24,14 @@ Rcmph icmph 0 500k
 Rcmpl icmpl 0 500k
 Riamp iamp 0 250k
 
-* clock, first rising edge at 10 us, stopped after the last pulse or one edge later
-Vclk clk_pulse 0 PULSE(0 {vddl} 10u 5n 5n {clock/2-5n} {clock} {periods})
+* clock, first rising edge at 10 us, stopped after the last pulse or one edge later;
+* every corner is listed, so that each stays a breakpoint
+Vclk clk_pulse 0 PWL(0 0
++ {10u+0*clock} 0 {10u+0*clock+5n} {vddl} {10u+0*clock+clock/2} {vddl} {10u+0*clock+clock/2+5n} 0
++ {10u+1*clock} 0 {10u+1*clock+5n} {vddl} {10u+1*clock+clock/2} {vddl} {10u+1*clock+clock/2+5n} 0
++ {10u+2*clock} 0 {10u+2*clock+5n} {vddl} {10u+2*clock+clock/2} {vddl} {10u+2*clock+clock/2+5n} 0
++ {10u+3*clock} 0 {10u+3*clock+5n} {vddl} {10u+3*clock+clock/2} {vddl} {10u+3*clock+clock/2+5n} 0
++ {10u+4*clock} 0 {10u+4*clock+5n} {vddl} {10u+4*clock+clock/2} {vddl} {10u+4*clock+clock/2+5n} 0)
 Vstop clk_src clk_pulse PWL(0 0 {10u+periods*clock} 0 {10u+periods*clock+5n} {level*vddl})
 Rclk clk_src clk 1k
 
@@ -72,6 +80,12 @@ let supply_ua = (idd + iddl) * 1e6
 let vdd_na = idd * 1e9
 let vddl_na = iddl * 1e9
 echo "supply_ua = $&supply_ua"
+
+* clock for the edge count
+let clock = v(clk)
+set wr_singlescale
+set wr_vecnames
+wrdata timer.dat clock
 echo "vdd_na = $&vdd_na"
 echo "vddl_na = $&vddl_na"
 

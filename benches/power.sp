@@ -26,7 +26,7 @@ Rddl vddl_src vddl 0.5
 set num_threads=1
 * XSPICE drops trtol to 1 when A devices are present; the analog default of 7 runs about 1.5 times faster
 set xtrtol=7
-save time v(work) v(ret) i(vsense) i(vdd) i(vddl) v(x1.strobe) v(x1.swn_w) v(x1.swn_r)
+save time v(clk) v(work) v(ret) i(vsense) i(vdd) i(vddl) v(x1.strobe) v(x1.swn_w) v(x1.swn_r)
 tran 100n 2.11m 0 1u
 
 * average the second period; IDLE 39 gives 1 ms periods, the first cathodic phase starts at 90 us
@@ -42,6 +42,7 @@ let load_ua = load * 1e6
 echo "vdd_ua = $&vdd_ua"
 echo "vddl_ua = $&vddl_ua"
 echo "load_ua = $&load_ua"
+let clock = v(clk)
 let work = v(work)
 let ret = v(ret)
 let ielec = i(vsense)
@@ -50,7 +51,7 @@ let cathodic = v(x1.swn_w)
 let anodic = v(x1.swn_r)
 set wr_singlescale
 set wr_vecnames
-wrdata power.dat work ret ielec strobe cathodic anodic
+wrdata power.dat clock work ret ielec strobe cathodic anodic
 .endc
 
 .end

@@ -31,7 +31,7 @@ Rddl vddl_src vddl 0.5
 set num_threads=1
 * XSPICE drops trtol to 1 when A devices are present; the analog default of 7 runs about 1.5 times faster
 set xtrtol=7
-save time i(vsense) i(vmid)
+save time v(clk) i(vsense) i(vmid)
 tran 100n 800u 0 200n uic
 let charge = integ(i(vsense))
 let charge_nc = vecmax(abs(charge)) * 1e9
@@ -41,6 +41,10 @@ meas tran vmid_peak max imid from=0 to=615u
 let vmid_peak_ua = vmid_peak * 1e6
 echo "charge_nc = $&charge_nc"
 echo "vmid_peak_ua = $&vmid_peak_ua"
+let clock = v(clk)
+set wr_singlescale
+set wr_vecnames
+wrdata powerup.dat clock
 .endc
 
 .end

@@ -27,9 +27,10 @@ Rddl vddl_src vddl 0.5
 .control
 set num_threads=1
 set xtrtol=7
-save time v(work) v(ret) i(vsense) v(x1.strobe) v(x1.swn_w) v(x1.swn_r) v(dec_hi) v(dec_lo) v(test_leg)
+save time v(clk) v(work) v(ret) i(vsense) v(x1.strobe) v(x1.swn_w) v(x1.swn_r) v(dec_hi) v(dec_lo) v(test_leg)
 * four periods, the last decision 10 us after the fourth strobe at 1290 us
 tran 100n 1.31m 0 10u
+let clock = v(clk)
 let work = v(work)
 let ret = v(ret)
 let ielec = i(vsense)
@@ -41,7 +42,7 @@ let dec_lo = v(dec_lo)
 let test_leg = v(test_leg)
 set wr_singlescale
 set wr_vecnames
-wrdata testmode.dat work ret ielec strobe cathodic anodic dec_hi dec_lo test_leg
+wrdata testmode.dat clock work ret ielec strobe cathodic anodic dec_hi dec_lo test_leg
 .endc
 
 .end

@@ -7,8 +7,9 @@ import subprocess
 
 from celbal.model import Sink
 
-PARENTS = ("netlist/celbal_dac.sp", "netlist/celbal_sink.sp", "netlist/celbal_logic.sp",
-           "netlist/celbal_channel.sp")
+# the sequencer's gates are written by make rtl
+PARENTS = ("build/celbal_sequencer_gates.sp", "netlist/celbal_dac.sp", "netlist/celbal_sink.sp",
+           "netlist/celbal_logic.sp", "netlist/celbal_channel.sp")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 STATES = ("nominal", "raise", "lower")
 
@@ -27,7 +28,7 @@ def without_includes(text):
 
 
 def prepare(folder, root, pdk_root):
-    """Give ngspice the kit's compiled models, the project as sourcepath, and the sequencer."""
+    """Give ngspice the kit's compiled models and the project as sourcepath."""
     # The run starts in the bench folder, so the block decks find benches/*.inc through sourcepath.
     models = os.path.join(pdk_root, "ihp-sg13g2/libs.tech/ngspice/osdi")
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
@@ -36,20 +37,14 @@ def prepare(folder, root, pdk_root):
         for name in OSDI:
             handle.write("osdi {}\n".format(os.path.join(models, name)))
 
-    # ngspice lowers the case of the sequencer's path, so it gets a lower-case link
-    link = os.path.join(folder, "sequencer.vvp")
-    if os.path.lexists(link):
-        os.remove(link)
-    target = os.path.join(root, "build/celbal_sequencer.vvp")
-    if not os.path.exists(target):
-        raise BlockError("{} is missing: run make rtl".format(target))
-    os.symlink(target, link)
+    gates = os.path.join(root, PARENTS[0])
+    if not os.path.exists(gates):
+        raise BlockError("{} is missing: run make rtl".format(gates))
 
 
 def compose(title, deck, params, header, stdcells, netlist, parents):
     """Text of a run: header, cells, parents, the run's parameters, then the block deck."""
     parents = "\n".join(without_includes(text) for text in parents)
-    parents = parents.replace("$ROOT/build/celbal_sequencer.vvp", "./sequencer.vvp")
     lines = [".param {}={}".format(name, params[name]) for name in sorted(params)]
     return "\n".join(["* model bench: {}".format(title), header, ".include {}".format(stdcells), netlist,
                       parents, "* run parameters"] + lines + [".include {}".format(deck), ".end", ""])

@@ -8,6 +8,7 @@ acts late by up to that step.
 """
 
 import argparse
+import os
 import sys
 
 from celbal.residual import WaveError, read_waves
@@ -47,18 +48,19 @@ def missed(time, clock, rise_time, tolerance=1e-3):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("waves", help="wrdata table with the columns time and clock")
+    parser.add_argument("waves", help="wrdata table with the columns time and clock, relative to $SIGNOFF_DIR when that is set")
     parser.add_argument("--rise", type=float, default=5e-9, help="the bench clock's edge time, s")
     args = parser.parse_args()
 
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), args.waves)
     try:
-        waves = read_waves(args.waves, ("time", "clock"))
+        waves = read_waves(path, ("time", "clock"))
         found = edges(waves["time"], waves["clock"])
         late = missed(waves["time"], waves["clock"], args.rise)
     except WaveError as error:
         sys.exit("clock: {}".format(error))
     if not found:
-        sys.exit("clock: {} holds no clock edge".format(args.waves))
+        sys.exit("clock: {} holds no clock edge".format(path))
 
     print("clock: {} edges, {} without a time point at both corners".format(len(found), len(late)))
     for direction, left, right in late[:20]:

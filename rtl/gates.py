@@ -4,6 +4,7 @@
 import argparse
 import json
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -51,22 +52,43 @@ def synthesise(sources, top, folder):
         return json.load(handle)
 
 
-def port_nets(module):
-    """Each port bit as (name, direction, bit), in the declared order, a bus's bit 0 first."""
+def declared_ports(text, top):
+    """Port names of an ANSI module header, in the order written."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
+    match = re.search(r"\bmodule\s+{}\b\s*(#\s*\((?:[^()]|\([^()]*\))*\))?\s*\(([^;]*)\)\s*;".format(re.escape(top)), text)
+    if not match:
+        raise GateError("no ANSI header of module {} in the sources".format(top))
+    names = []
+    for part in match.group(2).split(","):
+        words = re.findall(r"[A-Za-z_]\w*", re.sub(r"\[[^\]]*\]", " ", part))
+        if words:
+            names.append(words[-1])
+    return names
+
+
+def port_nets(module, order):
+    """Each port bit as (name, direction, bit) in the order of the RTL's header, a bus's bit 0 first.
+
+    Yosys's own port order can differ from the header's, and the subcircuit
+    is instantiated by position.
+    """
+    if sorted(order) != sorted(module["ports"]):
+        raise GateError("the header's ports {} are not the netlist's {}".format(order, sorted(module["ports"])))
     bits = []
-    for name, port in module["ports"].items():
+    for name in order:
+        port = module["ports"][name]
         width = len(port["bits"])
         for index, bit in enumerate(port["bits"]):
             bits.append((name if width == 1 else "{}{}".format(name, index), port["direction"], bit))
     return bits
 
 
-def write(design, top):
-    """The subcircuit text of one synthesised module."""
+def write(design, top, order):
+    """The subcircuit text of one synthesised module, its ports in the given order."""
     if top not in design.get("modules", {}):
         raise GateError("the netlist has no module {}".format(top))
     module = design["modules"][top]
-    ports = port_nets(module)
+    ports = port_nets(module, order)
     if any(direction not in ("input", "output") for _, direction, _ in ports):
         raise GateError("{} has a port that is neither input nor output".format(top))
 
@@ -156,7 +178,13 @@ def main():
     print("gates: synthesising {} with Yosys".format(args.top), flush=True)
     with tempfile.TemporaryDirectory() as folder:
         design = synthesise(args.sources, args.top, folder)
-    text = write(design, args.top)
+    order = []
+    for source in args.sources:
+        with open(source) as handle:
+            text = handle.read()
+        if re.search(r"\bmodule\s+{}\b".format(re.escape(args.top)), text):
+            order = declared_ports(text, args.top)
+    text = write(design, args.top, order)
     with open(args.out, "w") as handle:
         handle.write(text)
     count = sum(1 for line in text.splitlines() if line.startswith("a"))

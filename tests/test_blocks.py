@@ -56,12 +56,11 @@ def test_missing_or_garbled_figure_fails(text):
 
 
 def test_run_parameters_come_ahead_of_the_block_deck():
-    parent = ".include celbal_bias.sp\n.subckt celbal_logic A\n.model sequencer d_cosim " \
-             "sim_args=[\"$ROOT/build/celbal_sequencer.vvp\"]\n.ends\n"
+    parent = ".include celbal_bias.sp\n.include ../build/celbal_sequencer_gates.sp\n.subckt celbal_logic A\n.ends\n"
     text = compose("bridge", "benches/model_bridge.sp", {"rs": 1000, "periods": 3}, "* tt\n.param vdd=3.3",
                    "/kit/cells.spice", ".subckt celbal_bias A\n.ends", [parent]).splitlines()
     assert text[0] == "* model bench: bridge"
     assert text.index(".param vdd=3.3") < text.index(".subckt celbal_bias A") < text.index(".subckt celbal_logic A")
     assert text.index(".param periods=3") < text.index(".include benches/model_bridge.sp") < text.index(".end")
     assert ".include celbal_bias.sp" not in text
-    assert any("./sequencer.vvp" in line for line in text)
+    assert ".include ../build/celbal_sequencer_gates.sp" not in text
