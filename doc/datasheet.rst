@@ -229,7 +229,7 @@ Curves
 Supply current
 --------------
 
-The supply current row counts VDD and VDDL over one 1 ms period (IDLE 39) at code 31, with the load current taken out (power bench, tt, CI run at commit 4cb6de7). The sequencer runs in Icarus inside the simulation and draws nothing there, so the figure holds the kit inverters on its outputs but not its own cells. The routed flow estimates the sequencer's own power at 0.21 uW at the typical corner (0.17 uA from VDDL at 1.2 V), from OpenSTA with the routed parasitics and the switching activity of a zero-delay gate-level run of the routed netlist over the same period. Added to the simulated figure, that is an estimated 49.0 uA against the simulated 48.8 uA. The estimate leaves out glitches, which a zero-delay run cannot show.
+The supply current row counts VDD and VDDL over one 1 ms period (IDLE 39) at code 31, with the load current taken out (power bench, tt, CI run at commit 4cb6de7). The sequencer runs as ngspice's event-driven XSPICE gates inside the simulation and draws nothing there, so the figure holds the kit inverters on its outputs but not its own cells. The routed flow estimates the sequencer's own power at 0.21 uW at the typical corner (0.17 uA from VDDL at 1.2 V), from OpenSTA with the routed parasitics and the switching activity of a zero-delay gate-level run of the routed netlist over the same period. Added to the simulated figure, that is an estimated 49.0 uA against the simulated 48.8 uA. The estimate leaves out glitches, which a zero-delay run cannot show.
 
 Test mode
 ---------

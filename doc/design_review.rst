@@ -90,8 +90,8 @@ The first landed channel was read block by block, its CI was run once in a clean
    * - DR13
      - A loop run with another bench excess stopped with "XSPICE time is behind vtime" and a time reversal in Icarus, so signoff voids it.
      - medium
-     - The sequencer's outputs leave 10 ns after their input event, longer than the analog step across any clock or comparator edge, so d_cosim never cuts a step back behind the time that Icarus has reached.
-     - ``make cosim-sweep``: the loop at tt over bench excesses of 0, ±0.5% and ±1.5%, failing on any co-simulation message or ngspice error.
+     - The sequencer's outputs left 10 ns after their input event, longer than the analog step across any clock or comparator edge, so d_cosim never cut a step back behind the time that Icarus had reached. The sequencer has since left d_cosim for XSPICE gates (DR29).
+     - ``make loop-sweep``: the loop at 1 kOhm over bench excesses of 0, ±0.5% and ±1.5% at tt and slow_cold, failing on any ngspice error or stopped run.
    * - DR14
      - The model takes the bridge's charge error from a whole-channel run, one comparator's offset for both comparators and no DAC step, and runs 3 periods only.
      - medium
@@ -161,7 +161,7 @@ The channel as landed at commit aa399f9 was read again, with the logs of its CI 
      - The channel had no DC operating point: the low nodes of the clamp latch and of the SWP_R shifter hung between a cascode and an off device, the loop's operating point fell back to a transient one, benches started those nodes by .ic, and the DC benches needed nodesets and rshunt.
      - high
      - A few tens of nA from a copy of the VB diode into each low latch node through an nMOS on VDD, so each rests about 0.5 V above VB. No bench sets .ic, nodeset or rshunt on an inner node. Every operating point still goes through dynamic gmin stepping, because a plain Newton start fails on PSP's unlimited voltages even for the reference diode alone.
-     - every bench's log at every corner in the CI run (no transient fallback); ``make cosim-sweep`` at tt and slow_cold.
+     - every bench's log at every corner in the CI run (no transient fallback); ``make loop-sweep`` at tt and slow_cold.
    * - DR25
      - The drawn comparator was signed off outside CI, and the channel simulated the schematic comparator.
      - medium
@@ -177,3 +177,33 @@ The channel as landed at commit aa399f9 was read again, with the logs of its CI 
      - high
      - VB is three pMOS diodes below VDD, 2.24 V (fast_hot) to 2.41 V (slow_cold), so no cascode sees more than about 3.3 V. Every stress row also runs at VDD 3.6 V at tt and slow_cold, each with its own process, temperature and VDDL.
      - rows ``oxide_restart_vdd_high`` and ``oxide_loop_vdd_high``; the clock-stop bench's oxide row at 3.6 V waits for the timer in the channel.
+
+Review of the channel with the phase timer built beside it
+----------------------------------------------------------
+
+The channel as landed at commit 920b653 was read with the phase timer, the leakers, the decks, the failure notes and the pending list, and its CI was run twice in clean clones on an otherwise idle machine, once on eight cores and once pinned to two. The loop runs' time points and the developers' failure notes gave the rows below. The other findings of that review (DR28, DR30, DR31, DR33 to DR35) belong to the phase timer in the channel and to the channel at the edges of its range, and are listed in signoff/pending until they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR29
+     - With the timer in the channel, one sign-off run lost the loop at fast_hot, the oxide runs at slow_cold and the clock-stop runs to "XSPICE time is behind vtime" 15 to 20 ns after a clock edge. d_cosim runs Icarus forward while an analog step is pending and cannot undo it when ngspice rejects that step.
+     - high
+     - Every analog bench runs the sequencer's Yosys gate netlist in ngspice's own XSPICE primitives (rtl/gates.py at build time), whose state ngspice backs up with the analog solution. The d_cosim wrapper and its build are gone.
+     - the loop run both ways on commit 8dc5b8f at tt, 1 kOhm, +1% and at slow_cold, 5 kOhm, -1%: the same leg state in every anodic phase and every period's residual within 0.0036 mV (README, "Sequencer in the analog benches"); ``make loop-sweep`` at tt and slow_cold; the timer's own cases wait for the timer in the channel.
+   * - DR32
+     - CPU seconds depend on the machine's load, and the timer adds about 45% to every whole-channel run, so with it CI would take about 10,500 s of idle-machine CPU.
+     - high
+     - Budget figures come only from runs on an otherwise idle machine. The timer's cost is cut before it is placed in the channel.
+     - ``.ci/run`` on an idle machine with its CPU table by bench, in the README with the run; the timer's paired runs wait for the timer in the channel.
+   * - DR36
+     - In every CI loop run at 920b653, 7 or 8 of the 482 rising clock edges held no time point, because ngspice's PULSE source lost their breakpoints, so the clock rose over a whole step and the sequencer acted late.
+     - medium
+     - Every clocked bench runs on a PWL clock that lists each corner (benches/clock_edges.py), and prints the count of edges whose corners hold no time point (celbal/clock.py).
+     - project row ``clock_edges`` at zero on every loop run; the count printed by every other clocked bench and the model bench.

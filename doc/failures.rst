@@ -112,7 +112,7 @@ Timestep too small at a strobe edge
    At reltol 1e-3, three of about sixteen loop runs stopped with a timestep too small, each 10 ns after the strobe's falling edge while the comparator latches reset. The same deck ran through with reltol 5e-4, with xtrtol 3, or with the shifter's power-up capacitors removed, so the stop is numerical. The loop and power benches ran at reltol 5e-4 until the sequencer's outputs stopped cutting the analog step back (see "Sequencer stepped back in time").
 
 Sequencer stepped back in time
-   A loop run at tt with a bench excess of 1.5% printed "XSPICE time is behind vtime" and Icarus reported "time reversal" 4 ns after the clock edge that starts the first cathodic phase (90 us), so signoff voided the run. The sequencer's outputs left 1 ns after their input event, while the analog step that held the event was longer. d_cosim then cut that step back to 0.33 ns after the event, and when the shortened step was rejected as well, the analog time fell behind the time that Icarus had already reached, which Icarus cannot undo. The sequencer's outputs now leave 10 ns after their input event, longer than any analog step across a clock or comparator edge, so d_cosim hands them over within the step and never cuts it back. The same case ran through with no message, and ``make cosim-sweep`` covers five excesses.
+   A loop run at tt with a bench excess of 1.5% printed "XSPICE time is behind vtime" and Icarus reported "time reversal" 4 ns after the clock edge that starts the first cathodic phase (90 us), so signoff voided the run. The sequencer's outputs left 1 ns after their input event, while the analog step that held the event was longer. d_cosim then cut that step back to 0.33 ns after the event, and when the shortened step was rejected as well, the analog time fell behind the time that Icarus had already reached, which Icarus cannot undo. The sequencer's outputs now leave 10 ns after their input event, longer than any analog step across a clock or comparator edge, so d_cosim hands them over within the step and never cuts it back. The same case ran through with no message. The timer's resets later brought the same failure back (see "Phase timer in the channel"), and the sequencer now runs as XSPICE gates, whose state ngspice steps back with the analog solution.
 
 Loop run over its CPU budget
    A loop run took about 480 s of CPU at tt against a budget of 200 s. Each change below was timed on the first 0.75 ms of the loop at tt, 1 kOhm and a 1% cathodic excess (user CPU from ``/usr/bin/time``, with other runs sharing the machine, so figures wander by about 10%), and kept only where every period's residual stayed within 0.01 mV of the run before it:
@@ -187,7 +187,10 @@ Power-up run stopped at the monitor threshold
    The powerup bench with VDD first stopped with a timestep too small as VDDL crossed about 0.77 V, where the VDDL monitor switches. Its sense node had almost no capacitance, so the ratioed inverter switched with a very high gain. The monitor now holds its sense node with a capacitor to VDD and its restoring node with one to VSS, which also sets the power-up state, and the run goes through at every corner.
 
 Loop run at a -0.5% excess stopped under KLU
-   ``make cosim-sweep`` at commit 4d4befd ran the loop at tt and 1 kOhm over bench excesses of 0, ±0.5% and ±1.5% with the loop bench's KLU and 10 us step cap. Four runs went through, and the run at -0.5% stopped with a timestep too small, "cause unrecorded", at 960 us. The same deck with Sparse and a 2 us cap ran through in 327 s of CPU. KLU and the 10 us cap were accepted on the 12 loop cases of CI, the restart and the test mode, so they are kept for now, and the sweep's miss is listed in signoff/pending.
+   ``make cosim-sweep`` at commit 4d4befd ran the loop at tt and 1 kOhm over bench excesses of 0, ±0.5% and ±1.5% with the loop bench's KLU and 10 us step cap. Four runs went through, and the run at -0.5% stopped with a timestep too small, "cause unrecorded", at 960 us. The same deck with Sparse and a 2 us cap ran through in 327 s of CPU. KLU and the 10 us cap were accepted on the 12 loop cases of CI, the restart and the test mode, so they were kept. With the sequencer in XSPICE gates and every clock edge a breakpoint, ``make loop-sweep`` at commit 0705272 ran all ten runs at tt and slow_cold through under KLU, the run at -0.5% included.
+
+Clock edges stepped over by the PULSE source
+   In the loop at tt, 1 kOhm and a 1% cathodic excess, on the channel of commit 8dc5b8f with d_cosim and the PULSE clock of commit 920b653, 8 of the 482 clock edges held no time point at either corner: the rising edges at 270, 350, 390, 430, 470, 550, 2190 and 2510 us, each crossed by one step of 655 ns, so the sequencer acted up to 655 ns late there (``python3 -m celbal.clock`` on the run's waveforms). ngspice's PULSE source sets each edge's breakpoint from the one before, and where that chain slips it loses the edge. With the sequencer in XSPICE gates the same bench stopped with a timestep too small at 390.658 us, 0.66 us after the stepped-over rising edge that starts the second pre-run and turns the DAC on. The bench clocks now list every corner in a PWL source (benches/clock_edges.py writes them), each corner stays a breakpoint, and the same case ran through with every edge resolved, 29.431 mV against 29.442 mV with the PULSE clock. The stop at the DAC's turn-on is the kind that the loop at code 1 and the loop at tt and 70 C show (design review DR30), which the clock does not explain and which this change leaves open.
 
 First test-mode periods off by a few mV
    In the testmode bench the first two anodic phases after reset carry more charge than the held leg gives, 0.65% more with KLU and a 10 us step cap (CI run at commit 4cb6de7) and 0.2% more with Sparse and a 2 us cap on the same netlist, so the first residual steps are off by up to 3.6 mV, while the third and fourth phases agree to 0.1 pC. The loop bench, whose legs stay nominal in its first periods, agrees between the two settings to 0.0041 mV. The channel's operating point fails and ngspice's transient fallback leaves some nodes unsettled, so a node of the leg path probably starts from a state that depends on the solver. The cause is not found; the test-mode count and its row are the same with both settings, and the datasheet says to count from the third period where a threshold finer than a step is needed. With a DC level at every latch node and no .ic on inner nodes, the operating point converges by gmin stepping, and the first steps at tt came out at +16.15 and -15.54 mV against a held leg of 15.83 mV, both counts three periods (``signoff sim signoff/celbal.toml testmode --corner tt`` at this change).
@@ -218,6 +221,12 @@ Activity bench reset at time 0
 
 Reset level present at time zero
    With the clock-lost input initialised high at time 0, the sequencer's outputs stayed unknown in Icarus, and after the first rising edge the falling-edge registers were still unknown, because an edge-triggered process never sees a level that is already there when the run starts. The reset test starts the input unknown and raises it 1 ns in, as it does for RST_N.
+
+Ports of the gate netlist in Yosys's order
+   In the gate netlist's test case, read_slang listed an output named ``first`` second among the module's ports, ahead of the inputs after the clock, while Yosys's own Verilog reader kept the header's order. The analog benches instantiate the gate netlist by position, so a moved port would silently drive another pin. rtl/gates.py takes the port order from the module's header and stops when the header and the netlist name different ports.
+
+Outputs merged into one net
+   Yosys merges registers with the same input into one, so SWP_R and SWN_W come out as one net, and so do SWP_W and SWN_R. A subcircuit cannot bring one net out on two ports, so rtl/gates.py gives every output port a copy of its own flip-flop, which switches at the same time as the original.
 
 Layout
 ------

@@ -2,7 +2,7 @@
 
 Celbal is one biphasic current-mode stimulator channel for an implantable peripheral-nerve stimulator on IHP SG13G2. It drives a cathodic and then an anodic current pulse of up to 248 uA through an electrode, and it holds the electrode residual within ±50 mV by anodic current pulse modulation: after each pulse a clocked window comparator reads the residual on the floating electrode, and the sequencer raises or lowers the next anodic phase by 3% of the stimulation current. No extra pulse, shorting or offset current is used.
 
-The analog blocks are hand-written SPICE subcircuits on sg13_hv MOS (VDD 3.0 to 3.6 V), sized from gm/ID tables. The DAC unit array and the output mirror are drawn in common centroid by one gdstk script each, and every row simulates their extracted netlists. The sequencer is synthesisable SystemVerilog on sg13g2_stdcell (VDDL 1.08 to 1.32 V), simulated with the analog through ngspice's d_cosim and Icarus Verilog.
+The analog blocks are hand-written SPICE subcircuits on sg13_hv MOS (VDD 3.0 to 3.6 V), sized from gm/ID tables. The DAC unit array and the output mirror are drawn in common centroid by one gdstk script each, and every row simulates their extracted netlists. The sequencer is synthesisable SystemVerilog on sg13g2_stdcell (VDDL 1.08 to 1.32 V), simulated with the analog as its Yosys gate netlist in ngspice's own XSPICE digital primitives.
 
 ```
  IREF ──> bias ──> DAC array (31 x 2 uA, pMOS, drawn) ──> sink input ─┐
@@ -110,11 +110,24 @@ The CI run above took 1,700.6 s of wall time for `make check` on eight cores and
 
 With the phase timer in the channel, one `signoff run signoff/celbal.toml` on a loaded machine took about 9,500 s in its 13 loop runs alone, because every ramp reset at a clock edge adds about 13 accepted and 9 rejected time points (doc/failures.rst), so the timer stays out of the channel until that cost is cut.
 
-## Co-simulation
+## Sequencer in the analog benches
 
-The sequencer runs in Icarus inside ngspice through d_cosim, which cannot step Icarus back when ngspice rejects a time point. The first landing handed the sequencer's outputs over 1 ns after the input event that caused them. When the analog step that held the event was longer, d_cosim cut that step back to 0.33 ns after the event, and when the shortened step was rejected as well, ngspice fell behind the time that Icarus had reached ("XSPICE time is behind vtime", "time reversal in Icarus Shim VPI"), which a loop run at a bench excess of 1.5% showed 4 ns after the first cathodic clock edge. The outputs now leave 10 ns after their input event (netlist/celbal_logic.sp), longer than the analog step across any clock or comparator edge, so d_cosim hands them over within the step and never cuts it back.
+Every analog bench runs the sequencer as its gate netlist in ngspice's own XSPICE digital primitives. `make rtl` synthesises rtl/celbal_sequencer.sv with Yosys to generic gates (AND, NAND, OR, NOR, XOR, XNOR, MUX, NOT) and flip-flops with an active-high asynchronous set or reset, and rtl/gates.py writes them as d_and, d_lut, d_dff and the like, each with ngspice's default 1 ns delay, into build/celbal_sequencer_gates.sp, a build product that is not committed. netlist/celbal_logic.sp brings the pins in through adc_bridge at VDDL/2 and out through dac_bridge and kit inverters. ngspice keeps the gates' state in its event memory and backs it up with the analog solution, so a rejected time point is undone in the logic as well. d_cosim with Icarus could not undo it, and lost runs to "XSPICE time is behind vtime" wherever a step was rejected just after a clock edge (doc/failures.rst). Icarus still runs the RTL for the logic bench, the reset test and the flow.
 
-`make cosim-sweep` runs the loop at 1 kOhm over bench excesses of 0, ±0.5% and ±1.5% at each corner of COSIM_CORNERS (tt and slow_cold unless you set it), and fails on any co-simulation message or ngspice error (benches/cosim_check.sh). At commit 4d4befd the run at -0.5% stopped with a timestep too small, "cause unrecorded", at 960 us, the falling clock edge where SWH closes after the third anodic phase. Stops of this kind were traced this time with `set ngdebug`: on the step that holds a fast internal transition Newton runs into NaN at every node, PSP 103 has no voltage limiting, and ngspice's OSDI interface restarts each shorter retry from the last iterate, so every retry fails down to 1e-18 s (doc/failures.rst). The sweep has not been run on the channel with the leakers and the phase timer, so it stays in signoff/pending.
+Before d_cosim left the benches, the loop ran both ways on commit 8dc5b8f, whose only difference between the two was the sequencer's netlist, four runs side by side on eight cores. The leg state of every anodic phase came out the same both ways, so every decision that took effect agreed, and every period's residual agreed within 0.0036 mV:
+
+| Case | Sequencer | Residual row | Largest difference in a period | Accepted time points | Rejected | Newton iterations | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt, 1 kOhm, 1% cathodic | XSPICE gates | 29.431 mV | 0.0009 mV | 22,939 | 4,977 | 91,622 | 192.3 |
+| tt, 1 kOhm, 1% cathodic | d_cosim | 29.432 mV | | 22,703 | 4,789 | 90,391 | 196.4 |
+| slow_cold, 5 kOhm, 1% anodic | XSPICE gates | 29.114 mV | 0.0036 mV | 23,542 | 5,153 | 94,898 | 196.7 |
+| slow_cold, 5 kOhm, 1% anodic | d_cosim | 29.117 mV | | 23,507 | 5,286 | 96,427 | 203.2 |
+
+CPU is ngspice's own analysis time from `rusage all`. The clock of these runs already listed every edge (below).
+
+ngspice's PULSE source can lose the breakpoint of an edge, and the clock then rises over a whole time step. In the loop at tt with the PULSE clock and d_cosim, 8 of 482 edges held no time point at either corner (rising edges at 270, 350, 390, 430, 470, 550, 2190 and 2510 us, each crossed by one step of 655 ns), and with the XSPICE gates the same run stopped at 390.66 us, just after one of them. Every clocked bench is now driven from a PWL source that lists each corner of the clock (benches/clock_edges.py writes benches/clock_drive.inc and benches/clock_stop_drive.inc, and the timer bench lists its five periods itself). celbal/clock.py counts the edges whose corners hold no time point, every clocked bench and the model bench print that count, and the project row `clock_edges` holds it at zero on every loop run.
+
+`make loop-sweep` runs the loop at 1 kOhm over bench excesses of 0, ±0.5% and ±1.5% at each corner of SWEEP_CORNERS (tt and slow_cold unless you set it), and fails on any ngspice error or stopped run and on any clock edge without a time point (benches/loop_sweep_check.sh). At commit 0705272 all ten runs went through, every clock edge resolved, with residual rows of 2.55, 27.02, 26.13, 29.38 and 26.04 mV at tt and 2.77, 26.87, 26.38, 29.24 and 26.35 mV at slow_cold (excess 0, +0.5, -0.5, +1.5 and -1.5%), 161 to 180 s of CPU a run with five side by side. Under d_cosim at commit 4d4befd the run at -0.5% had stopped at 960 us.
 
 ## Device stress
 
@@ -145,7 +158,7 @@ benches/testmode.sp follows the datasheet's tester procedure on the whole channe
 
 ## Sequencer power
 
-The flow bench also estimates the routed sequencer's own power, which the simulated supply current leaves out because the sequencer runs in Icarus. tb/celbal_sequencer_activity_tb.sv runs the routed netlist at gate level in Icarus, driven like the loop bench (code 31, IDLE 39 and IDLE 5, decisions that change), and checks it against the same testbench on the RTL. OpenSTA reads its switching activity and the routed parasitics at the typical Liberty corner (flow/power.tcl). The run has zero delays, so the estimate leaves out glitches.
+The flow bench also estimates the routed sequencer's own power, which the simulated supply current leaves out because the sequencer's XSPICE gates draw no current. tb/celbal_sequencer_activity_tb.sv runs the routed netlist at gate level in Icarus, driven like the loop bench (code 31, IDLE 39 and IDLE 5, decisions that change), and checks it against the same testbench on the RTL. OpenSTA reads its switching activity and the routed parasitics at the typical Liberty corner (flow/power.tcl). The run has zero delays, so the estimate leaves out glitches.
 
 ## Crossings of the ranges
 
@@ -165,14 +178,14 @@ Magic's netlist holds every unit as a device of its own, 300 MOS for the two cel
 
 ## Set up and run
 
-You need a machine with the tools of this project's image: ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout's Python module, Magic and Netgen, the IHP SG13G2 PDK in `$PDK_ROOT`, and the sign-off command `signoff`. The `signoff` command is the project's sign-off tool and must be on your PATH. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending.
+You need a machine with the tools of this project's image: ngspice 45 with XSPICE, Icarus Verilog, Yosys, OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout's Python module, Magic and Netgen, the IHP SG13G2 PDK in `$PDK_ROOT`, and the sign-off command `signoff`. The `signoff` command is the project's sign-off tool and must be on your PATH. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending.
 
 These commands set up and run on a fresh machine, from the project's root:
 
 ```
 bash .ci/run       # install packages, build from source, pass the tests: pytest, then signoff run on every configuration
 make loop          # the main job: the loop bench at tt, printing the residual of every period
-make cosim-sweep   # the loop over five bench excesses at tt and slow_cold (COSIM_CORNERS), failing on any co-simulation message
+make loop-sweep    # the loop over five bench excesses at tt and slow_cold (SWEEP_CORNERS), failing on any error or stop
 make trains        # the model's 10,000-period trains at every code, writes doc/trains.rst and doc/trains.png (TRAINS_CORNER=tt)
 make capture       # the model over phase mismatches of 1% to 4% at every code, writes doc/capture.rst and doc/capture.png
 make crossings     # each block's shortest bench at the crossings of the ranges, outside CI, writes doc/crossings.rst
@@ -192,7 +205,7 @@ Seven planted faults are run by `signoff run` on copies of the project (tests/fa
 |---|---|
 | netlist/ | One SPICE subcircuit a block, `celbal_channel` at the top |
 | layout/ | One gdstk script a drawn cell, the merge of their extractions, and the layout notes |
-| rtl/ | The sequencer and its d_cosim wrapper |
+| rtl/ | The sequencer and the script that writes its XSPICE gate netlist |
 | tb/ | The sequencer's self-checking Icarus testbench |
 | benches/ | ngspice decks, one a bench, the model bench and the co-simulation check |
 | celbal/ | Residual and charge measurement, gate-oxide stress, and the charge-balance model |
