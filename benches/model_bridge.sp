@@ -6,8 +6,9 @@
 
 .param clock=20u
 .param period={16*clock}
-* the sequencer's outputs follow its clock edges by its 10 ns hand-over
-.param delay=10n
+* the sequencer's outputs cross half VDDL about 6.5 ns after its clock edge
+* starts (loop bench at tt), and the edges below cross it half an edge in
+.param delay=6n
 .param edge=1n
 .param first_cathodic={4*clock+10u+delay}
 .param first_anodic={first_cathodic+6*clock}
