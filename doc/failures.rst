@@ -190,7 +190,7 @@ Loop run at a -0.5% excess stopped under KLU
    ``make cosim-sweep`` at commit 4d4befd ran the loop at tt and 1 kOhm over bench excesses of 0, ±0.5% and ±1.5% with the loop bench's KLU and 10 us step cap. Four runs went through, and the run at -0.5% stopped with a timestep too small, "cause unrecorded", at 960 us. The same deck with Sparse and a 2 us cap ran through in 327 s of CPU. KLU and the 10 us cap were accepted on the 12 loop cases of CI, the restart and the test mode, so they were kept. With the sequencer in XSPICE gates and every clock edge a breakpoint, ``make loop-sweep`` at commit 0705272 ran all ten runs at tt and slow_cold through under KLU, the run at -0.5% included.
 
 Clock edges stepped over by the PULSE source
-   In the loop at tt, 1 kOhm and a 1% cathodic excess, on the channel of commit 8dc5b8f with d_cosim and the PULSE clock of commit 920b653, 8 of the 482 clock edges held no time point at either corner: the rising edges at 270, 350, 390, 430, 470, 550, 2190 and 2510 us, each crossed by one step of 655 ns, so the sequencer acted up to 655 ns late there (``python3 -m celbal.clock`` on the run's waveforms). ngspice's PULSE source sets each edge's breakpoint from the one before, and where that chain slips it loses the edge. With the sequencer in XSPICE gates the same bench stopped with a timestep too small at 390.658 us, 0.66 us after the stepped-over rising edge that starts the second pre-run and turns the DAC on. The bench clocks now list every corner in a PWL source (benches/clock_edges.py writes them), each corner stays a breakpoint, and the same case ran through with every edge resolved, 29.431 mV against 29.442 mV with the PULSE clock. The stop at the DAC's turn-on is the kind that the loop at code 1 and the loop at tt and 70 C show (design review DR30), which the clock does not explain and which this change leaves open.
+   In the loop at tt, 1 kOhm and a 1% cathodic excess, on the channel of commit 8dc5b8f with d_cosim and the PULSE clock of commit 920b653, 8 of the 482 clock edges held no time point at either corner: the rising edges at 270, 350, 390, 430, 470, 550, 2190 and 2510 us, each crossed by one step of 655 ns, so the sequencer acted up to 655 ns late there (``python3 -m celbal.clock`` on the run's waveforms). ngspice's PULSE source sets each edge's breakpoint from the one before, and where that chain slips it loses the edge. With the sequencer in XSPICE gates the same bench stopped with a timestep too small at 390.658 us, 0.66 us after the stepped-over rising edge that starts the second pre-run and turns the DAC on. The bench clocks now list every corner in a PWL source (benches/clock_edges.py writes them), each corner stays a breakpoint, and the same case ran through with every edge resolved, 29.431 mV against 29.442 mV with the PULSE clock. The stop at the DAC's turn-on is the kind that the loop at code 1 and the loop at tt and 70 C showed (design review DR30). On the XSPICE gates with every edge resolved, both ran through at commit 07088a4 (``signoff sim`` of the loop bench, 1 kOhm): code 1 with 1% of its own current as a cathodic excess at tt (residual row 2.47 mV, 0.811 nC a cathodic phase) and at slow_cold (2.46 mV, 0.810 nC), and code 31 at tt and 70 C with a 1% cathodic excess (29.35 mV). The rising edges at 70 us and 390 us, where those stops fell, start a pre-run and turn the DAC on, and 390 us is one of the edges that the PULSE clock stepped over, but no circuit cause of the stops was traced, so DR30 stays open.
 
 First test-mode periods off by a few mV
    In the testmode bench the first two anodic phases after reset carry more charge than the held leg gives, 0.65% more with KLU and a 10 us step cap (CI run at commit 4cb6de7) and 0.2% more with Sparse and a 2 us cap on the same netlist, so the first residual steps are off by up to 3.6 mV, while the third and fourth phases agree to 0.1 pC. The loop bench, whose legs stay nominal in its first periods, agrees between the two settings to 0.0041 mV. The channel's operating point fails and ngspice's transient fallback leaves some nodes unsettled, so a node of the leg path probably starts from a state that depends on the solver. The cause is not found; the test-mode count and its row are the same with both settings, and the datasheet says to count from the third period where a threshold finer than a step is needed. With a DC level at every latch node and no .ic on inner nodes, the operating point converges by gmin stepping, and the first steps at tt came out at +16.15 and -15.54 mV against a held leg of 15.83 mV, both counts three periods (``signoff sim signoff/celbal.toml testmode --corner tt`` at this change).
