@@ -196,14 +196,14 @@ The channel as landed at commit 920b653 was read with the phase timer, the leake
      - With the timer in the channel, one sign-off run lost the loop at fast_hot, the oxide runs at slow_cold and the clock-stop runs to "XSPICE time is behind vtime" 15 to 20 ns after a clock edge. d_cosim runs Icarus forward while an analog step is pending and cannot undo it when ngspice rejects that step.
      - high
      - Every analog bench runs the sequencer's Yosys gate netlist in ngspice's own XSPICE primitives (rtl/gates.py at build time), whose state ngspice backs up with the analog solution. The d_cosim wrapper and its build are gone.
-     - the loop run both ways on commit 8dc5b8f at tt, 1 kOhm, +1% and at slow_cold, 5 kOhm, -1%: the same leg state in every anodic phase and every period's residual within 0.0036 mV (README, "Sequencer in the analog benches"); ``make loop-sweep`` at tt and slow_cold; the timer's own cases wait for the timer in the channel.
+     - the loop run both ways on commit 8dc5b8f at tt, 1 kOhm, +1% and at slow_cold, 5 kOhm, -1%: the same leg state in every anodic phase and every period's residual within 0.0036 mV (README, "Sequencer in the analog benches"); ``make loop-sweep`` at tt and slow_cold, ten of ten runs through at commit 0705272; the timer's own cases wait for the timer in the channel.
    * - DR32
      - CPU seconds depend on the machine's load, and the timer adds about 45% to every whole-channel run, so with it CI would take about 10,500 s of idle-machine CPU.
      - high
      - Budget figures come only from runs on an otherwise idle machine. The timer's cost is cut before it is placed in the channel.
-     - ``.ci/run`` on an idle machine with its CPU table by bench, in the README with the run; the timer's paired runs wait for the timer in the channel.
+     - ``.ci/run`` on an idle machine with its CPU table by bench, in the README with the run: 5,109 s of CPU and 829 s on eight cores at commit f1902c9; the timer's paired runs wait for the timer in the channel.
    * - DR36
      - In every CI loop run at 920b653, 7 or 8 of the 482 rising clock edges held no time point, because ngspice's PULSE source lost their breakpoints, so the clock rose over a whole step and the sequencer acted late.
      - medium
      - Every clocked bench runs on a PWL clock that lists each corner (benches/clock_edges.py), and prints the count of edges whose corners hold no time point (celbal/clock.py).
-     - project row ``clock_edges`` at zero on every loop run; the count printed by every other clocked bench and the model bench.
+     - project row ``clock_edges`` at zero on every loop run (0 of 482 in each at commit f1902c9, against 8 of 482 with the PULSE clock); the count printed by every other clocked bench and the model bench, zero in every run of that CI run.

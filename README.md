@@ -35,7 +35,7 @@ doc/datasheet.rst gives the timing, the procedures and every characteristic.
 
 ## Results
 
-Every figure below marked CI comes from one run of `.ci/run` (which runs `make check`, the test command) in a clean clone of commit 8d3cb10 with an empty HOME and nothing beside the clone, on 2026-12-21: pytest 113 passed; `signoff run` ended SIGNOFF PASS on signoff/celbal_comparator.toml, signoff/celbal_dac_array.toml and signoff/celbal_out_mirror.toml, and SIGNOFF OPEN on signoff/celbal.toml, where 25 of 26 row groups were met and the one open row, the gate oxide with a 1% excess at VDD 3.6 V and tt, is listed in signoff/pending; `.ci/run` returned 0. Later commits change only documents and signoff/pending's wording. In the channel's configuration the DAC array, the output mirror and the comparator are simulated on their merged extracted netlists and every other block on its schematic, so signoff marks those rows "on the schematic"; the drawn cells' own configurations judge their rows on the extracted cell alone. Figures marked model come from celbal/model.py with parameters from block runs, and those marked routed from the sequencer's routed netlist.
+Every figure below marked CI comes from one run of `.ci/run` (which runs `make check`, the test command) in a clean clone of commit f1902c9 with an empty HOME and nothing beside the clone, on an otherwise idle machine on 2026-12-21: pytest 140 passed; `signoff run` ended SIGNOFF PASS on signoff/celbal_comparator.toml, signoff/celbal_dac_array.toml and signoff/celbal_out_mirror.toml, and SIGNOFF OPEN on signoff/celbal.toml, where 26 of 27 row groups and 4 of 4 planted faults were met and the one open row, the gate oxide with a 1% excess at VDD 3.6 V and tt, is listed in signoff/pending; `.ci/run` returned 0. Later commits change only documents and signoff/pending. The sequencer ran as XSPICE gates in every analog bench. In the channel's configuration the DAC array, the output mirror and the comparator are simulated on their merged extracted netlists and every other block on its schematic, so signoff marks those rows "on the schematic"; the drawn cells' own configurations judge their rows on the extracted cell alone. Figures marked model come from celbal/model.py with parameters from block runs, and those marked routed from the sequencer's routed netlist.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -44,23 +44,24 @@ Every figure below marked CI comes from one run of `.ci/run` (which runs `make c
 | DAC DNL, worst of 20 seeds | at most 0.5 LSB | 0.051 LSB | slow_cold, seed 19 | CI, as above, one transient through the codes |
 | Comparator offset, 3 sigma of 30 seeds | at most 15 mV (stretch 8) | -2.68 / +2.55 mV | fast_hot | CI, extracted comparator inside the channel |
 | Same, on the drawn comparator's own configuration | at most 15 mV | -2.68 / +2.55 mV, SIGNOFF PASS | fast_hot | CI, extracted comparator |
-| Residual, last 5 of 15 periods, excess ±1%, Rs 1 and 5 kOhm | at most 50 mV | 30.07 mV (29.44 mV at tt) | fast_hot, -1%, 5 kOhm | CI, whole channel |
+| Residual, last 5 of 15 periods, excess ±1%, Rs 1 and 5 kOhm | at most 50 mV | 30.06 mV (29.43 mV at tt) | fast_hot, -1%, 5 kOhm | CI, whole channel |
 | Supply current, 1 ms period at code 31, load excluded | at most 140 uA | 48.87 uA | tt | CI, whole channel |
 | Sink loop phase margin, codes 1 and 31 | at least 45 deg | 70.6 deg | fast_hot, code 1 | CI |
-| Model against transistors, worst of three balance states | at most 10% | 0.055% | tt | CI |
+| Model against transistors, worst of three balance states | at most 10% | 0.069% | tt | CI |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | CI, Icarus |
 | Sequencer setup and hold slack, slow and fast corners, 5% derate | at least 0 | 5998.4 ns, 0.104 ns | | CI, routed, OpenSTA |
 | Route violations of the sequencer | 0 | 0 | | CI, routed |
 | Charge through the off switches a period (DR5) | at most 0.1 mV | 0.075 mV | slow_cold, +1%, 5 kOhm | CI, whole channel |
 | Same at slow process, 3.0 V and 70 C | at most 0.1 mV | 0.078 mV | | CI, whole channel |
 | Same after a reset left -528 mV on Cdl (DR10) | at most 0.1 mV | 0.036 mV | fast_hot | CI, whole channel |
-| Test-mode threshold, distance from ±25 mV in leg steps | at most 1 | 0.343 (up), 0.657 (down) | tt | CI, whole channel |
+| Test-mode threshold, distance from ±25 mV in leg steps | at most 1 | 0.343 (up and down) | tt | CI, whole channel |
 | Gate oxide, restart case | at most 3.7 V | 3.69 V | fast_hot | CI, whole channel |
 | Gate oxide, 1% excess at 1 kOhm | at most 3.7 V | 3.69 V | fast_hot | CI, whole channel |
 | Gate oxide, restart case at VDD 3.6 V (DR27) | at most 3.7 V | 3.665 V | tt | CI, whole channel |
-| Gate oxide, 1% excess at VDD 3.6 V (DR27) | at most 3.7 V | 3.7056 V, missed (slow_cold 3.669 V) | tt | CI, whole channel, open in signoff/pending |
+| Gate oxide, 1% excess at VDD 3.6 V (DR27) | at most 3.7 V | 3.7059 V, missed (slow_cold 3.670 V) | tt | CI, whole channel, open in signoff/pending |
 | Electrode charge at power-up, either supply order (DR1) | at most 0.25 nC | 0.42 pC | fast_hot | CI, whole channel |
-| VMID current at power-up with RST_N low (DR1) | at most 20 uA | 7.4 nA | fast_hot | CI, whole channel |
+| VMID current at power-up with RST_N low (DR1) | at most 20 uA | 0.88 nA | fast_hot | CI, whole channel |
+| Clock edges without a time point at both corners, every loop run (DR36) | 0 | 0 of 482 in each of 12 runs | every corner | CI, whole channel |
 | Phase timer trip after the last clock edge, stopped low or high (DR21) | 20 to 40 us | 28.48 to 28.63 us | every corner | CI, timer cell |
 | Phase timer supply current | at most 1 uA | 0.33 uA | tt | CI, timer cell |
 | Worst residual over the last 9,000 of 10,000 periods, codes 1 to 31, excess ±1% and ±2% | | 38.62 mV | tt | model, `make trains` at 0372688 (doc/trains.rst) |
@@ -70,45 +71,37 @@ The phase timer is characterised as a cell of its own and is not yet placed in t
 
 ## Run time
 
-The CI run above took 1,700.6 s of wall time for `make check` on eight cores and 10,404 s of CPU (10,292 s user, 111 s system, children included, from /usr/bin/time), which is 4% over the ceiling of 10,000 s for a landing and over the goal of 8,000 s; both stay open in signoff/pending. The run at commit aa399f9 took 9,743 s. The DNL bench, now one Gear transient through the codes in Gray order with a breakpoint inside each rising bit edge, took both configurations' 120 runs from about 2,027 s to 546 s. The drawn comparator's own configuration (816 s for its 90 samples), the oxide rows at VDD 3.6 V (four more runs), the timer bench and its fault came in, and the loop runs took 5,279 s against 4,130 s, with the same time points as before (about 23,000 accepted and 5,000 rejected a run) but more devices: the latch leakers and VB diodes and the comparator's extracted netlist. A loop run at tt took 409 to 442 s with eight runs side by side. doc/cpu_time.py sampled the run by configuration and bench (a process under a quarter of a second is missed):
+The CI run above took 829.3 s of wall time for `make check` on eight cores and 5,109 s of CPU (5,071.9 s user, 37.1 s system, children included, from /usr/bin/time), on a machine with nothing else running, against the ceiling of 10,000 s for a landing and the goal of 8,000 s. The run at commit 920b653 took 7,497 s in the same way, and the clean clone of commit 33564d1, with the same netlists and benches as f1902c9 but for the model bench's bridge timing, took 5,318 s. Most of the saving is in the loop runs, 2,459 s for 13 against 3,651 s at 920b653: each took 177 to 199 s of ngspice's analysis time with eight runs side by side (186 to 198 s at tt, against 200 s in the budget), with about 23,000 accepted and 5,000 rejected time points, as before. The gate netlist does not account for it, because the paired runs above took about the same CPU both ways, and the benches that hold no sequencer fell as well (the comparator's 180 samples from 1,079 s to 729 s, the DNL's 120 runs from 380 s to 244 s), so part of the difference lies in the machine, whose cause was not traced. doc/cpu_time.py sampled the run by configuration and bench (a process under a quarter of a second is missed):
 
 | Configuration | Bench or check | ngspice runs | CPU s |
 |---|---|---|---|
-| celbal | loop | 13 | 5279 |
-| celbal_comparator | comparator | 90 | 816 |
-| celbal | comparator | 90 | 790 |
-| celbal | oxide_loop | 5 | 409 |
-| celbal | model | 6 | 377 |
-| celbal | oxide_restart | 5 | 372 |
-| celbal | restart | 1 | 336 |
-| celbal | powerup | 6 | 322 |
-| celbal | faults | 15 | 308 |
-| celbal | dnl | 60 | 274 |
-| celbal_dac_array | dnl | 60 | 272 |
-| celbal | testmode | 2 | 221 |
-| other | flow | 0 | 152 |
-| celbal | power | 1 | 115 |
-| celbal_out_mirror | drc | 0 | 35 |
-| celbal_dac_array | drc | 0 | 33 |
-| celbal_comparator | drc | 0 | 33 |
-| celbal | phase_timer | 7 | 25 |
-| celbal | stability | 6 | 9 |
-| celbal_out_mirror | fullscale | 3 | 4 |
-| celbal | fullscale | 3 | 3 |
-| celbal | cells | 0 | 3 |
-| celbal_out_mirror.extract.celbal_out_mirror | cells | 0 | 2 |
-| celbal_out_mirror | cells | 0 | 2 |
-| celbal_comparator | cells | 0 | 1 |
-| celbal_out_mirror | faults | 0 | 1 |
+| celbal | loop | 13 | 2459 |
+| celbal | comparator | 90 | 369 |
+| celbal_comparator | comparator | 90 | 360 |
+| celbal | oxide_restart | 5 | 245 |
+| celbal | oxide_loop | 5 | 244 |
+| celbal | powerup | 6 | 211 |
+| celbal | faults | 15 | 184 |
+| celbal | restart | 1 | 178 |
+| celbal | model | 6 | 167 |
+| celbal_dac_array | dnl | 60 | 126 |
+| celbal | dnl | 60 | 118 |
+| celbal | testmode | 2 | 104 |
+| other | flow | 0 | 64 |
+| celbal | power | 1 | 54 |
+| celbal | phase_timer | 7 | 20 |
+| celbal_dac_array | drc | 0 | 15 |
+| celbal_out_mirror | drc | 0 | 15 |
+| celbal_comparator | drc | 0 | 13 |
+| celbal | stability | 6 | 4 |
+| celbal_out_mirror | fullscale | 3 | 2 |
+| celbal | fullscale | 3 | 2 |
+| celbal | cells | 0 | 1 |
+| celbal_out_mirror | cells | 0 | 1 |
 | celbal | compliance | 1 | 1 |
-| celbal_dac_array | cells | 0 | 1 |
-| celbal_dac_array | faults | 0 | 1 |
-| celbal_comparator.extract.celbal_comparator | cells | 0 | 1 |
-| celbal_dac_array.extract.celbal_dac_array | cells | 0 | 1 |
-| celbal_comparator | faults | 0 | 1 |
-| all | sampled | 374 | 10199 |
+| all | sampled | 374 | 4958 |
 
-With the phase timer in the channel, one `signoff run signoff/celbal.toml` on a loaded machine took about 9,500 s in its 13 loop runs alone, because every ramp reset at a clock edge adds about 13 accepted and 9 rejected time points (doc/failures.rst), so the timer stays out of the channel until that cost is cut.
+Rows of the sampler under 0.5 s are left out. The run was not repeated pinned to two cores. With the phase timer in the channel, one `signoff run signoff/celbal.toml` on a loaded machine at commit 28f28de took about 9,500 s in its 13 loop runs alone, because every ramp reset at a clock edge adds about 13 accepted and 9 rejected time points (doc/failures.rst), so the timer stays out of the channel until that cost is cut.
 
 ## Sequencer in the analog benches
 
@@ -133,7 +126,7 @@ ngspice's PULSE source can lose the breakpoint of an edge, and the clock then ri
 
 No gate oxide may see more than 3.7 V. celbal/oxide.py reads the simulated netlist of a run, finds every MOS of the channel itself, and takes the largest of its gate-to-source, gate-to-drain and gate-to-bulk voltages at every saved time point; benches/oxide.sp runs two periods of the whole channel for it, after a reset that left -528 mV on Cdl (row `oxide_restart`) and with a 1% excess (row `oxide_loop`), both at 1 kOhm and every corner.
 
-| Run | Corner | First cut | Now (CI at 8d3cb10) |
+| Run | Corner | First cut | Now (CI at f1902c9) |
 |---|---|---|---|
 | oxide_restart | tt | 4.08 V (SWP_R shifter) | 3.37 V |
 | oxide_restart | slow_cold | 3.78 V (SWP_R shifter) | 3.18 V |
@@ -141,10 +134,10 @@ No gate oxide may see more than 3.7 V. celbal/oxide.py reads the simulated netli
 | oxide_loop | tt | not run | 3.40 V |
 | oxide_loop | slow_cold | not run | 3.09 V |
 | oxide_loop | fast_hot | 3.98 V (comparator latch) | 3.69 V |
-| oxide_restart at VDD 3.6 V | tt, slow_cold | not run | 3.665 V, 3.659 V |
-| oxide_loop at VDD 3.6 V | tt, slow_cold | not run | 3.7056 V (missed, SWN_W's gate), 3.669 V |
+| oxide_restart at VDD 3.6 V | tt, slow_cold | not run | 3.665 V, 3.655 V |
+| oxide_loop at VDD 3.6 V | tt, slow_cold | not run | 3.7059 V (missed, SWN_W's gate), 3.670 V |
 
-The first cut put all of VHR across the SWP_R shifter's and the well clamp's oxide and all of RET across SWH and SWN_R. SWP_R now has a shifter of its own on VHR (celbal_level_hv) with nMOS cascodes on VDD and pMOS cascodes on a bias of its own, VB, three pMOS diodes below VDD (2.24 to 2.41 V below it over the corners), so that VB follows VDD while VHR peaks a fixed amount above it, and SWP_R's gate hangs on an output stage driven from the latch's low node, so SWP_R opens within a few ns of the cathodic phase's end. SWN_W has a shifter of its own (celbal_level_up_sink) whose output follows the latch's fast edge. The clamp latch is cascoded on VDD and on a VB of the same kind, each low latch node gets a few tens of nA from a copy of the first VB diode, so it rests about 0.5 V above VB and has a DC level, and SWH and SWN_R have nMOS cascodes with their gates on VDD, which also keep SNK below VDD. Small capacitors on the shifters' input inverters and pull-down drains and a resistor that slows the comparators' strobe hold every edge kick under 0.1 V. At VDD 3.6 V and tt the gate of SWN_W is lifted 0.1 V above VDD at the start of a cathodic phase, when SWP_R pulls RET to VDD and Cdl carries WORK up with it, which puts 3.7056 V from its gate to bulk with a 1% excess; that row is open. The compliance droop at slow_cold is 0.00206% with the cascodes, as before them, so the sink's margin against the 2% limit is unchanged.
+The first cut put all of VHR across the SWP_R shifter's and the well clamp's oxide and all of RET across SWH and SWN_R. SWP_R now has a shifter of its own on VHR (celbal_level_hv) with nMOS cascodes on VDD and pMOS cascodes on a bias of its own, VB, three pMOS diodes below VDD (2.24 to 2.41 V below it over the corners), so that VB follows VDD while VHR peaks a fixed amount above it, and SWP_R's gate hangs on an output stage driven from the latch's low node, so SWP_R opens within a few ns of the cathodic phase's end. SWN_W has a shifter of its own (celbal_level_up_sink) whose output follows the latch's fast edge. The clamp latch is cascoded on VDD and on a VB of the same kind, each low latch node gets a few tens of nA from a copy of the first VB diode, so it rests about 0.5 V above VB and has a DC level, and SWH and SWN_R have nMOS cascodes with their gates on VDD, which also keep SNK below VDD. Small capacitors on the shifters' input inverters and pull-down drains and a resistor that slows the comparators' strobe hold every edge kick under 0.1 V. At VDD 3.6 V and tt the gate of SWN_W is lifted 0.1 V above VDD at the start of a cathodic phase, when SWP_R pulls RET to VDD and Cdl carries WORK up with it, which puts 3.7059 V from its gate to bulk with a 1% excess; that row is open. The compliance droop at slow_cold is 0.00206% with the cascodes, as before them, so the sink's margin against the 2% limit is unchanged.
 
 ## Model and long trains
 
@@ -195,9 +188,7 @@ make crossings     # each block's shortest bench at the crossings of the ranges,
 
 ## Open items
 
-signoff/pending lists what is not met or not built yet, and CI prints it with every run: the CPU of the CI run and of a loop run (above), `make cosim-sweep`, which has not been run on this channel, the phase timer's place in the channel and SAFE from it, the four-channel array, and the gate oxide at VDD 3.6 V with a 1% excess at tt (3.7056 V against 3.7 V). Every other row of the specification and of the project is met in CI. In the CI run one operating point of the oxide_loop bench still fell back to ngspice's transient operating point, which signoff notes.
-
-Seven planted faults are run by `signoff run` on copies of the project (tests/faults/): a reference diode copied with m=2 in the bias, which the full-scale row catches; a copied shifter input in the channel, which moves the model's agreement; swapped decisions in the sequencer, which its testbench catches; ramp B's reset driven from CLK in the phase timer, which the timer's trip row catches; one DAC unit's drain on the wrong bit and one comparator input finger's drain on the wrong track in the layout scripts, and a digit swap in the mirror's schematic, which the LVS of the drawn cells catches.
+signoff/pending lists what is not met or not built yet, and CI prints it with every run: the phase timer's place in the channel and SAFE from it, the four-channel array, and the gate oxide at VDD 3.6 V with a 1% excess at tt (3.7059 V against 3.7 V). Every other row of the specification and of the project is met in CI. The design review's cases at the edges of the channel's range (a short bench at code 1, DR30, and a VDDL dropout in a cathodic phase, DR33) have no bench yet.
 
 ## Layout of the repository
 
