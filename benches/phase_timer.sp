@@ -80,14 +80,14 @@ let supply_ua = (idd + iddl) * 1e6
 let vdd_na = idd * 1e9
 let vddl_na = iddl * 1e9
 echo "supply_ua = $&supply_ua"
+echo "vdd_na = $&vdd_na"
+echo "vddl_na = $&vddl_na"
 
 * clock for the edge count
 let clock = v(clk)
 set wr_singlescale
 set wr_vecnames
 wrdata timer.dat clock
-echo "vdd_na = $&vdd_na"
-echo "vddl_na = $&vddl_na"
 
 * largest ramp over the running clock, as a share of the threshold
 let ramp_a = v(xtimer.ramp_a)

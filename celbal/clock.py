@@ -39,11 +39,16 @@ def edges(time, clock):
     return found
 
 
-def missed(time, clock, rise_time, tolerance=1e-3):
-    """Edges whose sampled transition takes longer than the clock's own rise time."""
+def late(found, rise_time, tolerance=1e-3):
+    """The edges of found whose sampled transition takes longer than the clock's own rise time."""
     if rise_time <= 0:
         raise WaveError("the clock's rise time must be positive")
-    return [edge for edge in edges(time, clock) if edge[2] - edge[1] > rise_time * (1 + tolerance)]
+    return [edge for edge in found if edge[2] - edge[1] > rise_time * (1 + tolerance)]
+
+
+def missed(time, clock, rise_time, tolerance=1e-3):
+    """Edges of a sampled clock that take longer than its own rise time."""
+    return late(edges(time, clock), rise_time, tolerance)
 
 
 def main():
@@ -56,17 +61,17 @@ def main():
     try:
         waves = read_waves(path, ("time", "clock"))
         found = edges(waves["time"], waves["clock"])
-        late = missed(waves["time"], waves["clock"], args.rise)
+        stepped = late(found, args.rise)
     except WaveError as error:
         sys.exit("clock: {}".format(error))
     if not found:
         sys.exit("clock: {} holds no clock edge".format(path))
 
-    print("clock: {} edges, {} without a time point at both corners".format(len(found), len(late)))
-    for direction, left, right in late[:20]:
+    print("clock: {} edges, {} without a time point at both corners".format(len(found), len(stepped)))
+    for direction, left, right in stepped[:20]:
         print("clock: {} edge between {:.9g} and {:.9g} s".format(direction, left, right))
     print("clock_edges = {}".format(len(found)))
-    print("clock_edges_missed = {}".format(len(late)))
+    print("clock_edges_missed = {}".format(len(stepped)))
 
 
 if __name__ == "__main__":

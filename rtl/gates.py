@@ -167,6 +167,19 @@ def write(design, top, order):
     return "\n".join(header + constants + lines + models + [".ends {}".format(top), ""])
 
 
+def netlist(sources, top):
+    """Synthesise the top module and write its subcircuit, ports in the header's order."""
+    with tempfile.TemporaryDirectory() as folder:
+        design = synthesise(sources, top, folder)
+    order = []
+    for source in sources:
+        with open(source) as handle:
+            text = handle.read()
+        if re.search(r"\bmodule\s+{}\b".format(re.escape(top)), text):
+            order = declared_ports(text, top)
+    return write(design, top, order)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("sources", nargs="+", help="SystemVerilog files")
@@ -176,15 +189,7 @@ def main():
 
     # Synthesise, then write the subcircuit
     print("gates: synthesising {} with Yosys".format(args.top), flush=True)
-    with tempfile.TemporaryDirectory() as folder:
-        design = synthesise(args.sources, args.top, folder)
-    order = []
-    for source in args.sources:
-        with open(source) as handle:
-            text = handle.read()
-        if re.search(r"\bmodule\s+{}\b".format(re.escape(args.top)), text):
-            order = declared_ports(text, args.top)
-    text = write(design, args.top, order)
+    text = netlist(args.sources, args.top)
     with open(args.out, "w") as handle:
         handle.write(text)
     count = sum(1 for line in text.splitlines() if line.startswith("a"))

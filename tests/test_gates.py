@@ -84,12 +84,8 @@ def deck(netlist):
 
 
 @pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("gates")
-    design = gates.synthesise([CASE], "gates_case", str(folder))
-    with open(CASE) as handle:
-        order = declared_ports(handle.read(), "gates_case")
-    return write(design, "gates_case", order)
+def netlist():
+    return gates.netlist([CASE], "gates_case")
 
 
 def test_gates_follow_the_rtl_through_reset_load_count_and_both_edges(netlist, tmp_path):
