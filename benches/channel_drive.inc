@@ -46,7 +46,7 @@ Ridle5 idle5_src idle5 1k
 
 * channel
 X1 vdd 0 vddl iref vmid vth_hi vth_lo work ret clk rst_n stim_en bal_en test_en test_leg
-+ code0 code1 code2 code3 code4 idle0 idle1 idle2 idle3 idle4 idle5 dec_hi dec_lo celbal_channel
++ code0 code1 code2 code3 code4 idle0 idle1 idle2 idle3 idle4 idle5 dec_hi dec_lo clk_lost celbal_channel
 
 * electrode: Rs, then Cdl parallel to Rf
 Vsense work welec 0

@@ -8,13 +8,15 @@
 .param clock=20u
 
 * The clock stops low after the falling edge 90 us into the first cathodic
-* phase (180 us), runs again from 250 us, and RST_N is pulsed low from 262 to
-* 275 us, between edges, so the sequencer starts its next period from reset.
+* phase (180 us), and the phase timer's CLK_LOST holds the sequencer in reset.
+* The clock runs again from 250 us, and RST_N is pulsed low from 262 us, between
+* edges, for the datasheet's shortest RST_N pulse of 1 us, which clears
+* CLK_LOST, so the sequencer starts its next period from reset.
 .param stop_edge=180u
 .param restart=250u
 .param pulse_start=262u
 .param release=15u
-.param rearm=275u
+.param rearm=263u
 
 * supplies
 Vdd vdd_src 0 {vdd}
@@ -54,6 +56,20 @@ write oxide.raw
 meas tran ielec_stopped find i(vsense) at=230u
 let electrode_ua = abs(ielec_stopped) * 1e6
 echo "electrode_ua = $&electrode_ua"
+
+* CLK_LOST set by the stopped clock, the time from the last edge to it, and
+* CLK_LOST 1 us after the end of the shortest RST_N pulse
+let half = v(vddl)[0] / 2
+meas tran t_lost when v(clk_lost)=$&half rise=1
+let trip_us = (t_lost - 180u) * 1e6
+echo "trip_us = $&trip_us"
+meas tran lost_stopped_v find v(clk_lost) at=240u
+echo "lost_stopped_v = $&lost_stopped_v"
+meas tran lost_after_reset_v find v(clk_lost) at=264u
+echo "lost_after_reset_v = $&lost_after_reset_v"
+let lost_run_v = 0
+meas tran lost_run_v max v(clk_lost) from=264u to=1.05m
+echo "lost_run_v = $&lost_run_v"
 
 * RET after the restart, above VDD
 meas tran ret_peak max v(ret) from=275u to=1.05m

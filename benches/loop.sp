@@ -24,8 +24,23 @@ set xtrtol=7
 save time v(clk) v(work) v(ret) v(x1.vhr) i(vsense) v(x1.strobe) v(x1.swn_w) v(x1.swn_r)
 + @n.x1.xbridge.xswpr.nsg13_hv_pmos[ide] @n.x1.xbridge.xswpw.nsg13_hv_pmos[ide]
 + @n.x1.xbridge.xpark.nsg13_hv_nmos[ide] @n.x1.xbridge.xswh.nsg13_hv_nmos[ide]
++ v(x1.xtimer.ramp_a) v(x1.xtimer.ramp_b) v(x1.xtimer.threshold) v(clk_lost)
 tran 100n 4.83m 0 10u
 rusage all
+
+* phase timer ramps against their threshold over the whole run; they are held
+* at zero while the DAC is off
+meas tran ramp_a_peak max v(x1.xtimer.ramp_a) from=0 to=4.83m
+meas tran ramp_b_peak max v(x1.xtimer.ramp_b) from=0 to=4.83m
+meas tran threshold_low min v(x1.xtimer.threshold) from=0 to=4.83m
+let ramp_peak = ramp_a_peak
+if ramp_b_peak > ramp_a_peak
+  let ramp_peak = ramp_b_peak
+end
+let ramp_share = ramp_peak / threshold_low
+echo "ramp_share = $&ramp_share"
+let clk_lost_v = vecmax(v(clk_lost))
+echo "clk_lost_v = $&clk_lost_v"
 
 let well_forward_mv = vecmax(v(ret) - v(x1.vhr)) * 1e3
 echo "well_forward_mv = $&well_forward_mv"

@@ -20,8 +20,13 @@ for run in "${runs[@]}"; do
   residual=$(grep -h "^residual_mv = " "$run/post.log" 2>/dev/null)
   missed=$(grep -h "^clock_edges_missed = " "$run/post.log" 2>/dev/null)
   [[ -n $residual && -n $missed ]] || { echo "loop_sweep: $run has no residual or clock count"; status=1; continue; }
-  echo "loop_sweep: $(basename "$run"): $residual, $missed"
+  # the phase timer: its largest ramp share and the highest CLK_LOST, which must stay low
+  share=$(grep -h -o "^ramp_share = [^ ]*" "$log" 2>/dev/null)
+  lost=$(grep -h -o "^clk_lost_v = [^ ]*" "$log" 2>/dev/null)
+  [[ -n $share && -n $lost ]] || { echo "loop_sweep: $run has no ramp share or CLK_LOST"; status=1; continue; }
+  echo "loop_sweep: $(basename "$run"): $residual, $missed, $share, $lost"
   [[ $missed == "clock_edges_missed = 0" ]] || status=1
+  python3 -c "import sys; sys.exit(0 if float('${share#*= }') <= 0.6 and float('${lost#*= }') <= 0.1 else 1)" || status=1
 done
-[[ $status -eq 0 ]] && echo "loop_sweep: no error, no stop, every clock edge resolved" || echo "loop_sweep: FAILED"
+[[ $status -eq 0 ]] && echo "loop_sweep: no error, no stop, every clock edge resolved, CLK_LOST low throughout" || echo "loop_sweep: FAILED"
 exit $status

@@ -7,7 +7,7 @@
 .param periods=5
 .param last_edge={10u+periods*clock-clock/2+level*clock/2}
 .param reset_start={last_edge+60u}
-.param reset_end={reset_start+5u}
+.param reset_end={reset_start+1u}
 
 * supplies, the timer's own current through its ammeters
 Vdd vdd_src 0 {vdd}
@@ -35,13 +35,21 @@ Vclk clk_pulse 0 PWL(0 0
 Vstop clk_src clk_pulse PWL(0 0 {10u+periods*clock} 0 {10u+periods*clock+5n} {level*vddl})
 Rclk clk_src clk 1k
 
-* reset released at 15 us, pulsed again with the clock still stopped
+* reset released at 15 us, pulsed again with the clock still stopped for the
+* datasheet's shortest RST_N pulse
 Vrst rst_src 0 PWL(0 0 15u 0 {15u+5n} {vddl} {reset_start} {vddl} {reset_start+5n} 0
 + {reset_end} 0 {reset_end+5n} {vddl})
 Rrst rst_src rst_n 1k
 
+* the shifted DAC enable on VDD, which the sequencer's reset turns off: low
+* while RST_N is, and high again at its release, so that the clock still
+* stopped trips the timer once more
+Varm arm_src 0 PWL(0 0 15u 0 {15u+5n} {vdd} {reset_start} {vdd} {reset_start+5n} 0
++ {reset_end} 0 {reset_end+5n} {vdd})
+Rarm arm_src arm 1k
+
 * timer
-Xtimer vdd_timer 0 vddl_timer vbp vcp clk rst_n lost_l celbal_phase_timer
+Xtimer vdd_timer 0 vddl_timer vbp vcp clk arm rst_n lost_l celbal_phase_timer
 
 * one standard-cell input on LOST_L
 Xreset_load reset_load lost_l vddl 0 sg13g2_inv_1
@@ -106,11 +114,15 @@ if t_trip > 0
   echo "trip_share = $&trip_share"
 end
 
-* RST_N low clears LOST_L with the clock still stopped and holds both ramps
-* at zero, and after its release the timer trips again one trip time later
-let cleared_at = reset_end - 0.5u
+* the shortest RST_N pulse clears LOST_L with the clock still stopped, read
+* 1 us after its release; the ramps were held at zero under it, so the timer
+* trips again one trip time later
+let cleared_at = reset_end + 1u
 meas tran cleared_v find v(lost_l) at=$&cleared_at
 echo "cleared_v = $&cleared_v"
+meas tran t_cleared when v(lost_l)=$&half fall=1 from=$&reset_start
+let clear_ns = (t_cleared - reset_start) * 1e9
+echo "clear_ns = $&clear_ns"
 let t_again = -1
 meas tran t_again when v(lost_l)=$&half rise=1 from=$&reset_end
 if t_again > 0

@@ -12,20 +12,25 @@
 .include celbal_level_hv.sp
 .include celbal_level_down.sp
 .include celbal_vddl_monitor.sp
+.include celbal_phase_timer.sp
 .include celbal_logic.sp
 
 .subckt celbal_channel VDD VSS VDDL IREF VMID VTH_HI VTH_LO WORK RET
 + CLK RST_N STIM_EN BAL_EN TEST_EN TEST_LEG CODE0 CODE1 CODE2 CODE3 CODE4
-+ IDLE0 IDLE1 IDLE2 IDLE3 IDLE4 IDLE5 DEC_HI DEC_LO
++ IDLE0 IDLE1 IDLE2 IDLE3 IDLE4 IDLE5 DEC_HI DEC_LO CLK_LOST
 
 * sequencer
-* clock-lost reset, tied off until the phase timer is placed
-Xlogic VDDL VSS CLK RST_N VSS STIM_EN BAL_EN TEST_EN TEST_LEG CODE0 CODE1 CODE2 CODE3 CODE4
+* held in reset while the phase timer reports a lost clock
+Xlogic VDDL VSS CLK RST_N CLK_LOST STIM_EN BAL_EN TEST_EN TEST_LEG CODE0 CODE1 CODE2 CODE3 CODE4
 + IDLE0 IDLE1 IDLE2 IDLE3 IDLE4 IDLE5 cmp_hi cmp_lo DEC_HI DEC_LO
 + swp_w swp_r swn_w swn_r swh park dac_on d0 d1 d2 d3 d4 leg_up leg_dn strobe celbal_logic
 
 * power-up guard
 Xmonitor VDDL VDD VSS safe ok celbal_vddl_monitor
+
+* phase timer, armed while the DAC is on; a clock stopped for its trip time
+* sets CLK_LOST, which holds the sequencer in reset until RST_N
+Xtimer VDD VSS VDDL vbp vcp CLK dac_on_h RST_N CLK_LOST celbal_phase_timer
 
 * up shifters
 * SWP_R has its gate and well on VHR, so its shifter runs from VHR

@@ -1,6 +1,16 @@
 * Celbal phase timer
 
-.subckt celbal_phase_timer VDD VSS VDDL VBP VCP CLK RST_N LOST_L
+.subckt celbal_phase_timer VDD VSS VDDL VBP VCP CLK ARM RST_N LOST_L
+
+* ARM is the shifted DAC enable, a VDD-level net that is high from the pre-run
+* to the end of the anodic phase, whenever a bridge switch can conduct. While
+* it is low both ramps are held at zero, so the idle periods hold no ramp
+* reset and a clock stopped with the DAC off is not flagged. The sequencer's
+* reset turns the DAC off, so RST_N low or a lost clock also holds them.
+XMarmn disarm ARM VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
+* minimum, drives the two hold gates
+XMarmp disarm ARM VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+* minimum
 
 * clock complement on VDDL
 XMclkn clk_b CLK VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
@@ -13,26 +23,28 @@ XMsrca src_a VBP VDD VDD sg13_hv_pmos w=0.45u l=16u ng=1 m=1
 * W/L 1/36 of a bias unit, about 64 nA
 XMcasa ramp_a VCP src_a VDD sg13_hv_pmos w=0.45u l=2u ng=1 m=1
 * cascode on VCP, holds the source's drain while the ramp rises
-XMrsta ramp_a CLK VSS VSS sg13_hv_nmos w=0.45u l=4u ng=1 m=1
-* L 4u, empties the ramp from VDD in about 4 us at slow_cold. A minimum switch
-* kicked the comparator output 0.18 V below VSS.
+XMrsta ramp_a CLK VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
+* minimum: the ramp falls from at most half its threshold, since it is held at
+* zero while disarmed, and empties within 0.5 us. An L 4u switch put 1.8 um2 of
+* gate on the clock edge and spread each reset over 5 us, 40% of the timer's
+* time points in a loop run.
 XCa ramp_a VSS cap_cmim w=29u l=29u
-* RST_N low holds the ramp at 0 V, so the operating point under reset has no
-* ramp past its threshold and the timer starts from zero at the release
-XMholda ramp_a reset VSS VSS sg13_hv_nmos w=0.45u l=4u ng=1 m=1
-* as the reset switch
+* disarmed, the ramp is held at 0 V, so the operating point under reset has
+* no ramp past its threshold and the timer starts from zero at the pre-run
+XMholda ramp_a disarm VSS VSS sg13_hv_nmos w=0.45u l=4u ng=1 m=1
+* L 4u, with all of VDD on its gate it empties a ramp from its threshold after
+* a trip in about 50 ns
 
 * ramp B, runs while CLK is high
 XMsrcb src_b VBP VDD VDD sg13_hv_pmos w=0.45u l=16u ng=1 m=1
 * W/L 1/36 of a bias unit, about 64 nA
 XMcasb ramp_b VCP src_b VDD sg13_hv_pmos w=0.45u l=2u ng=1 m=1
 * cascode on VCP, holds the source's drain while the ramp rises
-XMrstb ramp_b clk_b VSS VSS sg13_hv_nmos w=0.45u l=4u ng=1 m=1
-* L 4u, empties the ramp from VDD in about 4 us at slow_cold. A minimum switch
-* kicked the comparator output 0.18 V below VSS.
+XMrstb ramp_b clk_b VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
+* minimum, as ramp A's
 XCb ramp_b VSS cap_cmim w=29u l=29u
-XMholdb ramp_b reset VSS VSS sg13_hv_nmos w=0.45u l=4u ng=1 m=1
-* held at 0 V under RST_N, as ramp A
+XMholdb ramp_b disarm VSS VSS sg13_hv_nmos w=0.45u l=4u ng=1 m=1
+* held at 0 V while disarmed, as ramp A
 
 * ramp comparators
 * Each is an inverter whose switching point, near 0.41 VDD, is the threshold.
@@ -88,6 +100,11 @@ XMlatchn tripped_b tripped VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
 * minimum
 XMlatchp tripped_b tripped VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 * minimum
+* About 37 fF on each latch node: set_b rising in 0.4 ns after a trip lifted
+* the bare node 0.13 V above VDD at 3.6 V through the set pMOS's gate charge.
+* The set then takes about 0.1 us.
+XCtripped tripped VSS cap_cmim w=5u l=5u
+XCtripped_b tripped_b VSS cap_cmim w=5u l=5u
 
 * reset on VDD, a ratioed inverter whose pull-up is a bias copy
 * RST_N low, or VDDL not yet up, clears the latch with all of VDD on its
