@@ -6,9 +6,10 @@
 
 .param clock=20u
 .param period={16*clock}
-* the sequencer's outputs cross half VDDL about 6.5 ns after its clock edge
-* starts (loop bench at tt), and the edges below cross it half an edge in
-.param delay=6n
+* the sequencer's outputs cross half VDDL about 6.9 ns after its clock edge
+* starts (SWN_W and SWN_R in the loop bench at tt, 1 kOhm, +1%), and the edges
+* below cross it half an edge in
+.param delay=6.4n
 .param edge=1n
 .param first_cathodic={4*clock+10u+delay}
 .param first_anodic={first_cathodic+6*clock}

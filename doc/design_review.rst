@@ -145,8 +145,8 @@ The channel as landed at commit aa399f9 was read again, with the logs of its CI 
    * - DR21
      - The clock stops low just after the falling edge 90 us into a cathodic phase. A timer that trips as late as 100 us lets the phase run 190 us (-1.00 V on Cdl), and after RST_N the next anodic phase lifts RET to about VDD + 1.23 V.
      - high
-     - ``celbal_phase_timer``: two ramps on MIM capacitors, each charged from a bias copy while CLK is at one level and reset at the other, trip 20 to 40 us after the last edge and raise CLK_LOST, a VDDL output held until RST_N that holds the sequencer in reset through its clock-lost input. The cell, the sequencer's input and the clock-stop bench are built, but with the timer in the channel the co-simulation lost runs at the clock edges where a ramp resets, and the runs took about three times their CPU, so the timer is not yet placed in the channel and SAFE from it is not built (doc/failures.rst).
-     - timer bench (rows ``timer_trip`` at every corner, both levels, and ``timer_supply`` at tt) and its planted fault ``ramp_reset_on_clock``; the logic bench asserts the clock-lost input in every interval. The clock-stop bench (benches/clock_stop.sp) and the ramp-share row wait for the timer in the channel and are listed in signoff/pending.
+     - ``celbal_phase_timer`` in the channel: two ramps on MIM capacitors, each charged from a bias copy while CLK is at one level and reset at the other, armed while the DAC is on (DR34), trip 20 to 40 us after the last edge and raise CLK_LOST, a VDDL output and pin held until RST_N that holds the sequencer in reset through its clock-lost input (DR28). The clock-stop bench resolves the stop in steps of at most 200 ns, because in 2 us steps ngspice set the timer's latch early (doc/failures.rst).
+     - timer bench (rows ``timer_trip`` at every corner, both levels, ``timer_clear`` and ``timer_supply`` at tt) and its planted fault ``ramp_reset_on_clock``; the clock-stop bench on the whole channel at every corner (rows ``clock_stop_current``, ``clock_lost_cleared``, ``oxide_clock_stop``, ``oxide_clock_stop_vdd_high``, ``clock_stop_offswitch``); rows ``timer_ramp_share`` and ``clock_lost_running`` over the loop runs; the logic bench asserts the clock-lost input in every interval. Figures in the README with the CI run.
    * - DR22
      - The array's residual and crosstalk rows are two 10-period runs of four slices, about 700 s each, and the timer adds runs and devices, so CI would pass 10,000 s of CPU.
      - high
@@ -176,12 +176,12 @@ The channel as landed at commit aa399f9 was read again, with the logs of its CI 
      - The cascode bias VB of the SWP_R shifter and the clamp latch followed VDDL, while VHR peaks a fixed amount above VDD, so at VDD 3.6 V with a low VDDL their pMOS cascodes would see 3.8 to 3.95 V.
      - high
      - VB is three pMOS diodes below VDD, 2.24 V (fast_hot) to 2.41 V (slow_cold), so no cascode sees more than about 3.3 V. Every stress row also runs at VDD 3.6 V at tt and slow_cold, each with its own process, temperature and VDDL.
-     - rows ``oxide_restart_vdd_high`` and ``oxide_loop_vdd_high``; the clock-stop bench's oxide row at 3.6 V waits for the timer in the channel.
+     - rows ``oxide_restart_vdd_high``, ``oxide_loop_vdd_high`` and ``oxide_clock_stop_vdd_high``.
 
 Review of the channel with the phase timer built beside it
 ----------------------------------------------------------
 
-The channel as landed at commit 920b653 was read with the phase timer, the leakers, the decks, the failure notes and the pending list, and its CI was run twice in clean clones on an otherwise idle machine, once on eight cores and once pinned to two. The loop runs' time points and the developers' failure notes gave the rows below. The other findings of that review (DR28, DR30, DR31, DR33 to DR35) belong to the phase timer in the channel and to the channel at the edges of its range, and are listed in signoff/pending until they are built.
+The channel as landed at commit 920b653 was read with the phase timer, the leakers, the decks, the failure notes and the pending list, and its CI was run twice in clean clones on an otherwise idle machine, once on eight cores and once pinned to two. The loop runs' time points and the developers' failure notes gave the rows below. DR28, DR34 and DR35 belong to the phase timer in the channel, which is now built. DR30, DR31 and DR33 belong to the channel at the edges of its range and are listed in signoff/pending until they are built.
 
 .. list-table::
    :header-rows: 1
@@ -192,6 +192,11 @@ The channel as landed at commit 920b653 was read with the phase timer, the leake
      - Severity
      - Fix
      - Test or run
+   * - DR28
+     - With the phase timer driving SAFE on every up shifter, every clock-stop run stopped at the trip with every node NaN: forcing each shifter's latch against its input in one step is a regenerative event on which Newton fails.
+     - high
+     - The timer acts through the sequencer's asynchronous clock-lost reset, which opens every switch through the shifters in their usual order and closes the park switch; SAFE stays with the VDDL monitor.
+     - clock-stop bench at every corner and at VDD 3.6 V at tt and slow_cold, every run through, with the electrode current 50 us after the last edge as row ``clock_stop_current``.
    * - DR29
      - With the timer in the channel, one sign-off run lost the loop at fast_hot, the oxide runs at slow_cold and the clock-stop runs to "XSPICE time is behind vtime" 15 to 20 ns after a clock edge. d_cosim runs Icarus forward while an analog step is pending and cannot undo it when ngspice rejects that step.
      - high
@@ -202,6 +207,16 @@ The channel as landed at commit 920b653 was read with the phase timer, the leake
      - high
      - Budget figures come only from runs on an otherwise idle machine. The timer's cost is cut before it is placed in the channel.
      - ``.ci/run`` on an idle machine with its CPU table by bench, in the README with the run: 5,109 s of CPU and 829 s on eight cores at commit f1902c9; the timer's paired runs wait for the timer in the channel.
+   * - DR34
+     - Arming the timer from the shifted signals that close the bridge would bring SWP_R's gate, which sits at VHR for the whole anodic phase, into VDD-domain gates.
+     - medium
+     - The timer is armed from the shifted DAC enable alone, a VDD-level net that is high from the pre-run to the end of the anodic phase: while it is low an inverter on VDD holds both ramps at zero. No VHR-level net enters the timer. In the array it will be the OR of the four slices' DAC enables.
+     - rows ``oxide_clock_stop`` and ``oxide_clock_stop_vdd_high``, whose oxide script reads every MOS of the timer; the array's clock-stop run with channel 0 idle is planned with the array.
+   * - DR35
+     - The timer's latch was cleared through a node pulled up by a 64 nA bias copy into the gates of the clear and hold switches, several hundred ns to act, so a 100 ns RST_N pulse could reset the sequencer and leave CLK_LOST holding it in reset.
+     - medium
+     - The ramps are held by the disarm inverter (DR34), so that node drives the clear switch's gate alone, and CLK_LOST falls 64 to 67 ns after RST_N at every corner. The datasheet states a shortest RST_N pulse of 1 us.
+     - row ``timer_clear`` (LOST_L 1 us after a 1 us RST_N pulse, every corner, both levels) and row ``clock_lost_cleared`` on the clock-stop bench, whose RST_N pulse is 1 us, at every corner, slow_cold included.
    * - DR36
      - In every CI loop run at 920b653, 7 or 8 of the 482 rising clock edges held no time point, because ngspice's PULSE source lost their breakpoints, so the clock rose over a whole step and the sequencer acted late.
      - medium

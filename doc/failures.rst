@@ -154,10 +154,37 @@ Loop run with KLU and a 10 us cap
    About 21 time points follow every clock edge even where nothing switches, because ngspice restarts the step at a tenth of the source's 5 ns edge and doubles it from there. That is 6,400 of the 24,000 points of a tt run, and no tolerance moves it.
 
 Phase timer's share of every channel run
-   The phase timer was expected to add about 5% to each whole-channel run. On the first millisecond of the loop run at tt, 1 kOhm and a 1% anodic excess it added 43% to the accepted time points (6,733 against 4,717), 91% to the rejected ones and 54% to the Newton iterations (30,244 against 19,656), about 13 accepted and 9 rejected points at every clock edge, where one ramp is reset. None of these brought it down by more than a few per cent: a reset switch of W 2u L 0.45u (29,094 iterations), W 1u (28,678) or L 1u (29,080), a reset through a current sink of about 250 nA so that the ramp falls linearly (29,962), the same with comparators of L 5u and a replica of L 20u (28,658), a ramp capacitor without the kit's series resistor (30,097), and the ramps alone without comparators or latch (30,076). A reset switch of W 40u, which empties the ramp within the clock edge, took 33,622. Taking ramp B and its clock inverter out halved the increase, so the cost is the reset event itself. The timer is kept as it is, and its share is in the CPU table of the README.
+   The phase timer was expected to add about 5% to each whole-channel run. On the first millisecond of the loop run at tt, 1 kOhm and a 1% anodic excess it added 43% to the accepted time points (6,733 against 4,717), 91% to the rejected ones and 54% to the Newton iterations (30,244 against 19,656), about 13 accepted and 9 rejected points at every clock edge, where one ramp is reset. None of these brought it down by more than a few per cent: a reset switch of W 2u L 0.45u (29,094 iterations), W 1u (28,678) or L 1u (29,080), a reset through a current sink of about 250 nA so that the ramp falls linearly (29,962), the same with comparators of L 5u and a replica of L 20u (28,658), a ramp capacitor without the kit's series resistor (30,097), and the ramps alone without comparators or latch (30,076). A reset switch of W 40u, which empties the ramp within the clock edge, took 33,622. Taking ramp B and its clock inverter out halved the increase, so the cost was taken to be the reset event itself. The study below, on the XSPICE gates, found the L 4u reset switches' gates on the clock edge to be half of it.
+
+Phase timer's cost, cut in the circuit
+   Each variant below ran the loop bench's first millisecond at 1 kOhm and a 1% cathodic excess (``signoff sim`` of the loop bench cut to 1 ms on copies of commit 5be6c8e with the change, every accepted time point written), at tt and at slow_cold. Accepted and rejected points and Newton iterations are ngspice's ``rusage`` counts; CPU is its analysis time with up to twelve runs on the eight cores, so it is given for scale only. The accepted points are sorted by their time after the last clock edge, and a step shorter than 0.9 of the step before, away from a source's breakpoint, is counted as a step cut: ngspice takes the next step at 0.9 or more of the last unless it rejected a step, so the cuts mark where the rejected points fall. Reading ``rusage`` at stops around each edge was tried first, but every resumed run stopped with a timestep too small 5 us after the clock edge that starts the first cathodic phase, with or without the timer, so the stops were dropped.
+
+   ========================================================  ==========================  ==========================
+   Variant                                                   tt: accepted, rejected,     slow_cold: accepted,
+                                                             iterations, CPU             rejected, iterations, CPU
+   ========================================================  ==========================  ==========================
+   No timer (commit 5be6c8e)                                 4,783, 1,022, 19,136, 48 s  4,771, 1,007, 18,971, 51 s
+   Always armed, L 4u reset switches (the timer of 28f28de)  6,852, 2,017, 29,896, 83 s  6,492, 1,768, 27,899, 72 s
+   Armed from the shifted DAC enable, L 4u reset switches    6,550, 1,847, 28,382, 83 s  6,239, 1,653, 26,824, 82 s
+   Armed, minimum reset switches (kept)                      5,847, 1,391, 24,448, 61 s  5,800, 1,329, 23,537, 51 s
+   Armed, reset switches W 1u L 0.45u                        6,238, 1,550, 27,170, 47 s  not run
+   Armed, reset switches W 0.45u L 1u                        6,365, 1,619, 27,654, 49 s  not run
+   Armed, L 4u, the kit's sg13g2_inv_1 as clock complement   6,749, 1,756, 30,085, 62 s  not run
+   Armed, L 4u, an ideal complement (a VCVS, to measure)     5,922, 1,452, 23,934, 47 s  not run
+   ========================================================  ==========================  ==========================
+
+   By time after the last clock edge, the accepted points at tt fell as follows (0 to 20 ns, 20 ns to 0.5 us, 0.5 to 5 us, 5 us to the next edge), with the step cuts in brackets: no timer 2,905 (515), 1,210 (79), 439 (10), 199 (0); always armed with L 4u switches 3,738 (825), 1,310 (132), 1,562 (151), 212 (7); armed with L 4u switches 3,743 (796), 1,312 (112), 1,255 (100), 210 (7); armed with minimum switches 3,019 (513), 2,107 (189), 479 (11), 212 (7). At slow_cold the same four read 2,434, 1,664, 447, 196; 3,016, 1,657, 1,539, 250; 3,026, 1,700, 1,244, 239; and 2,490, 2,522, 543, 215.
+
+   Arming alone took the ramps' slow discharges out of the idle periods (the 0.5 to 5 us group fell by 307 points at tt) but left the edge group as it was, because the clock complement and the reset switches still switch at every edge while the ramps are held. That group came from the L 4u switches, 1.8 um2 of gate on CLK and on the complement: the ideal complement took a quarter of it away, and minimum switches took all of it, 3,019 against 2,905 points without the timer. A minimum switch empties the ramp within 0.5 us, so its discharge moved from the 0.5 to 5 us group into the 20 ns to 0.5 us one, about 12 accepted points and 1.5 step cuts a reset there, and that is now where the extra rejected points fall. Wider or longer switches put more gate on the edge and cost more. The kept timer adds 22% to the accepted points at both corners, 36% (tt) and 32% (slow_cold) to the rejected ones and 28% and 24% to the Newton iterations, against 43%, 97% and 56% at tt for the timer as placed at 28f28de. The minimum switch could kick the comparator output below VSS only when a ramp was emptied from VDD, which arming and the hold at zero no longer allow.
 
 Phase timer in the channel
-   With the timer placed in the channel (commit 28f28de) one ``signoff run signoff/celbal.toml`` lost runs to the co-simulation: the loop at fast_hot, 1 kOhm and a 1% anodic excess ("XSPICE time is behind vtime", 350.0205 us), the oxide runs at slow_cold, and the clock-stop runs at slow_cold and fast_hot (790.0145 us), each about 15 to 20 ns after a clock edge, where the sequencer's outputs have just changed. The power run stopped with a timestep too small at 70 us. Each ramp reset at a clock edge adds about 9 rejected time points right after the edge (see "Phase timer's share of every channel run"), and a time point rejected after d_cosim has advanced past it is what the co-simulation cannot undo. A d_cosim delay of 20 ns in place of 10 ns and KLU with a 2 us cap did not help the clock-stop runs, and the loop runs took 850 to 1,100 s of CPU each on a loaded machine, about three times the figure before. The timer stays out of the channel until its resets move away from the clock edges, and the rows that need it are in signoff/pending.
+   With the timer placed in the channel (commit 28f28de) one ``signoff run signoff/celbal.toml`` lost runs to the co-simulation: the loop at fast_hot, 1 kOhm and a 1% anodic excess ("XSPICE time is behind vtime", 350.0205 us), the oxide runs at slow_cold, and the clock-stop runs at slow_cold and fast_hot (790.0145 us), each about 15 to 20 ns after a clock edge, where the sequencer's outputs have just changed. The power run stopped with a timestep too small at 70 us. Each ramp reset at a clock edge adds about 9 rejected time points right after the edge (see "Phase timer's share of every channel run"), and a time point rejected after d_cosim has advanced past it is what the co-simulation cannot undo. A d_cosim delay of 20 ns in place of 10 ns and KLU with a 2 us cap did not help the clock-stop runs, and the loop runs took 850 to 1,100 s of CPU each on a loaded machine, about three times the figure before. The timer then stayed out of the channel. It is placed again with the sequencer in XSPICE gates, armed from the shifted DAC enable and with minimum reset switches (see "Phase timer's cost, cut in the circuit").
+
+Timer latch set early in long time steps
+   In the first clock-stop runs with the armed timer, the step grew to 2 us and then 0.5 us while the clock was stopped, and in one 0.5 us step ngspice took the timer's latch to its set state with ramp A still below its threshold: at tt and VDD 3.6 V the latch set at 209.25 us with the ramp at 1.403 V against 1.472 V and the comparator output still at 3.03 V, 1.4 us before the crossing, and at tt and 3.3 V the run stopped with a timestep too small at 207.24 us, just after the same jump. 37 fF on each latch node did not stop it, nor did a bias of its own for the latch's hold-down nMOS, whose gate is the threshold replica node and which the jump moved by 54 mV. With the step capped at 200 ns the latch set at the crossing, 31.1 us after the last edge, and the run went through. The stopped clock of the clock-stop bench now holds a corner every 200 ns (benches/clock_edges.py), so the run follows the ramp in steps of at most 200 ns, as the timer bench does with 100 ns, and costs about 350 more points than a 2 us cap, where a 200 ns cap over the whole run cost 4,200 more (73 s of analysis against 53 s). The datasheet tells a user who stops the clock in a bench to do the same. In the loop runs the ramps stay below 0.4 of their threshold, so the comparator outputs stay near VDD, and the row ``clock_lost_running`` holds CLK_LOST low over every loop run.
+
+Timer latch node lifted above VDD after a trip
+   When the sequencer's reset turned the DAC off after a trip, the disarmed hold emptied the ramp in about 50 ns, the trip gate's output fell and set_b rose in 0.4 ns, and the set pMOS's gate charge lifted the latch node 0.13 V above VDD: 3.727 V from gate to source on the latch inverter's nMOS at tt and VDD 3.6 V. About 37 fF of MIM on each latch node holds it; the latch then sets in about 0.1 us. With these capacitors and the minimum reset switches the timer bench's trip at tt is 28.89 us, against 28.63 us before.
 
 DNL sweep in one DC analysis
    Each code of the DNL bench is an operating point that needs dynamic gmin stepping (32 a run, about 12 s). A DC sweep of the code through behavioural bit sources did no better, because every point still fell back to gmin stepping (18 s a run), and a transient through the codes stopped with a timestep too small where a behavioural bit switched without a breakpoint. ``.option noopiter``, which goes to gmin stepping without the plain Newton attempt, gave the same DNL in about 20% less time at first. With the device-stress bridge in, one slow_cold sample then lost three codes' operating points and read 0.29 LSB, so noopiter was dropped, and the sink path benches set the bridge's clamp latch, its bias and its cascodes to their state outside the anodic phase with .nodeset, which brings every code back (0.031 and 0.033 LSB for the two slow_cold samples that had failed). Without the nodesets one sample read 0.63 LSB and another lost an operating point altogether. In the CI run that followed, other slow_cold samples still settled on false operating points (0.27 to 0.57 LSB) or lost one, so the sink path benches also put 1 TOhm from every node to ground (``.option rshunt=1e12``, under 4 pA a node), after which the two worst samples converged at every code with no fallback and read 0.023 and 0.022 LSB.
@@ -191,6 +218,9 @@ Loop run at a -0.5% excess stopped under KLU
 
 Clock edges stepped over by the PULSE source
    In the loop at tt, 1 kOhm and a 1% cathodic excess, on the channel of commit 8dc5b8f with d_cosim and the PULSE clock of commit 920b653, 8 of the 482 clock edges held no time point at either corner: the rising edges at 270, 350, 390, 430, 470, 550, 2190 and 2510 us, each crossed by one step of 655 ns, so the sequencer acted up to 655 ns late there (``python3 -m celbal.clock`` on the run's waveforms). ngspice's PULSE source sets each edge's breakpoint from the one before, and where that chain slips it loses the edge. With the sequencer in XSPICE gates the same bench stopped with a timestep too small at 390.658 us, 0.66 us after the stepped-over rising edge that starts the second pre-run and turns the DAC on. The bench clocks now list every corner in a PWL source (benches/clock_edges.py writes them), each corner stays a breakpoint, and the same case ran through with every edge resolved, 29.431 mV against 29.442 mV with the PULSE clock. The stop at the DAC's turn-on is the kind that the loop at code 1 and the loop at tt and 70 C showed (design review DR30). On the XSPICE gates with every edge resolved, both ran through at commit 07088a4 (``signoff sim`` of the loop bench, 1 kOhm): code 1 with 1% of its own current as a cathodic excess at tt (residual row 2.47 mV, 0.811 nC a cathodic phase) and at slow_cold (2.46 mV, 0.810 nC), and code 31 at tt and 70 C with a 1% cathodic excess (29.35 mV). The rising edges at 70 us and 390 us, where those stops fell, start a pre-run and turn the DAC on, and 390 us is one of the edges that the PULSE clock stepped over, but no circuit cause of the stops was traced, so DR30 stays open.
+
+Output bridges stepped in one time point
+   With the timer in the channel, the rows ``oxide_restart_vdd_high``, ``oxide_loop_vdd_high`` and ``oxide_clock_stop_vdd_high`` read 3.710 V at tt and VDD 3.6 V (``signoff run`` at commit 76d576d), the input pull-down of every up shifter from gate to drain at a sequencer output edge, where the restart case had read 3.665 V before. The kit inverter that drives each shifter's input dipped 0.11 V below VSS for one time point, because the dac_bridge before it stepped from VDDL to 0 V in about 1.5 ps instead of its 100 ps edge: dac_bridge ramps its output only from out_low up to out_high, and with the levels swapped (out_low at VDDL, so that the kit inverter restores the sense) it sets the new level at once. The timer's extra time points near the edges only made the dip visible. The complement is now taken in the logic by one d_inverter an output, and the bridges run from 0 V to VDDL with real 100 ps edges. The restart case at tt and 3.6 V then read 3.664 V, the loop case 3.706 V from SWN_W's gate (design review DR31), and the sequencer's outputs cross half VDDL 6.9 ns after the clock edge starts in place of 5.8 ns, so the model bench's bridge run follows them 6.4 ns after its edge. A loop run at tt took 2.5% more Newton iterations, and its residual row stayed at 29.431 mV.
 
 First test-mode periods off by a few mV
    In the testmode bench the first two anodic phases after reset carry more charge than the held leg gives, 0.65% more with KLU and a 10 us step cap (CI run at commit 4cb6de7) and 0.2% more with Sparse and a 2 us cap on the same netlist, so the first residual steps are off by up to 3.6 mV, while the third and fourth phases agree to 0.1 pC. The loop bench, whose legs stay nominal in its first periods, agrees between the two settings to 0.0041 mV. The channel's operating point fails and ngspice's transient fallback leaves some nodes unsettled, so a node of the leg path probably starts from a state that depends on the solver. The cause is not found; the test-mode count and its row are the same with both settings, and the datasheet says to count from the third period where a threshold finer than a step is needed. With a DC level at every latch node and no .ic on inner nodes, the operating point converges by gmin stepping, and the first steps at tt came out at +16.15 and -15.54 mV against a held leg of 15.83 mV, both counts three periods (``signoff sim signoff/celbal.toml testmode --corner tt`` at this change).

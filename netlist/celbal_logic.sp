@@ -20,12 +20,35 @@ Xsequencer clk_d rst_n_d lost_d stim_en_d bal_en_d test_en_d test_leg_d code0_d 
 + dec_hi_d dec_lo_d swp_w_d swp_r_d swn_w_d swn_r_d swh_d park_d dac_on_d
 + d0_d d1_d d2_d d3_d d4_d leg_up_d leg_dn_d strobe_d celbal_sequencer
 
-* digital to VDDL levels, inverted for the output inverters
-aout [dec_hi_d dec_lo_d swp_w_d swp_r_d swn_w_d swn_r_d swh_d park_d dac_on_d
-+ d0_d d1_d d2_d d3_d d4_d leg_up_d leg_dn_d strobe_d]
+* complements for the output inverters, taken in the logic: dac_bridge ramps
+* its output only from out_low up to out_high, and with the levels swapped
+* (out_low at VDDL) it stepped each output in one time point, about 1.5 ps,
+* which kicked the kit inverters' outputs 0.11 V below VSS
+ainv_dec_hi dec_hi_d dec_hi_n logic_not
+ainv_dec_lo dec_lo_d dec_lo_n logic_not
+ainv_swp_w swp_w_d swp_w_n logic_not
+ainv_swp_r swp_r_d swp_r_n logic_not
+ainv_swn_w swn_w_d swn_w_n logic_not
+ainv_swn_r swn_r_d swn_r_n logic_not
+ainv_swh swh_d swh_n logic_not
+ainv_park park_d park_n logic_not
+ainv_dac_on dac_on_d dac_on_n logic_not
+ainv_d0 d0_d d0_n logic_not
+ainv_d1 d1_d d1_n logic_not
+ainv_d2 d2_d d2_n logic_not
+ainv_d3 d3_d d3_n logic_not
+ainv_d4 d4_d d4_n logic_not
+ainv_leg_up leg_up_d leg_up_n logic_not
+ainv_leg_dn leg_dn_d leg_dn_n logic_not
+ainv_strobe strobe_d strobe_n logic_not
+.model logic_not d_inverter
+
+* digital to VDDL levels, 100 ps edges
+aout [dec_hi_n dec_lo_n swp_w_n swp_r_n swn_w_n swn_r_n swh_n park_n dac_on_n
++ d0_n d1_n d2_n d3_n d4_n leg_up_n leg_dn_n strobe_n]
 + [dec_hi_a dec_lo_a swp_w_a swp_r_a swn_w_a swn_r_a swh_a park_a dac_on_a
 + d0_a d1_a d2_a d3_a d4_a leg_up_a leg_dn_a strobe_a] logic_out
-.model logic_out dac_bridge out_low={vddl} out_high=0 out_undef={vddl/2} t_rise=100p t_fall=100p
+.model logic_out dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=100p t_fall=100p
 
 * output inverters, kit cells, as the sequencer's flops drive its pins
 Xinv_dec_hi DEC_HI dec_hi_a VDDL VSS sg13g2_inv_1
