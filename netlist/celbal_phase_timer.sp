@@ -86,8 +86,9 @@ XMsetp set_b trip VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 
 * trip latch, set through a bias copy and cleared by RST_N
 * Every pull-up of the cleared node draws on one limited current, so RST_N low
-* holds it down against a ramp still past its threshold. After RST_N both
-* ramps start from zero, so a clock still stopped trips it one trip time later.
+* holds it down against a ramp still past its threshold. The sequencer's reset
+* disarms the timer, so both ramps start from zero when the DAC is next on, and
+* a clock still stopped then trips it one trip time later.
 XMsetsrc set_supply VBP VDD VDD sg13_hv_pmos w=1u l=4u ng=1 m=1
 * a quarter of a bias unit, about 0.5 uA, over twice the sink at every corner
 XMset tripped set_b set_supply VDD sg13_hv_pmos w=0.45u l=0.45u ng=1 m=1

@@ -15,6 +15,7 @@ The analog blocks are hand-written SPICE subcircuits on sg13_hv MOS (VDD 3.0 to 
                  └──────── SNK (sink output) ──┘    park: nMOS follower from VDD to SNK
  WORK ──> comparator HI (vs VTH_HI), comparator LO (vs VTH_LO) ──> down shifters ──> sequencer
  sequencer (VDDL) ──> kit inverters ──> up shifters (SWP_R's on VHR, cascoded) ──> bridge, hold, park, legs, dac_on, code, strobe
+ CLK, shifted dac_on ──> phase timer (two ramps on MIM) ──> CLK_LOST ──> sequencer's clock-lost reset, CLK_LOST pin
 ```
 
 ## Pins
@@ -27,9 +28,10 @@ The analog blocks are hand-written SPICE subcircuits on sg13_hv MOS (VDD 3.0 to 
 | VMID | input | VDD/2 | Holds RET between pulses |
 | VTH_HI, VTH_LO | input | VMID ± 25 mV | Window comparator thresholds |
 | WORK, RET | analog | 0 to VDD + 1.0 V | Electrode terminals; RET rises above VDD in the anodic phase at low Rs |
-| CLK, RST_N | input | VDDL | 50 kHz clock; asynchronous reset, active low |
+| CLK, RST_N | input | VDDL | 50 kHz clock; asynchronous reset, active low, shortest pulse 1 us, which also clears CLK_LOST |
 | STIM_EN, BAL_EN, TEST_EN, TEST_LEG, CODE[4:0], IDLE[5:0] | input | VDDL | Pulse trains, balance, test mode, current (8 uA a step), idle length |
 | DEC_HI, DEC_LO | output | VDDL | Decision of the last period |
+| CLK_LOST | output | VDDL | Clock stopped for about 29 us with the DAC on; holds the channel in reset until RST_N |
 
 doc/datasheet.rst gives the timing, the procedures and every characteristic.
 
