@@ -262,9 +262,9 @@ At power-up, in either supply order, the VDDL monitor holds every switch, the DA
 Stopped clock
 -------------
 
-A stopped clock would hold a phase on, and Cdl would charge until the sink runs out of headroom. The channel's phase timer, ``celbal_phase_timer``, watches CLK whenever the DAC is on, from the pre-run to the end of the anodic phase, which is whenever a bridge switch can conduct. Two ramps on MIM capacitors are charged from copies of the IREF bias, one while CLK is low and one while it is high, and each is reset in the other half period; while the DAC is off both are held at zero. While the clock runs neither passes 0.36 of its threshold (row ``timer_ramp_share`` over the loop runs). If CLK stops at either level with the DAC on, one ramp runs on and the timer trips 28.74 to 28.89 us after the last edge at the three corners (timer bench, row ``timer_trip``), 23.9 to 34.6 us at the crossings of the ranges (timer bench, ``signoff sim crossings/celbal.toml phase_timer`` at commit 76d576d, the passives at their worst case setting the extremes), and in the channel 28.7 to 28.9 us, 31.1 us at tt and 33.7 us at slow_cold with VDD at 3.6 V, since the threshold follows VDD (clock-stop bench). It then sets CLK_LOST, which holds the sequencer in reset: every bridge switch and the DAC open through the level shifters in their usual order, the park switch closes, and the electrode floats. 50 us after the last edge the electrode carries 4.1 to 20 pA (row ``clock_stop_current``). A clock stopped while the DAC is off is not flagged, since no switch then conducts; the next pre-run does not start without the clock. The timer draws about 0.33 uA at tt.
+A stopped clock would hold a phase on, and Cdl would charge until the sink runs out of headroom. The channel's phase timer, ``celbal_phase_timer``, watches CLK whenever the DAC is on, from the pre-run to the end of the anodic phase, which is whenever a bridge switch can conduct. Two ramps on MIM capacitors are charged from copies of the IREF bias, one while CLK is low and one while it is high, and each is reset in the other half period; while the DAC is off both are held at zero. While the clock runs neither passes 0.363 of its threshold (row ``timer_ramp_share`` over the loop runs, CI run at commit acc095a). If CLK stops at either level with the DAC on, one ramp runs on and the timer trips 28.74 to 28.89 us after the last edge at the three corners (timer bench, row ``timer_trip``), 23.9 to 34.6 us at the crossings of the ranges (timer bench, ``signoff sim crossings/celbal.toml phase_timer`` at commit 76d576d, the passives at their worst case setting the extremes), and in the channel 28.7 to 28.9 us, 31.1 us at tt and 33.7 us at slow_cold with VDD at 3.6 V, since the threshold follows VDD (clock-stop bench, CI run at commit acc095a, as every clock-stop figure below). It then sets CLK_LOST, which holds the sequencer in reset: every bridge switch and the DAC open through the level shifters in their usual order, the park switch closes, and the electrode floats. 50 us after the last edge the electrode carries 4.1 to 20 pA (row ``clock_stop_current``). A clock stopped while the DAC is off is not flagged, since no switch then conducts; the next pre-run does not start without the clock. The timer draws about 0.33 uA at tt.
 
-CLK_LOST stays high until RST_N is pulsed low. The shortest RST_N pulse is 1 us: CLK_LOST falls 64 to 67 ns after RST_N falls at every corner and 60 to 71 ns at the crossings (timer bench, row ``timer_clear``), and a 1 us pulse clears it on the whole channel at every corner (row ``clock_lost_cleared``). When CLK_LOST rises, the system controller should restore the clock, pulse RST_N low for at least 1 us, and start stimulation again. The phase that the stop held on runs 90 us plus the trip time, so the first period after the restart starts with about -0.61 V on Cdl at code 31 and 1 kOhm, which the loop removes at about 15.8 mV a period; the first anodic phase after the restart takes RET to VDD + 0.88 to VDD + 0.90 V (see "Terminal range"), and the charge through the off switches stays under 0.1 mV a period (row ``clock_stop_offswitch``).
+CLK_LOST stays high until RST_N is pulsed low. The shortest RST_N pulse is 1 us: CLK_LOST falls 64 to 67 ns after RST_N falls at every corner and 60 to 71 ns at the crossings (timer bench, row ``timer_clear``), and a 1 us pulse clears it on the whole channel at every corner (row ``clock_lost_cleared``). When CLK_LOST rises, the system controller should restore the clock, pulse RST_N low for at least 1 us, and start stimulation again. The phase that the stop held on runs 90 us plus the trip time, so the first period after the restart starts with about -0.61 V on Cdl at code 31 and 1 kOhm (-0.64 V at slow_cold and VDD 3.6 V), which the loop removes at about 15.8 mV a period; the first anodic phase after the restart takes RET to VDD + 0.877 to VDD + 0.904 V (see "Terminal range"), and the charge through the off switches stays under 0.1 mV a period (row ``clock_stop_offswitch``).
 
 A bench that stops the clock should let ngspice take steps of at most about 200 ns while a ramp runs on: in 2 us steps ngspice set the timer's latch 1.4 us before the ramp reached its threshold (doc/failures.rst). The clock-stop bench holds a clock corner every 200 ns of the stop for this.
 
@@ -272,7 +272,7 @@ A bench that stops the clock should let ngspice take steps of at most about 200 
 Terminal range
 --------------
 
-RET rises above VDD at the start of each anodic phase at low Rs, because Cdl still holds the cathodic charge: about VDD + 0.28 V at 1 kOhm and code 31 in steady operation, and VDD + 0.79 V at fast_hot in the first anodic phase after a reset that left -528 mV on Cdl (restart bench). A clock that stops 90 us into a cathodic phase, so that the timer ends the phase about 29 us later, followed by RST_N and a restart, takes RET to VDD + 0.88 to VDD + 0.90 V in the first anodic phase at 1 kOhm (clock-stop bench, every corner and VDD 3.6 V), so the terminal range is given as 0 to VDD + 1.0 V. WORK stays within 15 mV of the supply range. The return switch sits in a well that follows RET above VDD, its gate driver and the well clamp are cascoded on a bias three pMOS thresholds below VDD, so their oxide follows VDD and not VDDL, and the switches from RET to VMID and to the sink have cascodes with their gates on VDD, so no gate oxide sees all of RET. The charge through the off switches stays under 0.1 mV a period in this case (row ``restart_offswitch``).
+RET rises above VDD at the start of each anodic phase at low Rs, because Cdl still holds the cathodic charge: about VDD + 0.28 V at 1 kOhm and code 31 in steady operation, and VDD + 0.79 V at fast_hot in the first anodic phase after a reset that left -528 mV on Cdl (restart bench). A clock that stops 90 us into a cathodic phase, so that the timer ends the phase about 29 us later, followed by RST_N and a restart, takes RET to VDD + 0.877 to VDD + 0.904 V in the first anodic phase at 1 kOhm (clock-stop bench at every corner and at VDD 3.6 V, CI run at commit acc095a), so the terminal range is given as 0 to VDD + 1.0 V. WORK stays within 15 mV of the supply range. The return switch sits in a well that follows RET above VDD, its gate driver and the well clamp are cascoded on a bias three pMOS thresholds below VDD, so their oxide follows VDD and not VDDL, and the switches from RET to VMID and to the sink have cascodes with their gates on VDD, so no gate oxide sees all of RET. The charge through the off switches stays under 0.1 mV a period in this case (row ``restart_offswitch``).
 
 No gate oxide may see more than 3.7 V, the highest VDD plus 0.1 V for switching edges. The oxide rows check every MOS of the channel at every time point of two periods, in the restart case and with a 1% excess, and over a stopped clock, the shortest RST_N pulse and two periods after it.
 

@@ -201,12 +201,12 @@ The channel as landed at commit 920b653 was read with the phase timer, the leake
      - With the timer in the channel, one sign-off run lost the loop at fast_hot, the oxide runs at slow_cold and the clock-stop runs to "XSPICE time is behind vtime" 15 to 20 ns after a clock edge. d_cosim runs Icarus forward while an analog step is pending and cannot undo it when ngspice rejects that step.
      - high
      - Every analog bench runs the sequencer's Yosys gate netlist in ngspice's own XSPICE primitives (rtl/gates.py at build time), whose state ngspice backs up with the analog solution. The d_cosim wrapper and its build are gone.
-     - the loop run both ways on commit 8dc5b8f at tt, 1 kOhm, +1% and at slow_cold, 5 kOhm, -1%: the same leg state in every anodic phase and every period's residual within 0.0036 mV (README, "Sequencer in the analog benches"); ``make loop-sweep`` at tt and slow_cold, ten of ten runs through at commit 0705272; the timer's own cases wait for the timer in the channel.
+     - the loop run both ways on commit 8dc5b8f at tt, 1 kOhm, +1% and at slow_cold, 5 kOhm, -1%: the same leg state in every anodic phase and every period's residual within 0.0036 mV (README, "Sequencer in the analog benches"); ``make loop-sweep`` at tt and slow_cold, ten of ten runs through at commit 0705272, and again with the timer in the channel at commit 98590fc, CLK_LOST low in every run; every clock-stop run of the CI run through.
    * - DR32
      - CPU seconds depend on the machine's load, and the timer adds about 45% to every whole-channel run, so with it CI would take about 10,500 s of idle-machine CPU.
      - high
-     - Budget figures come only from runs on an otherwise idle machine. The timer's cost is cut before it is placed in the channel.
-     - ``.ci/run`` on an idle machine with its CPU table by bench, in the README with the run: 5,109 s of CPU and 829 s on eight cores at commit f1902c9; the timer's paired runs wait for the timer in the channel.
+     - Budget figures come only from runs on an otherwise idle machine. The timer is armed from the shifted DAC enable (DR34), which took the ramps' slow discharges out of the idle periods, and its reset switches are minimum, which took 1.8 um2 of gate off each clock edge: on the first millisecond of the loop at 1 kOhm and a 1% cathodic excess it adds 22% to the accepted time points and 28% (tt) and 24% (slow_cold) to the Newton iterations, against 43% and 56% at tt as placed at 28f28de (doc/failures.rst, "Phase timer's cost, cut in the circuit").
+     - the paired 1 ms runs with and without the timer at tt and slow_cold, and each variant, in doc/failures.rst; ``.ci/run`` on an idle machine with its CPU table by bench, in the README with the run.
    * - DR34
      - Arming the timer from the shifted signals that close the bridge would bring SWP_R's gate, which sits at VHR for the whole anodic phase, into VDD-domain gates.
      - medium

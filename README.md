@@ -37,7 +37,7 @@ doc/datasheet.rst gives the timing, the procedures and every characteristic.
 
 ## Results
 
-Every figure below marked CI comes from one run of `.ci/run` (which runs `make check`, the test command) in a clean clone of commit f1902c9 with an empty HOME and nothing beside the clone, on an otherwise idle machine on 2026-12-21: pytest 140 passed; `signoff run` ended SIGNOFF PASS on signoff/celbal_comparator.toml, signoff/celbal_dac_array.toml and signoff/celbal_out_mirror.toml, and SIGNOFF OPEN on signoff/celbal.toml, where 26 of 27 row groups and 4 of 4 planted faults were met and the one open row, the gate oxide with a 1% excess at VDD 3.6 V and tt, is listed in signoff/pending; `.ci/run` returned 0. Later commits change only documents and signoff/pending. The sequencer ran as XSPICE gates in every analog bench. In the channel's configuration the DAC array, the output mirror and the comparator are simulated on their merged extracted netlists and every other block on its schematic, so signoff marks those rows "on the schematic"; the drawn cells' own configurations judge their rows on the extracted cell alone. Figures marked model come from celbal/model.py with parameters from block runs, and those marked routed from the sequencer's routed netlist.
+Every figure below marked CI comes from one run of `.ci/run` (which runs `make check`, the test command) in a clean clone of commit acc095a with an empty HOME and nothing beside the clone, on an otherwise idle machine on 2026-12-21: pytest 141 passed; `signoff run` ended SIGNOFF PASS on signoff/celbal_comparator.toml, signoff/celbal_dac_array.toml and signoff/celbal_out_mirror.toml, and SIGNOFF OPEN on signoff/celbal.toml, where 33 of 35 row groups and 4 of 4 planted faults were met and the two open rows, the gate oxide at VDD 3.6 V and tt with a 1% excess and over a stopped clock, both from SWN_W's gate (design review DR31), are listed in signoff/pending; `.ci/run` returned 0. Later commits change only documents and the reasons in signoff/pending. The sequencer ran as XSPICE gates and the phase timer sat in the channel in every whole-channel bench. In the channel's configuration the DAC array, the output mirror and the comparator are simulated on their merged extracted netlists and every other block on its schematic, so signoff marks those rows "on the schematic"; the drawn cells' own configurations judge their rows on the extracted cell alone. Figures marked model come from celbal/model.py with parameters from block runs, and those marked routed from the sequencer's routed netlist.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -47,67 +47,74 @@ Every figure below marked CI comes from one run of `.ci/run` (which runs `make c
 | Comparator offset, 3 sigma of 30 seeds | at most 15 mV (stretch 8) | -2.68 / +2.55 mV | fast_hot | CI, extracted comparator inside the channel |
 | Same, on the drawn comparator's own configuration | at most 15 mV | -2.68 / +2.55 mV, SIGNOFF PASS | fast_hot | CI, extracted comparator |
 | Residual, last 5 of 15 periods, excess ±1%, Rs 1 and 5 kOhm | at most 50 mV | 30.06 mV (29.43 mV at tt) | fast_hot, -1%, 5 kOhm | CI, whole channel |
-| Supply current, 1 ms period at code 31, load excluded | at most 140 uA | 48.87 uA | tt | CI, whole channel |
+| Supply current, 1 ms period at code 31, load excluded | at most 140 uA | 49.13 uA | tt | CI, whole channel, phase timer included |
 | Sink loop phase margin, codes 1 and 31 | at least 45 deg | 70.6 deg | fast_hot, code 1 | CI |
-| Model against transistors, worst of three balance states | at most 10% | 0.069% | tt | CI |
+| Model against transistors, worst of three balance states | at most 10% | 0.07% | tt | CI |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | CI, Icarus |
 | Sequencer setup and hold slack, slow and fast corners, 5% derate | at least 0 | 5998.4 ns, 0.104 ns | | CI, routed, OpenSTA |
 | Route violations of the sequencer | 0 | 0 | | CI, routed |
 | Charge through the off switches a period (DR5) | at most 0.1 mV | 0.075 mV | slow_cold, +1%, 5 kOhm | CI, whole channel |
-| Same at slow process, 3.0 V and 70 C | at most 0.1 mV | 0.078 mV | | CI, whole channel |
+| Same at slow process, 3.0 V and 70 C | at most 0.1 mV | 0.079 mV | | CI, whole channel |
 | Same after a reset left -528 mV on Cdl (DR10) | at most 0.1 mV | 0.036 mV | fast_hot | CI, whole channel |
 | Test-mode threshold, distance from ±25 mV in leg steps | at most 1 | 0.343 (up and down) | tt | CI, whole channel |
-| Gate oxide, restart case | at most 3.7 V | 3.69 V | fast_hot | CI, whole channel |
-| Gate oxide, 1% excess at 1 kOhm | at most 3.7 V | 3.69 V | fast_hot | CI, whole channel |
-| Gate oxide, restart case at VDD 3.6 V (DR27) | at most 3.7 V | 3.665 V | tt | CI, whole channel |
-| Gate oxide, 1% excess at VDD 3.6 V (DR27) | at most 3.7 V | 3.7059 V, missed (slow_cold 3.670 V) | tt | CI, whole channel, open in signoff/pending |
+| Gate oxide, restart case | at most 3.7 V | 3.687 V | fast_hot | CI, whole channel |
+| Gate oxide, 1% excess at 1 kOhm | at most 3.7 V | 3.687 V | fast_hot | CI, whole channel |
+| Gate oxide, restart case at VDD 3.6 V (DR27) | at most 3.7 V | 3.664 V | tt | CI, whole channel |
+| Gate oxide, 1% excess at VDD 3.6 V (DR27) | at most 3.7 V | 3.7058 V, missed (slow_cold 3.670 V) | tt | CI, whole channel, open in signoff/pending |
+| Electrode current 50 us after the clock stopped low 90 us into a cathodic phase (DR21) | below 1 uA | 19.9 pA (4.3 pA at tt) | fast_hot | CI, whole channel with the phase timer |
+| CLK_LOST 1 us after a 1 us RST_N pulse, clock running again (DR35) | at most 0.1 V | 9.9 nV | fast_hot | CI, whole channel |
+| Gate oxide over the stopped clock, the RST_N pulse and two periods | at most 3.7 V | 3.687 V | fast_hot | CI, whole channel, the timer's MOS included |
+| Same at VDD 3.6 V (DR27) | at most 3.7 V | 3.7023 V, missed (slow_cold 3.670 V) | tt | CI, whole channel, open in signoff/pending |
+| Charge through the off switches a period after the stopped clock | at most 0.1 mV | 0.084 mV | slow_cold | CI, whole channel |
+| Largest phase-timer ramp in the loop runs, share of its threshold | at most 0.6 | 0.363 | fast_hot | CI, whole channel, 12 loop runs |
+| Highest CLK_LOST in the loop runs | at most 0.1 V | 14.8 uV | fast_hot | CI, whole channel, 12 loop runs |
 | Electrode charge at power-up, either supply order (DR1) | at most 0.25 nC | 0.42 pC | fast_hot | CI, whole channel |
-| VMID current at power-up with RST_N low (DR1) | at most 20 uA | 0.88 nA | fast_hot | CI, whole channel |
+| VMID current at power-up with RST_N low (DR1) | at most 20 uA | 0.90 nA | fast_hot | CI, whole channel |
 | Clock edges without a time point at both corners, every loop run (DR36) | 0 | 0 of 482 in each of 12 runs | every corner | CI, whole channel |
-| Phase timer trip after the last clock edge, stopped low or high (DR21) | 20 to 40 us | 28.48 to 28.63 us | every corner | CI, timer cell |
+| Phase timer trip after the last clock edge, stopped low or high (DR21) | 20 to 40 us | 28.74 to 28.89 us | every corner | CI, timer cell |
+| LOST_L 1 us after a 1 us RST_N pulse, clock still stopped (DR35) | at most 0.1 V | 0.37 uV | fast_hot | CI, timer cell |
 | Phase timer supply current | at most 1 uA | 0.33 uA | tt | CI, timer cell |
 | Worst residual over the last 9,000 of 10,000 periods, codes 1 to 31, excess ±1% and ±2% | | 38.62 mV | tt | model, `make trains` at 0372688 (doc/trains.rst) |
 | Largest phase mismatch held within ±50 mV | | 3.00% at every code | tt | model, `make capture` (doc/capture.rst) |
 
-The phase timer is characterised as a cell of its own and is not yet placed in the channel (signoff/pending). The rows from the charge through the off switches down are the project's own, from its design review and the crossings of the ranges.
+The rows from the charge through the off switches down are the project's own, from its design review and the crossings of the ranges.
 
 ## Run time
 
-The CI run above took 829.3 s of wall time for `make check` on eight cores and 5,109 s of CPU (5,071.9 s user, 37.1 s system, children included, from /usr/bin/time), on a machine with nothing else running, against the ceiling of 10,000 s for a landing and the goal of 8,000 s. The run at commit 920b653 took 7,497 s in the same way, and the clean clone of commit 33564d1, with the same netlists and benches as f1902c9 but for the model bench's bridge timing, took 5,318 s. Most of the saving is in the loop runs, 2,459 s for 13 against 3,651 s at 920b653: each took 177 to 199 s of ngspice's analysis time with eight runs side by side (186 to 198 s at tt, against 200 s in the budget), with about 23,000 accepted and 5,000 rejected time points, as before. The gate netlist does not account for it, because the paired runs above took about the same CPU both ways, and the benches that hold no sequencer fell as well (the comparator's 180 samples from 1,079 s to 729 s, the DNL's 120 runs from 380 s to 244 s), so part of the difference lies in the machine, whose cause was not traced. doc/cpu_time.py sampled the run by configuration and bench (a process under a quarter of a second is missed):
+The CI run above took 1,038.7 s of wall time for `make check` on eight cores and 6,212 s of CPU (6,175.4 s user, 36.8 s system, children included, from /usr/bin/time), on a machine with nothing else running, against the ceiling of 10,000 s for a landing and the goal of 8,000 s. The run at commit f1902c9, before the phase timer was placed in the channel, took 5,109 s in the same way. Most of the 1,103 s between them is the timer's: the 13 loop runs took 2,869 s against 2,459 s (199 to 243 s of ngspice's analysis time each, about 28,500 accepted and 6,900 rejected time points against 23,000 and 5,000), the five clock-stop runs 534 s, and the other whole-channel benches 20 to 35% more each, while the comparator's 180 samples fell from 729 s to 595 s. About 2.5% of a loop run's Newton iterations come from the sequencer's output bridges, which now ramp in 100 ps (doc/failures.rst, "Output bridges stepped in one time point"). On the first millisecond of the loop, the timer as placed now adds 22% to the accepted time points and 28% to the Newton iterations at tt, where as first placed at commit 28f28de it added 43% and 56% (doc/failures.rst, "Phase timer's cost, cut in the circuit"). The clock-stop run at slow_cold takes 165 s against 65 s at tt, because it solves with Sparse, which factorises ten times slower there; KLU, as in the loop bench, is a lever not yet taken. doc/cpu_time.py sampled the run by configuration and bench (a process under a quarter of a second is missed):
 
 | Configuration | Bench or check | ngspice runs | CPU s |
 |---|---|---|---|
-| celbal | loop | 13 | 2459 |
-| celbal | comparator | 90 | 369 |
-| celbal_comparator | comparator | 90 | 360 |
-| celbal | oxide_restart | 5 | 245 |
-| celbal | oxide_loop | 5 | 244 |
-| celbal | powerup | 6 | 211 |
-| celbal | faults | 15 | 184 |
-| celbal | restart | 1 | 178 |
-| celbal | model | 6 | 167 |
-| celbal_dac_array | dnl | 60 | 126 |
-| celbal | dnl | 60 | 118 |
-| celbal | testmode | 2 | 104 |
-| other | flow | 0 | 64 |
-| celbal | power | 1 | 54 |
-| celbal | phase_timer | 7 | 20 |
-| celbal_dac_array | drc | 0 | 15 |
-| celbal_out_mirror | drc | 0 | 15 |
-| celbal_comparator | drc | 0 | 13 |
-| celbal | stability | 6 | 4 |
-| celbal_out_mirror | fullscale | 3 | 2 |
-| celbal | fullscale | 3 | 2 |
+| celbal | loop | 13 | 2869 |
+| celbal | clock_stop | 5 | 534 |
+| celbal | oxide_restart | 5 | 322 |
+| celbal | oxide_loop | 5 | 314 |
+| celbal | comparator | 90 | 299 |
+| celbal_comparator | comparator | 90 | 296 |
+| celbal | powerup | 6 | 272 |
+| celbal | restart | 1 | 240 |
+| celbal | faults | 15 | 216 |
+| celbal | model | 6 | 201 |
+| celbal | testmode | 2 | 132 |
+| celbal_dac_array | dnl | 60 | 95 |
+| celbal | dnl | 60 | 93 |
+| celbal | power | 1 | 67 |
+| other | flow | 0 | 56 |
+| celbal | phase_timer | 7 | 18 |
+| celbal_out_mirror | drc | 0 | 13 |
+| celbal_dac_array | drc | 0 | 11 |
+| celbal_comparator | drc | 0 | 11 |
+| celbal | stability | 6 | 3 |
+| celbal | fullscale | 3 | 1 |
+| celbal_out_mirror | fullscale | 3 | 1 |
 | celbal | cells | 0 | 1 |
-| celbal_out_mirror | cells | 0 | 1 |
-| celbal | compliance | 1 | 1 |
-| all | sampled | 374 | 4958 |
+| all | sampled | 379 | 6070 |
 
-Rows of the sampler under 0.5 s are left out. The run was not repeated pinned to two cores. With the phase timer in the channel, one `signoff run signoff/celbal.toml` on a loaded machine at commit 28f28de took about 9,500 s in its 13 loop runs alone, because every ramp reset at a clock edge adds about 13 accepted and 9 rejected time points (doc/failures.rst), so the timer stays out of the channel until that cost is cut.
+Rows of the sampler under 0.5 s are left out. The run was not repeated pinned to two cores; the run at 920b653 took 0.86 of its eight-core CPU there.
 
 ## Sequencer in the analog benches
 
-Every analog bench runs the sequencer as its gate netlist in ngspice's own XSPICE digital primitives. `make rtl` synthesises rtl/celbal_sequencer.sv with Yosys to generic gates (AND, NAND, OR, NOR, XOR, XNOR, MUX, NOT) and flip-flops with an active-high asynchronous set or reset, and rtl/gates.py writes them as d_and, d_lut, d_dff and the like, each with ngspice's default 1 ns delay, into build/celbal_sequencer_gates.sp, a build product that is not committed. netlist/celbal_logic.sp brings the pins in through adc_bridge at VDDL/2 and out through dac_bridge and kit inverters. ngspice keeps the gates' state in its event memory and backs it up with the analog solution, so a rejected time point is undone in the logic as well. d_cosim with Icarus could not undo it, and lost runs to "XSPICE time is behind vtime" wherever a step was rejected just after a clock edge (doc/failures.rst). Icarus still runs the RTL for the logic bench, the reset test and the flow.
+Every analog bench runs the sequencer as its gate netlist in ngspice's own XSPICE digital primitives. `make rtl` synthesises rtl/celbal_sequencer.sv with Yosys to generic gates (AND, NAND, OR, NOR, XOR, XNOR, MUX, NOT) and flip-flops with an active-high asynchronous set or reset, and rtl/gates.py writes them as d_and, d_lut, d_dff and the like, each with ngspice's default 1 ns delay, into build/celbal_sequencer_gates.sp, a build product that is not committed. netlist/celbal_logic.sp brings the pins in through adc_bridge at VDDL/2 and out through d_inverter, dac_bridge with 100 ps edges and kit inverters. ngspice keeps the gates' state in its event memory and backs it up with the analog solution, so a rejected time point is undone in the logic as well. d_cosim with Icarus could not undo it, and lost runs to "XSPICE time is behind vtime" wherever a step was rejected just after a clock edge (doc/failures.rst). Icarus still runs the RTL for the logic bench, the reset test and the flow.
 
 Before d_cosim left the benches, the loop ran both ways on commit 8dc5b8f, whose only difference between the two was the sequencer's netlist, four runs side by side on eight cores. The leg state of every anodic phase came out the same both ways, so every decision that took effect agreed, and every period's residual agreed within 0.0036 mV:
 
@@ -122,22 +129,28 @@ CPU is ngspice's own analysis time from `rusage all`. The clock of these runs al
 
 ngspice's PULSE source can lose the breakpoint of an edge, and the clock then rises over a whole time step. In the loop at tt with the PULSE clock and d_cosim, 8 of 482 edges held no time point at either corner (rising edges at 270, 350, 390, 430, 470, 550, 2190 and 2510 us, each crossed by one step of 655 ns), and with the XSPICE gates the same run stopped at 390.66 us, just after one of them. Every clocked bench is now driven from a PWL source that lists each corner of the clock (benches/clock_edges.py writes benches/clock_drive.inc and benches/clock_stop_drive.inc, and the timer bench lists its five periods itself). celbal/clock.py counts the edges whose corners hold no time point, every clocked bench and the model bench print that count, and the project row `clock_edges` holds it at zero on every loop run.
 
-`make loop-sweep` runs the loop at 1 kOhm over bench excesses of 0, ±0.5% and ±1.5% at each corner of SWEEP_CORNERS (tt and slow_cold unless you set it), and fails on any ngspice error or stopped run and on any clock edge without a time point (benches/loop_sweep_check.sh). At commit 0705272 all ten runs went through, every clock edge resolved, with residual rows of 2.55, 27.02, 26.13, 29.38 and 26.04 mV at tt and 2.77, 26.87, 26.38, 29.24 and 26.35 mV at slow_cold (excess 0, +0.5, -0.5, +1.5 and -1.5%), 161 to 180 s of CPU a run with five side by side. Under d_cosim at commit 4d4befd the run at -0.5% had stopped at 960 us.
+`make loop-sweep` runs the loop at 1 kOhm over bench excesses of 0, ±0.5% and ±1.5% at each corner of SWEEP_CORNERS (tt and slow_cold unless you set it), and fails on any ngspice error or stopped run, on any clock edge without a time point, on a phase-timer ramp past 0.6 of its threshold and on CLK_LOST rising (benches/loop_sweep_check.sh). With the timer in the channel, at commit 98590fc, all ten runs went through with CLK_LOST below 9 uV and the ramps below 0.359 of their threshold, and the residual rows came out as at 0705272 within 0.003 mV: 2.550, 27.018, 26.129, 29.377 and 26.042 mV at tt and 2.767, 26.870, 26.373, 29.245 and 26.346 mV at slow_cold, 186 to 197 s of CPU a run with five side by side. At commit 0705272 all ten runs went through, every clock edge resolved, with residual rows of 2.55, 27.02, 26.13, 29.38 and 26.04 mV at tt and 2.77, 26.87, 26.38, 29.24 and 26.35 mV at slow_cold (excess 0, +0.5, -0.5, +1.5 and -1.5%), 161 to 180 s of CPU a run with five side by side. Under d_cosim at commit 4d4befd the run at -0.5% had stopped at 960 us.
+
+## Phase timer
+
+A stopped clock would hold a phase on and drive DC through the electrode, so the channel holds a phase timer, netlist/celbal_phase_timer.sp on VDD, biased from IREF. Two ramps on MIM capacitors run from 64 nA bias copies, one while CLK is low and one while it is high, and each is reset at the other level by a minimum switch; an inverter on the shifted DAC enable holds both at zero while the DAC is off (design review DR34), so the idle periods hold no ramp reset and no net that swings to VHR enters the timer. A ramp that passes the switching point of a replica inverter, about 0.41 VDD, sets a latch whose output, CLK_LOST, holds the sequencer in reset through its clock-lost input and drives the CLK_LOST pin; the reset opens every switch through the shifters in their usual order and closes the park switch. SAFE stays with the VDDL monitor, because SAFE from the timer stopped every clock-stop run with every node NaN (DR28, doc/failures.rst). RST_N clears the latch 64 to 67 ns after it falls, so the datasheet's shortest RST_N pulse of 1 us clears it with margin (DR35). benches/phase_timer.sp runs the cell alone (trip, clear, supply, and the planted fault `ramp_reset_on_clock`), and benches/clock_stop.sp runs the whole channel with the clock stopped low 90 us into a cathodic phase, restarted, RST_N pulsed for 1 us and two periods after it. Its stopped clock holds a corner every 200 ns, because in 2 us steps ngspice set the timer's latch 1.4 us early (doc/failures.rst, "Timer latch set early in long time steps"). The figures are in the results above and in the datasheet's "Stopped clock".
 
 ## Device stress
 
-No gate oxide may see more than 3.7 V. celbal/oxide.py reads the simulated netlist of a run, finds every MOS of the channel itself, and takes the largest of its gate-to-source, gate-to-drain and gate-to-bulk voltages at every saved time point; benches/oxide.sp runs two periods of the whole channel for it, after a reset that left -528 mV on Cdl (row `oxide_restart`) and with a 1% excess (row `oxide_loop`), both at 1 kOhm and every corner.
+No gate oxide may see more than 3.7 V. celbal/oxide.py reads the simulated netlist of a run, finds every MOS of the channel itself, and takes the largest of its gate-to-source, gate-to-drain and gate-to-bulk voltages at every saved time point; benches/oxide.sp runs two periods of the whole channel for it, after a reset that left -528 mV on Cdl (row `oxide_restart`) and with a 1% excess (row `oxide_loop`), both at 1 kOhm and every corner, and benches/clock_stop.sp runs it over a clock stopped 90 us into a cathodic phase, the phase timer's trip, the shortest RST_N pulse and two periods after it (row `oxide_clock_stop`), the timer's MOS included.
 
-| Run | Corner | First cut | Now (CI at f1902c9) |
+| Run | Corner | First cut | Now (CI at acc095a) |
 |---|---|---|---|
-| oxide_restart | tt | 4.08 V (SWP_R shifter) | 3.37 V |
-| oxide_restart | slow_cold | 3.78 V (SWP_R shifter) | 3.18 V |
+| oxide_restart | tt | 4.08 V (SWP_R shifter) | 3.36 V |
+| oxide_restart | slow_cold | 3.78 V (SWP_R shifter) | 3.17 V |
 | oxide_restart | fast_hot | 4.39 V (SWP_R shifter) | 3.69 V |
 | oxide_loop | tt | not run | 3.40 V |
 | oxide_loop | slow_cold | not run | 3.09 V |
 | oxide_loop | fast_hot | 3.98 V (comparator latch) | 3.69 V |
-| oxide_restart at VDD 3.6 V | tt, slow_cold | not run | 3.665 V, 3.655 V |
-| oxide_loop at VDD 3.6 V | tt, slow_cold | not run | 3.7059 V (missed, SWN_W's gate), 3.670 V |
+| oxide_restart at VDD 3.6 V | tt, slow_cold | not run | 3.664 V, 3.653 V |
+| oxide_loop at VDD 3.6 V | tt, slow_cold | not run | 3.7058 V (missed, SWN_W's gate), 3.670 V |
+| clock_stop | tt, slow_cold, fast_hot | not run | 3.40 V, 3.27 V, 3.69 V |
+| clock_stop at VDD 3.6 V | tt, slow_cold | not run | 3.7023 V (missed, SWN_W's gate), 3.670 V |
 
 The first cut put all of VHR across the SWP_R shifter's and the well clamp's oxide and all of RET across SWH and SWN_R. SWP_R now has a shifter of its own on VHR (celbal_level_hv) with nMOS cascodes on VDD and pMOS cascodes on a bias of its own, VB, three pMOS diodes below VDD (2.24 to 2.41 V below it over the corners), so that VB follows VDD while VHR peaks a fixed amount above it, and SWP_R's gate hangs on an output stage driven from the latch's low node, so SWP_R opens within a few ns of the cathodic phase's end. SWN_W has a shifter of its own (celbal_level_up_sink) whose output follows the latch's fast edge. The clamp latch is cascoded on VDD and on a VB of the same kind, each low latch node gets a few tens of nA from a copy of the first VB diode, so it rests about 0.5 V above VB and has a DC level, and SWH and SWN_R have nMOS cascodes with their gates on VDD, which also keep SNK below VDD. Small capacitors on the shifters' input inverters and pull-down drains and a resistor that slows the comparators' strobe hold every edge kick under 0.1 V. At VDD 3.6 V and tt the gate of SWN_W is lifted 0.1 V above VDD at the start of a cathodic phase, when SWP_R pulls RET to VDD and Cdl carries WORK up with it, which puts 3.7059 V from its gate to bulk with a 1% excess; that row is open. The compliance droop at slow_cold is 0.00206% with the cascodes, as before them, so the sink's margin against the 2% limit is unchanged.
 
@@ -190,7 +203,7 @@ make crossings     # each block's shortest bench at the crossings of the ranges,
 
 ## Open items
 
-signoff/pending lists what is not met or not built yet, and CI prints it with every run: the phase timer's place in the channel and SAFE from it, the four-channel array, and the gate oxide at VDD 3.6 V with a 1% excess at tt (3.7059 V against 3.7 V). Every other row of the specification and of the project is met in CI. The design review's cases at the edges of the channel's range (a short bench at code 1, DR30, and a VDDL dropout in a cathodic phase, DR33) have no bench yet.
+signoff/pending lists what is not met or not built yet, and CI prints it with every run: the gate oxide at VDD 3.6 V and tt with a 1% excess (3.7058 V) and over a stopped clock (3.7023 V) against 3.7 V, both from SWN_W's gate lifted above VDD at the start of a cathodic phase (design review DR31); the short bench at code 1 and `make codes` (DR30); the VDDL-dropout case with SAFE closing the park switch (DR33); and the four-channel array. Every other row of the specification and of the project is met in CI.
 
 ## Layout of the repository
 
