@@ -14,8 +14,6 @@ CODE = 31
 # the drive's unit_excess, 1% of the code-31 current
 EXCESS = 2.48e-6
 PERIODS = 3
-# the bench clock's edge time
-CLOCK_RISE = 5e-9
 RS = 1000
 
 
@@ -26,7 +24,7 @@ def records(name, deck, params, waves):
     found = residual.measure(columns, 0.5)
     if len(found) != PERIODS:
         raise BlockError("{}: {} periods measured where the run has {}".format(name, len(found), PERIODS))
-    late = len(clock.missed(columns["time"], columns["clock"], CLOCK_RISE)) if "clock" in columns else 0
+    late = len(clock.missed(columns["time"], columns["clock"], clock.RISE)) if "clock" in columns else 0
     return [record["residual"] for record in found], late
 
 

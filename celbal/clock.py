@@ -14,6 +14,8 @@ import sys
 from celbal.residual import WaveError, read_waves
 
 LOW, HIGH = 0.1, 0.9
+# the edge time of the bench clocks that benches/clock_edges.py writes, s
+RISE = 5e-9
 
 
 def edges(time, clock):
@@ -54,7 +56,7 @@ def missed(time, clock, rise_time, tolerance=1e-3):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("waves", help="wrdata table with the columns time and clock, relative to $SIGNOFF_DIR when that is set")
-    parser.add_argument("--rise", type=float, default=5e-9, help="the bench clock's edge time, s")
+    parser.add_argument("--rise", type=float, default=RISE, help="the bench clock's edge time, s")
     args = parser.parse_args()
 
     path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), args.waves)
