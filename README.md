@@ -37,7 +37,7 @@ doc/datasheet.rst gives the timing, the procedures and every characteristic.
 
 ## Results
 
-Every figure below marked CI comes from one run of `.ci/run` (which runs `make check`, the test command) in a clean clone of commit acc095a with an empty HOME and nothing beside the clone, on an otherwise idle machine on 2026-12-21: pytest 141 passed; `signoff run` ended SIGNOFF PASS on signoff/celbal_comparator.toml, signoff/celbal_dac_array.toml and signoff/celbal_out_mirror.toml, and SIGNOFF OPEN on signoff/celbal.toml, where 33 of 35 row groups and 4 of 4 planted faults were met and the two open rows, the gate oxide at VDD 3.6 V and tt with a 1% excess and over a stopped clock, both from SWN_W's gate (design review DR31), are listed in signoff/pending; `.ci/run` returned 0. Later commits change only documents and the reasons in signoff/pending. The sequencer ran as XSPICE gates and the phase timer sat in the channel in every whole-channel bench. In the channel's configuration the DAC array, the output mirror and the comparator are simulated on their merged extracted netlists and every other block on its schematic, so signoff marks those rows "on the schematic"; the drawn cells' own configurations judge their rows on the extracted cell alone. Figures marked model come from celbal/model.py with parameters from block runs, and those marked routed from the sequencer's routed netlist.
+Every figure below marked CI comes from one run of `.ci/run` (which runs `make check`, the test command) in a clean clone of commit acc095a with an empty HOME and nothing beside the clone, on an otherwise idle machine on 2026-12-21: pytest 141 passed; `signoff run` ended SIGNOFF PASS on signoff/celbal_comparator.toml, signoff/celbal_dac_array.toml and signoff/celbal_out_mirror.toml, and SIGNOFF OPEN on signoff/celbal.toml, where 33 of 35 row groups and 4 of 4 planted faults were met and the two open rows, the gate oxide at VDD 3.6 V and tt with a 1% excess and over a stopped clock, both from SWN_W's gate (design review DR31), are listed in signoff/pending; `.ci/run` returned 0. Later commits change only documents, the reasons in signoff/pending, and where the model bench takes the clock's 5 ns edge time from (commit cff31cf, the same value). The sequencer ran as XSPICE gates and the phase timer sat in the channel in every whole-channel bench. In the channel's configuration the DAC array, the output mirror and the comparator are simulated on their merged extracted netlists and every other block on its schematic, so signoff marks those rows "on the schematic"; the drawn cells' own configurations judge their rows on the extracted cell alone. Figures marked model come from celbal/model.py with parameters from block runs, and those marked routed from the sequencer's routed netlist.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
